@@ -1,0 +1,37 @@
+# dribiquad: KHN gm-C biquad macro
+
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_BENCHES := resp noise thd power wake
+
+.PHONY: all sim check test signoff lock clean
+
+all:
+
+# MAIN JOB
+# the biquad at tt on the schematic
+sim:
+	@for bench in $(MAIN_BENCHES); do \
+	    $(SIGNOFF) sim signoff/khn_biquad.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# OWN TESTS, SIGN-OFF, OPEN ITEMS
+check: test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test:
+	tclsh tests/meas/run.tcl
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# LOCKED LIMITS
+# run by hand when the locked limits change; the sign-off compares the copies itself
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

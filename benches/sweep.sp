@@ -1,0 +1,48 @@
+KHN biquad pole frequency over the frequency word
+.include khn_bench.spice
+
+vdd vdd 0 {vdd}
+vsp sp 0 dc {vicm} ac 0.5
+vsn sn 0 dc {vicm} ac 0.5 180
+vpd pds 0 0
+xb sp sn pds vdd khn_bench
+
+* Outputs sit at VCM and divider buses near 0.35 V. With this guess the operating point of each code converges in a few
+* Newton steps, where from scratch it needs gmin stepping and five times the time.
+.nodeset v(xb.hpp)={vicm} v(xb.hpn)={vicm} v(xb.bpp)={vicm} v(xb.bpn)={vicm} v(xb.lpp)={vicm} v(xb.lpn)={vicm}
++ v(xb.xdut.xfilter.xgm1.busp)=0.35 v(xb.xdut.xfilter.xgm1.busn)=0.35 v(xb.xdut.xfilter.xgm1.dumpa)=0.35 v(xb.xdut.xfilter.xgm1.dumpb)=0.35 v(xb.xdut.xfilter.xgm2.busp)=0.35 v(xb.xdut.xfilter.xgm2.busn)=0.35 v(xb.xdut.xfilter.xgm2.dumpa)=0.35 v(xb.xdut.xfilter.xgm2.dumpb)=0.35 v(xb.xdut.xfilter.xgm3.busp)=0.35 v(xb.xdut.xfilter.xgm3.busn)=0.35 v(xb.xdut.xfilter.xgm3.dumpa)=0.35 v(xb.xdut.xfilter.xgm3.dumpb)=0.35 v(xb.xdut.xfilter.xgm4.busp)=0.35 v(xb.xdut.xfilter.xgm4.busn)=0.35 v(xb.xdut.xfilter.xgm4.dumpa)=0.35 v(xb.xdut.xfilter.xgm4.dumpb)=0.35 v(xb.xdut.xfilter.xgm5.busp)=0.35 v(xb.xdut.xfilter.xgm5.busn)=0.35 v(xb.xdut.xfilter.xgm5.dumpa)=0.35 v(xb.xdut.xfilter.xgm5.dumpb)=0.35
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+op
+wrdata op.dat xb.vcm xb.hpp xb.hpn xb.bpp xb.bpn xb.lpp xb.lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
+
+* each code from f0/2.5 to 2.5 f0 of its nominal 18 kHz per step, 15 points a decade
+* The code sources are altered in place, since a reset would parse the netlist again for every code.
+let supply = v(vdd)
+set supply = $&supply
+foreach hundreds 0 1 2
+  foreach tens 0 1 2 3 4 5 6 7 8 9
+    foreach units 0 1 2 3 4 5 6 7 8 9
+      let code = {$hundreds}{$tens}{$units}
+      let supply = $supply
+      if code > 0 & code < 256
+        foreach bit 0 1 2 3 4 5 6 7
+          let level = (floor(code/2^$bit) - 2*floor(code/2^($bit+1)))*supply
+          alter @v.xb.xdrive.vf{$bit}[dc] = $&level
+        end
+        let fstart = code*18e3/2.5
+        let fstop = code*18e3*2.5
+        ac dec 15 $&fstart $&fstop
+        let lp_deg = 180/pi*cph(v(xb.lpp)-v(xb.lpn))
+        wrdata sweep_{$hundreds}{$tens}{$units}.dat lp_deg
+        destroy all
+      end
+    end
+  end
+end
+.endc
+.end

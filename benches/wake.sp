@@ -1,0 +1,24 @@
+KHN biquad wake-up from power-down with a DC input
+.include khn_bench.spice
+
+vdd vdd 0 {vdd}
+vsp sp 0 dc {vicm+50m}
+vsn sn 0 dc {vicm-50m}
+vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+xb sp sn pds vdd khn_bench
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+tran 10n 21u 0 20n
+let pd = v(xb.pd)
+let vin = v(sp)-v(sn)
+let lp = v(xb.lpp)-v(xb.lpn)
+let bp = v(xb.bpp)-v(xb.bpn)
+let hp = v(xb.hpp)-v(xb.hpn)
+let vcm = v(xb.vcm)
+wrdata wake.dat pd vin lp bp hp vcm xb.hpp xb.hpn xb.bpp xb.bpn xb.lpp xb.lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
+.endc
+.end

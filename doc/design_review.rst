@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They were given only the
+requirements and the plan, worked concrete cases through it at the worst corner, and reported the faults
+that they could show. A second reading of the plan added three more cases (R-10 to R-12). The plan was
+fixed as below, and no limit of the specification was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-1
+     - ff_cold at the 1 MHz code. res_high_po at -16 %, the MIM at -11 % and a pair gm that rises 25 % at
+       -40 C with a constant reference put f0 at 1.35 to 1.41 MHz, over the 1.323 MHz limit.
+     - blocks pole_1mhz
+     - IREF is PTAT, the input pair runs near gm/Id = 20 with gm·Rs near 3, so gm stays flat and part of
+       the resistor spread cancels. The typical is set at 0.98 to 1.00 MHz.
+     - pole_1mhz at every corner
+   * - R-2
+     - Every F code at tt. Divider buses at bare cascode sources (about 6 kOhm against a 20 kOhm ladder)
+       give about 100 backward steps and an R_out near 2 MOhm.
+     - blocks monotonic, model_fp
+     - Regulated cascodes on both buses of each divider, every ladder element from one unit device.
+     - sweep rows, the codes bench (code_steps, code_min_step), bus_pm
+   * - R-3
+     - ss_hot at the 1 MHz code. Keep-alive sinks and loads need at least 106 uS of undivided noise
+       conductance per side, which gives 362 uV before flicker noise.
+     - threatens noise
+     - At most 80 uS of undivided conductance per side, keep-alive currents of 5 to 6 uA, large
+       current-source devices.
+     - noise at every corner, with its largest contributors listed in the log
+   * - R-4
+     - Every corner. Gm1 to Gm3 share the HP node, so one transconductor's common-mode loop with the
+       other two closed never crosses 0 dB, while the combined loop crosses near 170 MHz with 20 to 40
+       degrees.
+     - blocks the common-mode rows as first written
+     - Common-mode rows per node, the HP loop broken at all three sense paths at once, a small CMFB
+       correction transconductance.
+     - cmloop at every corner (cm_pm_hp, cm_pm_bp, cm_pm_lp)
+   * - R-5
+     - tt at 1 MHz and Q = 64. The HP pin load alone makes R_h·C_hp 4.6 ns, and with the transconductor
+       poles Q reaches 2.2 to 2.35 at tt and 2.42 to 2.51 at ff_cold.
+     - blocks function_typ, threatens q2
+     - Outputs specified for 0.1 pF per side, a 2 kOhm res_high_po in series with each MIM for phase
+       lead, the Q = 2 code chosen at tt.
+     - resp rows q2, q2_mismatch, function_typ, function
+   * - R-6
+     - ff_cold at F = 255. The Q = 2 code reaches Q near 9.6 at F = 200 and oscillates at 255, while an AC
+       bench still shows a clean peak.
+     - no row saw it
+     - Lead resistors as in R-5, and the datasheet lists the Q codes that stay stable.
+     - a transient kick at F = 255 with the lowest listed Q code at ff_cold (not built yet, listed as open)
+   * - R-7
+     - pd at ff, 125 C. With IREF left open in power-down, the reference source drives the pin into a
+       junction, so the power-down current reads 10 uA high or negative.
+     - blocks pd_current
+     - In power-down IREF is shorted to VSS. Benches feed IREF from its own source returned to VSS.
+     - pd_current, wake
+   * - R-8
+     - IREF missing or PD inverted. Power reads 0.03 mW, wake settles at once and thd reads the
+       feed-through as linear, so three rows pass on a dead macro.
+     - hole in verification
+     - Every bench checks its operating point at the time of measurement and prints nothing when it is
+       wrong. wake also needs the settled low-pass output within 10 % of the input, thd the fundamental
+       within 1 dB.
+     - the measurement tests, and a run of power, wake and thd with IREF at zero that must print no figure
+   * - R-9
+     - ss_hot at F = 255. The integrating node is 3.3 to 3.35 pF with its loads, not 3 pF, so f0(255)
+       lands at 2.98 to 3.09 MHz against 3.0 MHz.
+     - threatens span_high
+     - The node capacitance is budgeted whole, and G_u is sized for 4.6 MHz on it.
+     - span_high at every corner
+   * - R-10
+     - Q is held only at the 1 MHz code. At F = 6 (110 kHz) the integrator gain G4·R_out falls to about
+       11, the loss term raises the damping from 0.55 to 0.73, and Q reads 1.41. At 3 MHz the excess
+       phase pushes Q the other way.
+     - threatens q2 at the span ends
+     - The R_out budget is set at the 110 kHz code. Project rows hold Q at the codes for 110 kHz and
+       3 MHz.
+     - q2_110k and q2_3mhz at every corner
+   * - R-11
+     - An unused HP pin has no load, so the HP node drops from 0.25 to 0.15 pF and the common-mode loop's
+       crossover rises by 1.67. A loop with 50 degrees at 0.1 pF has about 40 unloaded.
+     - threatens cm_pm_hp
+     - The loops are measured with the output pins unloaded as well as loaded.
+     - cm_pm_hp_unloaded, cm_pm_bp_unloaded, cm_pm_lp_unloaded at every corner
+   * - R-12
+     - A smallest nominal step of 0.2 LSB sits only 1.2 sigma above zero for 0.3 % ladder mismatch at the
+       MSB transition, so about one part in eight steps backwards there.
+     - threatens monotonic_mismatch
+     - The smallest nominal step is budgeted at 3.5 sigma of its mismatch, about 0.6 LSB.
+     - code_min_step, with code_steps and monotonic_mismatch

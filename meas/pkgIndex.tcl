@@ -1,0 +1,1 @@
+package ifneeded meas 1.0 [list source [file join $dir meas.tcl]]

@@ -1,0 +1,148 @@
+.subckt khn_ota inp inn outp outn senp senn bo bg vcm ib vcn vcp pd b7 b6 b5 b4 b3 b2 b1 b0 vdd vss
+
+* PMOS BIAS
+* The ib pin is the reference diode. One PMOS unit is pfet_01v8_lvt W=40 L=2.5 over
+* 8.5 kOhm of res_high_po, 10 uA and 85 mV at tt. Other PMOS sources scale device
+* and resistor together, so every mirror runs at the same density and drop.
+xrpd vdd pr vss sky130_fd_pr__res_high_po w=0.69 l=17
+xpd ib ib pr vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; reference diode, 100 um2
+
+* NMOS BIAS
+* One NMOS unit is nfet_01v8_lvt W=30 L=4 over 4.2 kOhm, 10 uA and 42 mV at tt.
+* The drop is kept small because the sinks must stay saturated under a 0.29 V bus
+* at ss_hot.
+xrnf vdd nfr vss sky130_fd_pr__res_high_po w=0.69 l=17
+xnf nb ib nfr vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; one PMOS unit feeds it
+xnd nb nb nr vss sky130_fd_pr__nfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; reference diode, 120 um2
+xrnd nr vss vss sky130_fd_pr__res_high_po w=0.69 l=7.6
+
+* BOOSTER BIAS
+xnbf pbb nb nbr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a tenth of a unit, 1 uA
+xrnbf nbr vss vss sky130_fd_pr__res_high_po w=0.35 l=38.5
+xpbd pbb pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; booster load reference
+
+* INPUT PAIR
+* Split tails, two PMOS units each. V(vdd)-V(dt1) reads the tail current.
+xrt1 vdd dt1 vss sky130_fd_pr__res_high_po w=1.38 l=17 ; 4.3 kOhm, 86 mV at tt
+xt1a s1 ib dt1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; 10 uA each half
+xt1b s1 ib dt1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xrt2 vdd dt2 vss sky130_fd_pr__res_high_po w=1.38 l=17 ; 4.3 kOhm, 86 mV at tt
+xt2a s2 ib dt2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; 10 uA each half
+xt2b s2 ib dt2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* Each device sits in its own n-well tied to its source, because body effect and a
+* short channel both cost G_u (gm 330 uS at gm/Id 16, 2Rs 11.3 kOhm, G_u 95 uS).
+xm1 f1 inp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xm2 f2 inn s2 s2 sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=48 ; trimmed for G_u at tt
+
+* FOLDING SINKS
+* Two NMOS units each, so the ladders carry signal current only.
+xf1a f1 nb sf1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 10 uA each half
+xf1b f1 nb sf1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xrf1 sf1 vss vss sky130_fd_pr__res_high_po w=1.38 l=7.6
+xf2a f2 nb sf2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 10 uA each half
+xf2b f2 nb sf2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xrf2 sf2 vss vss sky130_fd_pr__res_high_po w=1.38 l=7.6
+
+* DIVIDERS
+* inp steers f1, which feeds the outn bus, so a positive input pushes current into outp.
+xcdna f1 busn dumpa b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vdd vss khn_cdn
+xcdnb f2 busp dumpb b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vdd vss khn_cdn
+
+* KEEP-ALIVE SINKS
+* Three quarters of a unit each. Every bus sinks 7.5 uA, of which the CMFB supplies
+* 2.5 uA, so all four cascodes run at 5 uA and both buses of a divider match.
+xkp busp nb skp vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=4 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xrkp skp vss vss sky130_fd_pr__res_high_po w=0.52 l=7.6
+xkn busn nb skn vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=4 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xrkn skn vss vss sky130_fd_pr__res_high_po w=0.52 l=7.6
+xkda dumpa nb skda vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=4 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xrkda skda vss vss sky130_fd_pr__res_high_po w=0.52 l=7.6
+xkdb dumpb nb skdb vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=4 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xrkdb skdb vss vss sky130_fd_pr__res_high_po w=0.52 l=7.6
+
+* REGULATED CASCODES
+* One booster each. Its Vgs sets the bus voltage, hence the low-VT, wide device.
+* The ladder capacitance puts the bus pole near 35 MHz, so each booster output
+* carries about 100 fF to bring its crossover down to 16 MHz for 60 degrees.
+xcp outp bg busp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
+xbp bo busp vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; Vgs near 0.35 V at 1 uA
+xlbp bo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, light drain
+xcbp bo vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+xcn outn gn busn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
+xbn gn busn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xlbn gn pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, light drain
+xcbn gn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+xcda vdd gda dumpa vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
+xbda gda dumpa vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xlbda gda pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, light drain
+xcbda gda vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+xcdb vdd gdb dumpb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
+xbdb gdb dumpb vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xlbdb gdb pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, light drain
+xcbdb gdb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* PMOS LOADS
+* Half a unit each, 5 uA at tt.
+xrlp vdd lp vss sky130_fd_pr__res_high_po w=0.69 l=34.5
+xlp cp ib lp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xclp outp vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; low Vsg leaves the load 0.19 V at ss_cold
+xrln vdd ln vss sky130_fd_pr__res_high_po w=0.69 l=34.5
+xln cn ib ln vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xcln outn vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; low Vsg leaves the load 0.19 V at ss_cold
+
+* CMFB
+* Each sense device is split in two halves, one into each output bus, so the pairs
+* steer common-mode current only. Steering into the regulated buses rather than the
+* outputs keeps the sense drains off the output resistance. The reference halves go
+* to the dump buses, so every pair device works at the same drain voltage. All pair
+* devices are one small unit, which keeps the sense gates light on the shared
+* high-pass node and G_cm near 16 uS for margin in the three-cell loop.
+xrta vdd ta vss sky130_fd_pr__res_high_po w=0.69 l=34.5
+xta sa ib ta vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 5 uA
+xsap busp senp sa vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 1.25 uA each unit
+xsan busn senp sa vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsar1 dumpa vcm sa vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsar2 dumpb vcm sa vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+xrtb vdd tb vss sky130_fd_pr__res_high_po w=0.69 l=34.5
+xtb sb ib tb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 5 uA
+xsbp busp senn sb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsbn busn senn sb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsbr1 dumpa vcm sb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsbr2 dumpb vcm sb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* BIT INVERTERS
+xi7p bn7 b7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L=0.5 for low leakage in power-down
+xi7n bn7 b7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xi6p bn6 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi6n bn6 b6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xi5p bn5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi5n bn5 b5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xi4p bn4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi4n bn4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xi3p bn3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3n bn3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xi2p bn2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2n bn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xi1p bn1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n bn1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xi0p bn0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi0n bn0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* POWER-DOWN
+* Outputs and buses are left floating and drift toward VDD while powered down.
+xipp pdn pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xipn pdn pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xqib ib pdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamps to the off rail
+xqpbb pbb pdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqnb nb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqbo bo pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xqgn gn pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xqgda gda pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xqgdb gdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+.ends khn_ota

@@ -1,0 +1,108 @@
+# POLE FREQUENCY SWEEP
+
+proc write_sweep {folder first poles} {
+    write_op $folder
+    set code $first
+    foreach f0 $poles {
+        set rows {}
+        foreach f [log_grid 1e3 100e6 20] {
+            lappend rows [list $f [lindex [biquad_point $f $f0 2.0] 1]]
+        }
+        write_rows [file join $folder [format sweep_%03d.dat $code]] {frequency lp_deg} $rows
+        incr code
+    }
+}
+
+test sweep_rising_codes {
+    set folder [scratch_folder]
+    set poles {}
+    for {set code 1} {$code <= 12} {incr code} {
+        lappend poles [expr {80e3 * pow(1.45, $code - 1)}]
+    }
+    write_sweep $folder 1 $poles
+    set figures [meas::bench_sweep $folder]
+    expect_relative fp_min_khz [dict get $figures fp_min_khz] 80.0 0.005
+    expect_relative fp_max_mhz [dict get $figures fp_max_mhz] [expr {[lindex $poles end] / 1e6}] 0.005
+    expect_equal steps_down [dict get $figures steps_down] 0
+
+    set table [meas::read_table [file join $folder sweep_f0.dat]]
+    expect_equal columns [dict get $table names] {code f0_hz}
+    expect_equal codes [meas::column $table code] {1.0 2.0 3.0 4.0 5.0 6.0 7.0 8.0 9.0 10.0 11.0 12.0}
+    foreach f0 [meas::column $table f0_hz] expected $poles {
+        expect_relative f0 $f0 $expected 0.005
+    }
+}
+
+test sweep_extremes_inside_and_steps_down {
+    set folder [scratch_folder]
+    write_sweep $folder 240 {100e3 95e3 200e3 400e3 390e3 800e3 1.6e6 3.2e6 4.1e6 4.0e6}
+    set figures [post_figures sweep $folder]
+    expect_relative fp_min_khz [dict get $figures fp_min_khz] 95.0 0.005
+    expect_relative fp_max_mhz [dict get $figures fp_max_mhz] 4.1 0.005
+    expect_equal steps_down [dict get $figures steps_down] 3
+}
+
+test sweep_equal_neighbours_count_down {
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 150e3 150e3 250e3}
+    set figures [post_figures sweep $folder]
+    expect_equal steps_down [dict get $figures steps_down] 1
+    expect_relative fp_max_mhz [dict get $figures fp_max_mhz] 0.25 0.005
+}
+
+test sweep_fails_on_bad_input {
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3}
+    file delete [file join $folder sweep_002.dat]
+    expect_post_fails sweep $folder "*jump from 1 to 3*"
+    expect_equal "plot file" [file exists [file join $folder sweep_f0.dat]] 0
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3}
+    file copy [file join $folder sweep_003.dat] [file join $folder sweep_4.dat]
+    expect_post_fails sweep $folder "*sweep_4.dat: not named*"
+
+    set folder [scratch_folder]
+    write_sweep $folder 0 {100e3 200e3}
+    expect_post_fails sweep $folder "*sweep_000.dat: code outside*"
+
+    set folder [scratch_folder]
+    write_sweep $folder 255 {100e3 200e3}
+    expect_post_fails sweep $folder "*sweep_256.dat: code outside*"
+
+    set folder [scratch_folder]
+    write_sweep $folder 7 {100e3}
+    expect_post_fails sweep $folder "*fewer than two*"
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3}
+    corrupt_field [file join $folder sweep_002.dat] 0 1 lp_phase
+    expect_post_fails sweep $folder "*sweep_002.dat: no column lp_deg*"
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3 500e6}
+    expect_post_fails sweep $folder "*sweep_004.dat: low-pass phase never falls*"
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3}
+    write_op $folder {tail_lp 0.01}
+    expect_post_fails sweep $folder "*tail_lp*"
+}
+
+# A short sweep that starts just below the pole, as the code sweep runs
+proc near_sweep {f0 start stop per_decade {offset 0.0}} {
+    set freqs [log_grid $start $stop $per_decade]
+    set phases [lmap f $freqs {expr {[lindex [biquad_point $f $f0 2.0] 1] + $offset}}]
+    return [list $freqs $phases]
+}
+
+test pole_near_start {
+    foreach {f0 offset} {1e6 0.0 3.3e6 0.0 1e6 180.0 1e6 -180.0} {
+        lassign [near_sweep $f0 [expr {$f0 / 2.5}] [expr {$f0 * 2.5}] 15 $offset] freqs phases
+        expect_relative "f0 $f0 offset $offset" [meas::pole_frequency_near $freqs $phases] $f0 0.005
+    }
+    lassign [near_sweep 1e6 0.8e6 2.5e6 15] freqs phases
+    expect_error "*too far from DC*" {meas::pole_frequency_near $freqs $phases}
+    lassign [near_sweep 1e6 0.4e6 0.9e6 15] freqs phases
+    expect_error "*never falls*" {meas::pole_frequency_near $freqs $phases}
+}
