@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := resp noise thd power wake
 
-.PHONY: all sim check test signoff lock clean
+.PHONY: all sim check test signoff lock plots clean
 
 all:
 
@@ -22,6 +22,7 @@ check: test signoff
 
 test:
 	tclsh tests/meas/run.tcl
+	tclsh tests/dr8.tcl
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
@@ -35,3 +36,10 @@ lock:
 
 clean:
 	rm -rf build
+
+# DATASHEET PLOTS
+# made from fresh tt runs of resp and sweep; the PNGs are committed with these rules as their generator
+plots:
+	$(SIGNOFF) sim signoff/khn_biquad.toml resp sweep --corner tt --samples 0 -j 2 --out build/plots
+	gnuplot -e "data='build/plots/spec/resp/tt/resp.dat'; out='doc/img/response_tt.png'" doc/plots/response.gp
+	gnuplot -e "data='build/plots/spec/sweep/tt/sweep_f0.dat'; out='doc/img/f0_code_tt.png'" doc/plots/f0_code.gp

@@ -8,7 +8,7 @@ vpd pd 0 0
 
 * BIAS
 * The four unused copies sink straight from VDD.
-xbias iref pd ib1 vdd vdd vdd vdd vcn vcp vcm vdd 0 khn_bias
+xbias iref pd ib1 vdd vdd vdd vdd vcp vcm vdd 0 khn_bias
 
 * INPUT
 * A small differential step of both signs is applied per code, so the offset cancels.
@@ -30,7 +30,7 @@ vb0 b0 0 0
 
 * TRANSCONDUCTOR
 * Both outputs are held at VCM, so the CMFB loop is open and the sources take the current.
-xota inp inn outp outn outp outn bo bo vcm ib1 vcn vcp pd b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 khn_ota
+xota inp inn outp outn outp outn bo bo vcm ib1 vcp pd b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 khn_ota
 ehold hold 0 vcm 0 1
 vsensep outp hold 0
 vsensen outn hold 0

@@ -20,7 +20,8 @@ set wr_singlescale
 op
 wrdata op.dat xb.vcm xb.hpp xb.hpn xb.bpp xb.bpn xb.lpp xb.lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
 
-* each code from f0/2.5 to 2.5 f0 of its nominal 18 kHz per step, 15 points a decade
+* each code from f0/2.5 to 2.5 f0 of its nominal 18 kHz per step, 15 points a decade, and 100 kHz more
+* at the top for the low codes, where the bus impedance makes every set bit read heavy
 * The code sources are altered in place, since a reset would parse the netlist again for every code.
 let supply = v(vdd)
 set supply = $&supply
@@ -35,7 +36,7 @@ foreach hundreds 0 1 2
           alter @v.xb.xdrive.vf{$bit}[dc] = $&level
         end
         let fstart = code*18e3/2.5
-        let fstop = code*18e3*2.5
+        let fstop = code*18e3*2.5 + 100e3
         ac dec 15 $&fstart $&fstop
         let lp_deg = 180/pi*cph(v(xb.lpp)-v(xb.lpn))
         wrdata sweep_{$hundreds}{$tens}{$units}.dat lp_deg

@@ -247,6 +247,23 @@ proc meas::check_op_file {directory} {
     check_operating_point [read_table [file join $directory op.dat]]
 }
 
+# Largest distance of any output pair's common mode from vcm, first row,
+# in mV. The common-mode loop bench prints it as a figure of its own, so a
+# broken loop reads as a failed row even though its margins are withheld.
+proc meas::cm_offset {table} {
+    set name [dict get $table name]
+    set vcm [lindex [column $table vcm] 0]
+    set worst {}
+    foreach {positive negative} {hpp hpn bpp bpn lpp lpn} {
+        set common [expr {([lindex [column $table $positive] 0] + [lindex [column $table $negative] 0]) / 2.0}]
+        set offset [expr {abs($common - $vcm) * 1e3}]
+        if {$worst eq "" || $offset > $worst} {
+            set worst $offset
+        }
+    }
+    return $worst
+}
+
 # INTERPOLATION
 
 # Index i with xs(i) <= x <= xs(i+1), or -1 outside the data
@@ -687,9 +704,12 @@ proc meas::loop_margin {path} {
 # back as a second list. The bus figure is the worst of the three probed
 # boosters, one transconductor on each node, so it needs all three files.
 proc meas::bench_cmloop {directory} {
-    check_op_file $directory
-    set figures {}
+    set op [read_table [file join $directory op.dat]]
+    set figures [list cm_offset_mv [cm_offset $op]]
     set failures {}
+    if {[catch {check_operating_point $op} reason]} {
+        return [list $figures [list "loop margins withheld: $reason"]]
+    }
     foreach loop {hp bp lp bus} {
         set files [expr {$loop eq "bus" ? {loop_bus_hp.dat loop_bus_bp.dat loop_bus_lp.dat} : "loop_$loop.dat"}]
         if {[catch {

@@ -1,6 +1,6 @@
 * khn_bias: IREF mirror, cascode gate voltages, VCM divider and power-down
 
-.subckt khn_bias iref pd ib1 ib2 ib3 ib4 ib5 vcn vcp vcm vdd vss
+.subckt khn_bias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm vdd vss
 
 * POWER-DOWN INVERTER
 * The PMOS is 0.5 um long to keep its off current out of the power-down budget at 125 C.
@@ -59,13 +59,6 @@ xrvcp pgate vcp vss sky130_fd_pr__res_high_po w=0.35 l=61
 xdiop pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpgclamp pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcpclamp vcp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* NMOS CASCODE GATE
-* The lvt copy feeds IREF/2 through xrvcn (33 um, about 34 kOhm) into an NMOS diode near 0.63 V.
-xsrcn vcn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrvcn vcn ngate vss sky130_fd_pr__res_high_po w=0.35 l=33
-xdion ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xvcnclamp vcn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMMON-MODE DIVIDER
 * 16 over 9 equal units (l=20, about 21 kOhm each) give 0.36*VDD. The tap sees about 120 kOhm,

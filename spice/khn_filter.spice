@@ -2,30 +2,31 @@
 + shp shn sbp sbn slp sln bohp bghp bobp bgbp bolp bglp
 
 * BIAS
-xbias iref pd ib1 ib2 ib3 ib4 ib5 vcn vcp vcm vdd vss khn_bias
+xbias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm vdd vss khn_bias
 
 * TRANSCONDUCTORS
 * Gm1 input to HP, code 128
-xgm1 inp inn hpp hpn shp shn bohp bghp vcm ib1 vcn vcp pd vdd vss vss vss vss vss vss vss vdd vss khn_ota
+xgm1 inp inn hpp hpn shp shn bohp bghp vcm ib1 vcp pd vdd vss vss vss vss vss vss vss vdd vss khn_ota
 * Gm2 LP feedback to HP, code 128, inputs crossed for negative feedback
-xgm2 lpn lpp hpp hpn shp shn bo2 bo2 vcm ib2 vcn vcp pd vdd vss vss vss vss vss vss vss vdd vss khn_ota
+xgm2 lpn lpp hpp hpn shp shn bo2 bo2 vcm ib2 vcp pd vdd vss vss vss vss vss vss vss vdd vss khn_ota
 * Gm3 BP damping to HP, Q word, inputs crossed
-xgm3 bpn bpp hpp hpn shp shn bo3 bo3 vcm ib3 vcn vcp pd q7 q6 q5 q4 q3 q2 q1 q0 vdd vss khn_ota
+xgm3 bpn bpp hpp hpn shp shn bo3 bo3 vcm ib3 vcp pd q7 q6 q5 q4 q3 q2 q1 q0 vdd vss khn_ota
 * Gm4 HP to BP integrator, F word
-xgm4 hpp hpn bpp bpn sbp sbn bobp bgbp vcm ib4 vcn vcp pd f7 f6 f5 f4 f3 f2 f1 f0 vdd vss khn_ota
+xgm4 hpp hpn bpp bpn sbp sbn bobp bgbp vcm ib4 vcp pd f7 f6 f5 f4 f3 f2 f1 f0 vdd vss khn_ota
 * Gm5 BP to LP integrator, F word
-xgm5 bpp bpn lpp lpn slp sln bolp bglp vcm ib5 vcn vcp pd f7 f6 f5 f4 f3 f2 f1 f0 vdd vss khn_ota
+xgm5 bpp bpn lpp lpn slp sln bolp bglp vcm ib5 vcp pd f7 f6 f5 f4 f3 f2 f1 f0 vdd vss khn_ota
 
 * SUMMING RESISTOR
 * R = 2/G2 at code 128, so G2*R/2 = 1; same poly width as the degeneration resistors so the two track
 xrsum hpp hpn vss sky130_fd_pr__res_high_po w=1 l=125
 
 * INTEGRATING CAPACITORS
-* 2 kOhm lead resistor in series with each MIM puts a zero near 26 MHz, a phase lead against the loop's excess phase
-xlbpp bpp cbpp vss sky130_fd_pr__res_high_po w=1 l=5
-xlbpn bpn cbpn vss sky130_fd_pr__res_high_po w=1 l=5
-xllpp lpp clpp vss sky130_fd_pr__res_high_po w=1 l=5
-xllpn lpn clpn vss sky130_fd_pr__res_high_po w=1 l=5
+* 4.2 kOhm lead resistor in series with each MIM puts a zero near 13 MHz, a phase lead that grows with f0
+* as the integrators' excess phase does
+xlbpp bpp cbpp vss sky130_fd_pr__res_high_po w=1 l=12
+xlbpn bpn cbpn vss sky130_fd_pr__res_high_po w=1 l=12
+xllpp lpp clpp vss sky130_fd_pr__res_high_po w=1 l=12
+xllpn lpn clpn vss sky130_fd_pr__res_high_po w=1 l=12
 xcbpp cbpp vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xcbpn cbpn vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xclpp clpp vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
@@ -40,6 +41,5 @@ cwbpn bpn vss 30f
 cwlpp lpp vss 30f
 cwlpn lpn vss 30f
 cwvcm vcm vss 50f
-cwvcn vcn vss 50f
 cwvcp vcp vss 50f
 .ends khn_filter

@@ -1,17 +1,19 @@
-.subckt khn_ota inp inn outp outn senp senn bo bg vcm ib vcn vcp pd b7 b6 b5 b4 b3 b2 b1 b0 vdd vss
+.subckt khn_ota inp inn outp outn senp senn bo bg vcm ib vcp pd b7 b6 b5 b4 b3 b2 b1 b0 vdd vss
 
 * PMOS BIAS
 * The ib pin is the reference diode. One PMOS unit is pfet_01v8_lvt W=40 L=2.5 over
-* 8.5 kOhm of res_high_po, 10 uA and 85 mV at tt. Other PMOS sources scale device
+* 13 kOhm of res_high_po, 10 uA and 132 mV at tt. Other PMOS sources scale device
 * and resistor together, so every mirror runs at the same density and drop.
-xrpd vdd pr vss sky130_fd_pr__res_high_po w=0.69 l=17
+* The drop is large to cut the noise of the loads and split tails. At ss_cold the
+* tails still have 0.24 V and the loads 0.14 V of Vds above saturation.
+xrpd vdd pr vss sky130_fd_pr__res_high_po w=0.69 l=27.2 ; one unit
 xpd ib ib pr vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; reference diode, 100 um2
 
 * NMOS BIAS
 * One NMOS unit is nfet_01v8_lvt W=30 L=4 over 4.2 kOhm, 10 uA and 42 mV at tt.
 * The drop is kept small because the sinks must stay saturated under a 0.29 V bus
-* at ss_hot.
-xrnf vdd nfr vss sky130_fd_pr__res_high_po w=0.69 l=17
+* at ss_hot. At 63 mV the folding sinks there lowered f0 by 5 % and raised Q by 10 %.
+xrnf vdd nfr vss sky130_fd_pr__res_high_po w=0.69 l=27.2
 xnf nb ib nfr vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; one PMOS unit feeds it
 xnd nb nb nr vss sky130_fd_pr__nfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; reference diode, 120 um2
 xrnd nr vss vss sky130_fd_pr__res_high_po w=0.69 l=7.6
@@ -19,14 +21,14 @@ xrnd nr vss vss sky130_fd_pr__res_high_po w=0.69 l=7.6
 * BOOSTER BIAS
 xnbf pbb nb nbr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a tenth of a unit, 1 uA
 xrnbf nbr vss vss sky130_fd_pr__res_high_po w=0.35 l=38.5
-xpbd pbb pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; booster load reference
+xpbd pbb pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; booster load reference, long for low gm/Id
 
 * INPUT PAIR
 * Split tails, two PMOS units each. V(vdd)-V(dt1) reads the tail current.
-xrt1 vdd dt1 vss sky130_fd_pr__res_high_po w=1.38 l=17 ; 4.3 kOhm, 86 mV at tt
+xrt1 vdd dt1 vss sky130_fd_pr__res_high_po w=1.38 l=27.2 ; 6.6 kOhm, 132 mV at tt
 xt1a s1 ib dt1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; 10 uA each half
 xt1b s1 ib dt1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xrt2 vdd dt2 vss sky130_fd_pr__res_high_po w=1.38 l=17 ; 4.3 kOhm, 86 mV at tt
+xrt2 vdd dt2 vss sky130_fd_pr__res_high_po w=1.38 l=27.2 ; 6.6 kOhm, 132 mV at tt
 xt2a s2 ib dt2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; 10 uA each half
 xt2b s2 ib dt2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
@@ -34,7 +36,7 @@ xt2b s2 ib dt2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.
 * short channel both cost G_u (gm 330 uS at gm/Id 16, 2Rs 11.3 kOhm, G_u 95 uS).
 xm1 f1 inp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xm2 f2 inn s2 s2 sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=48 ; trimmed for G_u at tt
+xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=47.4 ; trimmed for G_u at tt, f0 near 0.99 MHz at the 1 MHz code
 
 * FOLDING SINKS
 * Two NMOS units each, so the ladders carry signal current only.
@@ -51,47 +53,52 @@ xcdna f1 busn dumpa b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vdd 
 xcdnb f2 busp dumpb b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vdd vss khn_cdn
 
 * KEEP-ALIVE SINKS
-* Three quarters of a unit each. Every bus sinks 7.5 uA, of which the CMFB supplies
-* 2.5 uA, so all four cascodes run at 5 uA and both buses of a divider match.
-xkp busp nb skp vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=4 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xrkp skp vss vss sky130_fd_pr__res_high_po w=0.52 l=7.6
-xkn busn nb skn vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=4 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xrkn skn vss vss sky130_fd_pr__res_high_po w=0.52 l=7.6
-xkda dumpa nb skda vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=4 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xrkda skda vss vss sky130_fd_pr__res_high_po w=0.52 l=7.6
-xkdb dumpb nb skdb vss sky130_fd_pr__nfet_01v8_lvt w=22.5 l=4 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xrkdb skdb vss vss sky130_fd_pr__res_high_po w=0.52 l=7.6
+* Five eighths of a unit each. Every bus sinks 6.25 uA, of which the CMFB supplies
+* 1.25 uA, so all four cascodes run at 5 uA and both buses of a divider match.
+* W is set by simulation rather than by the ratio, because the resistor heads make
+* w=0.43 fall short. It centres the output common mode over the corners, within
+* 1 mV at tt, 16 mV high at ss_hot and 12 mV low at ss_cold.
+xkp busp nb skp vss sky130_fd_pr__nfet_01v8_lvt w=19.3 l=4 ad=5.597 as=5.597 pd=39.18 ps=39.18
+xrkp skp vss vss sky130_fd_pr__res_high_po w=0.43 l=7.6
+xkn busn nb skn vss sky130_fd_pr__nfet_01v8_lvt w=19.3 l=4 ad=5.597 as=5.597 pd=39.18 ps=39.18
+xrkn skn vss vss sky130_fd_pr__res_high_po w=0.43 l=7.6
+xkda dumpa nb skda vss sky130_fd_pr__nfet_01v8_lvt w=19.3 l=4 ad=5.597 as=5.597 pd=39.18 ps=39.18
+xrkda skda vss vss sky130_fd_pr__res_high_po w=0.43 l=7.6
+xkdb dumpb nb skdb vss sky130_fd_pr__nfet_01v8_lvt w=19.3 l=4 ad=5.597 as=5.597 pd=39.18 ps=39.18
+xrkdb skdb vss vss sky130_fd_pr__res_high_po w=0.43 l=7.6
 
 * REGULATED CASCODES
 * One booster each. Its Vgs sets the bus voltage, hence the low-VT, wide device.
-* The ladder capacitance puts the bus pole near 35 MHz, so each booster output
-* carries about 100 fF to bring its crossover down to 16 MHz for 60 degrees.
+* The booster's input noise sits on the bus and drives current through the ladder,
+* so each booster runs at 3 uA, with W and the MIM scaled by three to hold its Vgs
+* and phase margin. A wider booster loads the bus and lifts the transconductance
+* near 10 MHz (1.3 dB of high-pass gain at 5 uA), so the current stops at 3 uA.
 xcp outp bg busp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
-xbp bo busp vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; Vgs near 0.35 V at 1 uA
-xlbp bo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, light drain
-xcbp bo vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbp bo busp vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 ; Vgs near 0.35 V at 3 uA
+xlbp bo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA, low gm/Id and light drain
+xcbp bo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 300 fF
 
 xcn outn gn busn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
-xbn gn busn vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xlbn gn pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, light drain
-xcbn gn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbn gn busn vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xlbn gn pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
+xcbn gn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 xcda vdd gda dumpa vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
-xbda gda dumpa vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xlbda gda pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, light drain
-xcbda gda vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbda gda dumpa vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xlbda gda pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
+xcbda gda vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 xcdb vdd gdb dumpb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
-xbdb gdb dumpb vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xlbdb gdb pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, light drain
-xcbdb gdb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbdb gdb dumpb vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xlbdb gdb pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
+xcbdb gdb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * PMOS LOADS
 * Half a unit each, 5 uA at tt.
-xrlp vdd lp vss sky130_fd_pr__res_high_po w=0.69 l=34.5
+xrlp vdd lp vss sky130_fd_pr__res_high_po w=0.69 l=55.2
 xlp cp ib lp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xclp outp vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; low Vsg leaves the load 0.19 V at ss_cold
-xrln vdd ln vss sky130_fd_pr__res_high_po w=0.69 l=34.5
+xrln vdd ln vss sky130_fd_pr__res_high_po w=0.69 l=55.2
 xln cn ib ln vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xcln outn vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; low Vsg leaves the load 0.19 V at ss_cold
 
@@ -101,16 +108,18 @@ xcln outn vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=8
 * outputs keeps the sense drains off the output resistance. The reference halves go
 * to the dump buses, so every pair device works at the same drain voltage. All pair
 * devices are one small unit, which keeps the sense gates light on the shared
-* high-pass node and G_cm near 16 uS for margin in the three-cell loop.
-xrta vdd ta vss sky130_fd_pr__res_high_po w=0.69 l=34.5
-xta sa ib ta vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 5 uA
-xsap busp senp sa vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 1.25 uA each unit
+* high-pass node. The tails carry 2.5 uA, which halves the sense noise steered
+* into the buses and leaves G_cm near 8 uS. With 1.25 uA tails the output common
+* mode moved 30 to 40 mV at ss_hot.
+xrta vdd ta vss sky130_fd_pr__res_high_po w=0.69 l=110.4
+xta sa ib ta vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.5 uA
+xsap busp senp sa vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 0.63 uA each unit
 xsan busn senp sa vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsar1 dumpa vcm sa vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsar2 dumpb vcm sa vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-xrtb vdd tb vss sky130_fd_pr__res_high_po w=0.69 l=34.5
-xtb sb ib tb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 5 uA
+xrtb vdd tb vss sky130_fd_pr__res_high_po w=0.69 l=110.4
+xtb sb ib tb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.5 uA
 xsbp busp senn sb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsbn busn senn sb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsbr1 dumpa vcm sb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58

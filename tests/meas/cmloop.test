@@ -220,7 +220,8 @@ test cmloop_prints_four_margins {
     set folder [scratch_folder]
     write_loops $folder
     set figures [post_figures cmloop $folder]
-    expect_equal names [dict keys $figures] {pm_hp_deg pm_bp_deg pm_lp_deg pm_bus_deg}
+    expect_equal names [dict keys $figures] {cm_offset_mv pm_hp_deg pm_bp_deg pm_lp_deg pm_bus_deg}
+    expect_close cm_offset [dict get $figures cm_offset_mv] 0.0 1e-9
     foreach loop {hp bp lp bus_bp} {
         set name [expr {$loop eq "bus_bp" ? "bus" : $loop}]
         expect_close pm_$name [dict get $figures pm_${name}_deg] \
@@ -245,7 +246,7 @@ test cmloop_missing_loop_loses_only_its_figure {
     set result [run_post cmloop $folder]
     expect_equal code [dict get $result code] 0
     set names [lmap line [split [dict get $result out] \n] {lindex $line 0}]
-    expect_equal names $names {pm_hp_deg pm_lp_deg}
+    expect_equal names $names {cm_offset_mv pm_hp_deg pm_lp_deg}
     set reasons [split [dict get $result err] \n]
     expect_equal reasons [llength $reasons] 2
     if {![string match "*pm_bp_deg*not a number*" [lindex $reasons 0]]
@@ -260,17 +261,39 @@ test cmloop_fails_on_bad_input {
         write_text [file join $folder loop_$loop.dat] ""
     }
     write_op $folder
-    expect_post_fails cmloop $folder "*pm_hp_deg*empty*"
-
-    set folder [scratch_folder]
-    write_loops $folder
-    write_op $folder {hpn 0.7}
-    expect_post_fails cmloop $folder "*hp common mode*"
+    set result [run_post cmloop $folder]
+    expect_equal "empty loops print the offset alone" [dict get $result out] "cm_offset_mv = 0"
+    if {![string match "*pm_hp_deg*empty*" [dict get $result err]]} {
+        error "reasons '[dict get $result err]'"
+    }
 
     set folder [scratch_folder]
     write_loops $folder
     file delete [file join $folder op.dat]
     expect_post_fails cmloop $folder "*op.dat: missing*"
+
+    set folder [scratch_folder]
+    write_loops $folder
+    corrupt_field [file join $folder op.dat] 1 2 x
+    expect_post_fails cmloop $folder "*not a number*"
+}
+
+# A common mode off vcm withholds the margins but prints the offset, the
+# worst pair in either place
+test cmloop_offset_withholds_margins {
+    foreach {overrides worst} {{hpn 0.7} 95.0 {lpp 0.55 hpn 0.66} 165.0 {lpp 0.8 hpn 0.6} 145.0} {
+        set folder [scratch_folder]
+        write_loops $folder
+        write_op $folder $overrides
+        set result [run_post cmloop $folder]
+        expect_equal code [dict get $result code] 0
+        set figures [dict create {*}[string map {= {}} [dict get $result out]]]
+        expect_equal names [dict keys $figures] cm_offset_mv
+        expect_close "cm_offset $overrides" [dict get $figures cm_offset_mv] $worst 1e-6
+        if {![string match "*margins withheld*common mode*" [dict get $result err]]} {
+            error "reasons '[dict get $result err]'"
+        }
+    }
 }
 
 # The deck's loop: gm1 r1 = 10 with its pole at 1 kHz, then gm2 into

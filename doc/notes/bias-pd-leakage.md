@@ -20,4 +20,5 @@ Both PMOS devices were lengthened to 0.5 um. The switch was then widened to 16 u
 | ff, 1.98 V, 125 C, before | 1.23 uA |
 | ff, 1.98 V, 125 C, after | 0.047 uA |
 
-The remaining 47 nA is the off current of the lvt PMOS that feeds VCN, flowing into the VCN clamp.
+The remaining 47 nA was the off current of the lvt PMOS that fed VCN, flowing into the VCN clamp. VCN was later
+removed from the block, because the transconductor has no cascode that uses it.

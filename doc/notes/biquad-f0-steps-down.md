@@ -1,0 +1,22 @@
+# Biquad: pole frequency steps down at high codes
+
+## Failure
+
+The sweep bench at tt on the schematic found five codes whose pole frequency is below that of the code below:
+192, 208, 224, 240 and 248 (the steps 191 to 192 and 223 to 224 read 3.437 to 3.427 MHz and 4.068 to
+4.047 MHz on the finer resp grid). One transconductor alone, swept at DC over all 256 codes, has no backward
+step and a smallest step of 0.68 LSB.
+
+## Cause
+
+At DC each divider bus sits at about 130 Ohm, under 1 % of the ladder's R. The booster loops are compensated
+for 60 degrees at about 16 MHz, so on a scratch bench of one transconductor at tt the bus impedance rose to
+0.4 kOhm at 1 MHz and 1.9 kOhm at 5 MHz, 2 to 11 % of R. The design review's nodal solve of the ladder already
+gives 8 backward steps at 2 %. The ladder's own delay (see the note on Q rising with code) adds a
+code-dependent phase on top.
+
+## Status
+
+Open. The monotonic row fails at tt above code 191. A faster bus (lower ladder capacitance on the bus or more
+cascode current) or a higher ladder R relative to the bus impedance are the candidates, together with the Q
+fix.
