@@ -96,3 +96,26 @@ fixed as below, and no limit of the specification was changed.
      - threatens monotonic_mismatch
      - The smallest nominal step is budgeted at 3.5 sigma of its mismatch, about 0.6 LSB.
      - code_min_step, with code_steps and monotonic_mismatch
+
+Status after the first transistor cut
+-------------------------------------
+
+The figures are from the sign-off run on the schematic netlists. What is still open is also on the open list.
+
+- R-1: pole_1mhz is met at every corner, 0.683 MHz at ss_hot to 1.266 MHz at ff_cold. The PTAT reference
+  holds gm, but gm·Rs came out near 1.9 rather than 3, and ss_hot has only 3 % of margin.
+- R-2: the codes bench finds no backward DC step at any corner, but the smallest step is 0.53 LSB at ff_cold.
+  In the filter the bus impedance rises with frequency, and the f0 sweep finds 4 backward codes at tt and 5 at
+  ss_cold, all above 4 MHz. Open.
+- R-3: noise is met at tt (383 uV), ss_cold and ff_cold, and missed at ss_hot (479 uV) after fifteen
+  recorded attempts. Open.
+- R-4: every common-mode loop is above 62 degrees loaded and 47 degrees unloaded.
+- R-5 and R-10: with 4.2 kOhm lead resistors and the Q code at 61, Q is 1.90, 2.00 and 2.21 at the codes for
+  110 kHz, 1 MHz and 3 MHz at tt. ss_hot reads 2.55 and 4.11 at the last two. Open.
+- R-6: the kick bench and the list of stable Q codes are not built yet. Open.
+- R-7: pd_current is 0.42 uA at ff, 125 C.
+- R-8: the measurement tests cover the operating-point check, and a run of power, wake and thd with IREF at
+  zero prints no figure.
+- R-9: span_high is met at every corner, 3.56 MHz at ss_hot.
+- R-11: covered by the unloaded rows, 47.1 degrees at worst (ss_hot).
+- R-12: code_min_step is met at tt, ss_hot and ss_cold and missed at ff_cold. Open.

@@ -8,5 +8,5 @@ set ylabel "pole frequency (Hz)"
 set xrange [0:256]
 set grid
 set key top left
-set title "Pole frequency over the frequency word, Q = 70, tt, schematic"
+set title "Pole frequency over the frequency word, Q = 61, tt, schematic"
 plot data every ::1 using 1:2 with points pt 7 ps 0.4 title "f0"

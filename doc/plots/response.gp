@@ -8,7 +8,7 @@ set ylabel "gain (dB)"
 set yrange [-40:10]
 set grid
 set key bottom left
-set title "KHN biquad response, F = 55, Q = 70, tt, schematic"
+set title "KHN biquad response, F = 55, Q = 61, tt, schematic"
 plot data every ::1 using 1:2 with lines lw 2 title "low-pass", \
      data every ::1 using 1:4 with lines lw 2 title "band-pass", \
      data every ::1 using 1:6 with lines lw 2 title "high-pass"

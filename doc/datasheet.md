@@ -29,18 +29,19 @@ named with it.
 
 The pole frequency follows f0 = sqrt(G2·R/2)·(F/256)·G_u/(2π·C_n), where G_u is the full-scale
 transconductance of one transconductor and C_n the whole integrating node (about 3.35 pF with its loads). The
-pole Q follows Q = (128/N_Q)/sqrt(G2·R/2), less the rise from excess phase. The gains are 0 dB for the
+pole Q follows Q = (128/N_Q)/sqrt(G2·R/2), changed by the integrators' excess phase and by the lead of the
+4.2 kOhm resistor in series with each MIM, which is why the Q = 2 code is 61 rather than 64. The gains are 0 dB for the
 low-pass and high-pass outputs and Q for the band-pass peak.
 
 | Setting | Code | Note |
 |---|---|---|
-| f0 = 1 MHz | F = 55 | chosen at tt from the resp bench (0.98 MHz) |
-| Q = 2 | Q = 70 | chosen at tt from the resp bench at F = 55 (1.996) |
-| f0 = 110 kHz | F = 6 | nominal 18 kHz per step |
-| f0 = 3 MHz | F = 167 | nominal 18 kHz per step |
+| f0 = 1 MHz | F = 55 | chosen at tt from the resp bench (1.002 MHz) |
+| Q = 2 | Q = 61 | chosen at tt from the resp bench at F = 55 (1.999) |
+| f0 = 110 kHz | F = 6 | 117 kHz at tt (resp bench) |
+| f0 = 3 MHz | F = 167 | 3.14 MHz at tt (resp bench) |
 
-The Q codes that keep the filter stable at F = 255 have not been characterized yet. Until they are, codes
-above the 1 MHz code should be used with care, because Q rises with F (see Results).
+The Q codes that keep the filter stable at F = 255 have not been characterized yet. Q rises with F above
+3 MHz (2.75 at F = 247 with Q = 61 at tt), so codes in that range should be used with care until they are.
 
 Power-down shorts IREF to VSS, opens the VCM divider and clamps every bias gate. The outputs drift towards VDD
 while the macro is off. The wake-up time below is measured from the release of PD with a DC input until every
@@ -48,7 +49,40 @@ output stays within 1 % of the settled low-pass output.
 
 ## Results
 
-RESULTS_BY_CORNER
+The figures below come from one `signoff run signoff/khn_biquad.toml` of this revision on the schematic
+netlists (kit models, no extraction). The f0 sweeps at ss_hot and ff_cold took longer than that run's
+30-minute limit per simulation, so their two entries come from `signoff sim` of the sweep bench at those
+corners with the 90-minute limit that the configuration now sets. Missed limits are marked and are on
+the open list.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| f0 at F = 55 (MHz) | 0.98 to 1.02 at tt, 0.663 to 1.323 | 1.002 | 0.683 | 0.803 | 1.266 |
+| Q at F = 55, Q = 61 | 1.6 to 2.4 | 2.00 | 2.55 (missed) | 1.99 | 1.76 |
+| Q at F = 6 (110 kHz) | 1.6 to 2.4 | 1.90 | 2.09 | 1.93 | 1.74 |
+| Q at F = 167 (3 MHz) | 1.6 to 2.4 | 2.21 | 4.11 (missed) | 1.94 | 2.23 |
+| gain error, LP, HP and BP peak (dB) | 1 at tt, 2 | 0.58 | 1.85 | 0.28 | 1.38 |
+| LP THD, 100 mVpp at 100 kHz (dBc) | -40 (stretch -46) | -77.6 | -51.3 | -69.4 | -77.8 |
+| LP noise, 1 kHz to 10 MHz (uV rms) | 400 | 383 | 479 (missed) | 317 | 379 |
+| CM loop margin, HP node (deg) | 45 | 65.3 | 62.1 | 67.9 | 64.9 |
+| CM loop margin, HP node, pins unloaded (deg) | 45 | 48.6 | 47.1 | 57.0 | 49.4 |
+| CM loop margin, BP and LP nodes (deg) | 45 | 91.3 | 92.2 | 91.5 | 90.5 |
+| bus booster loop margin (deg) | 45 | 59.1 | 60.5 | 60.4 | 57.2 |
+| output CM distance from VCM (mV) | 50 | 1.1 | 16.2 | 11.5 | 10.1 |
+| wake-up time from PD release (us) | 8 | 4.79 | 6.62 | 6.01 | 5.24 |
+| supply power in operation (mW) | 1.2 at tt | 0.874 | | | |
+| supply current in power-down (uA) | 10 at ff, 125 C | | | | 0.417 at 125 C |
+| backward DC steps, one transconductor | 0 | 0 | 0 | 0 | 0 |
+| smallest DC step, one transconductor (LSB) | 0.6 | 0.70 | 0.80 | 0.77 | 0.53 (missed) |
+| lowest and highest f0 over F (kHz, MHz) | 110, 3 | 24.7, 5.37 | 15.6, 3.56 | 18.6, 4.24 | 35.9, 6.68 |
+| backward f0 steps over F | 0 | 4 (missed) | 3 (missed) | 5 (missed) | 20 (missed) |
+
+Over ten fixed-seed mismatch samples at tt, Q at F = 55 ranges from 1.77 to 2.20 and THD from -72.0 to
+-52.7 dBc. The f0 sweep fails in every mismatch sample at F = 1, whose low-pass phase has not fallen by
+90 degrees at the end of that code's frequency sweep, so the backward-step count over mismatch is not measured.
+
+The wake-up time is 4.8 us at tt and 6.6 us at worst (ss_hot), from the release of PD with a 100 mV DC input
+at F = 55 and Q = 61 until every output stays within 1 % of the settled low-pass output.
 
 ## Plots
 

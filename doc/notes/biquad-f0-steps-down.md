@@ -17,6 +17,10 @@ code-dependent phase on top.
 
 ## Status
 
-Open. The monotonic row fails at tt above code 191. A faster bus (lower ladder capacitance on the bus or more
-cascode current) or a higher ladder R relative to the bus impedance are the candidates, together with the Q
-fix.
+Open. With the 4.2 kOhm lead resistors and the Q code at 61 (see the note on Q rising with code) the sweep at tt
+on the schematic finds four backward codes, 225, 233, 241 and 249, all above 4.38 MHz and each below 0.4 %. The other
+corners find 3 (ss_hot), 5 (ss_cold) and 20 (ff_cold), all above 3.5 MHz. The monotonic row counts every
+code, so it is still missed. A faster bus (lower ladder capacitance on the bus, or
+more cascode current) or a higher ladder R relative to the bus impedance are the candidates. The noise work
+showed that a higher ladder R alone costs transconductance at the folding node (see the transconductor noise
+note).

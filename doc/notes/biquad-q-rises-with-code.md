@@ -2,7 +2,7 @@
 
 ## Failure
 
-With the Q word at the Q = 2 code (70), Q is 1.996 at the 1 MHz code (F = 55) at tt, but it grows with F and
+With the Q word at the Q = 2 code of the first cut (70), Q is 1.996 at the 1 MHz code (F = 55) at tt, but it grows with F and
 depends on which bits are set. The resp bench at tt on the schematic gave:
 
 | F | f0 | Q |
@@ -23,11 +23,23 @@ Each integrator's transconductance lags by the RC delay of the R-2R ladder and t
 for the lower bits passes through more ladder sections, so a code with many low bits set (191, 223) lags more
 than the next code with only high bits set (192, 224). The 2 kOhm lead resistor in series with each MIM adds a
 lead that grows with f0, which the Q code absorbs at 1 MHz, but it can't follow a lag that depends on the code.
-At 110 kHz the lag is negligible and the lead still acts, so Q falls below 2.
+At 110 kHz both the lag and the lead are negligible, so Q falls to about what the code alone gives (128/70 = 1.83,
+less the integrators' losses), below 2.
+
+## Fix
+
+The lead resistor was raised from 2 kOhm (l=5) to 4.2 kOhm (l=12), which moves its zero from 26 MHz to 13 MHz,
+so the lead at 3 MHz cancels most of the extra lag there. Q at 1 MHz then fell below 2, and the Q code for Q = 2
+moved from 70 to 61. The resp bench at tt on the schematic, with the lower-noise transconductor, gave:
+
+| Lead resistor, Q code | Q at F = 6 | Q at F = 55 | Q at F = 167 | Q at F = 247 |
+|---|---|---|---|---|
+| 2 kOhm, 70 | 1.71 | 2.03 | 4.01 | no crossing (sweep) |
+| 4.2 kOhm, 70 | 1.68 | 1.76 | 1.87 | 2.09 |
+| 4.2 kOhm, 61 | 1.90 | 2.00 | 2.21 | 2.75 |
 
 ## Status
 
-Open. The q2_3mhz row (the code for 3 MHz) is missed and q2_110k passes at tt with little margin. A shorter
-ladder unit (the delay scales with L squared) or a ladder built to be driven from its far end for the low bits
-are the candidates. A shorter unit raises the bus impedance relative to the ladder, which costs monotonicity, so
-both must be rerun together.
+Met at tt for the codes of 110 kHz, 1 MHz and 3 MHz. The spread over the corners is in the sign-off table. The
+lag still depends on the bits that are set, so Q keeps rising above 3 MHz, and the Q codes that stay stable at
+F = 255 are not characterized yet.
