@@ -39,7 +39,7 @@ the datasheet explains.
 | backward f0 steps over F | 0 | 4 | 20 (ff_cold) | missed |
 | model f0 against transistors | 5 % | | | not built |
 
-The macro's pins, the design and the figures at every corner are in the datasheet (doc/datasheet.md).
+The macro's pins, the design and the figures at every corner are in the datasheet, under doc/.
 
 ## Using the repository
 
