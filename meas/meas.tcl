@@ -251,7 +251,6 @@ proc meas::check_op_file {directory} {
 # in mV. The common-mode loop bench prints it as a figure of its own, so a
 # broken loop reads as a failed row even though its margins are withheld.
 proc meas::cm_offset {table} {
-    set name [dict get $table name]
     set vcm [lindex [column $table vcm] 0]
     set worst {}
     foreach {positive negative} {hpp hpn bpp bpn lpp lpn} {
