@@ -5,7 +5,8 @@ vdd vdd 0 {vdd}
 vsp sp 0 dc {vicm}
 vsn sn 0 dc {vicm}
 vpd pds 0 0
-xb sp sn pds vdd hpp hpn bpp bpn lpp lpn shp shn sbp sbn slp sln bohp bghp bobp bgbp bolp bglp khn_bench_open
+xb sp sn pds vdd hpp hpn bpp bpn lpp lpn shp shn sbp sbn slp sln bohp bghp bobp bgbp bolp bglp
++ dohp dohp dobp dobp dolp dolp khn_bench_open
 
 * TIAN PROBES
 * common-mode loops: both sense paths of a node broken together and driven alike

@@ -1,4 +1,4 @@
-.subckt khn_ota inp inn outp outn senp senn bo bg vcm ib vcp pd b7 b6 b5 b4 b3 b2 b1 b0 vdd vss
+.subckt khn_ota inp inn outp outn senp senn bo bg dbo dbg vcm ib vcp pd b7 b6 b5 b4 b3 b2 b1 b0 vdd vss
 
 * PMOS BIAS
 * The ib pin is the reference diode. One PMOS unit is pfet_01v8_lvt W=40 L=2.5 over
@@ -88,10 +88,10 @@ xbda gda dumpa vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 p
 xlbda gda pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
 xcbda gda vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-xcdb vdd gdb dumpb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
-xbdb gdb dumpb vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58
-xlbdb gdb pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
-xcbdb gdb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcdb vdd dbg dumpb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
+xbdb dbo dumpb vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xlbdb dbo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
+xcbdb dbo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * PMOS LOADS
 * Half a unit each, 5 uA at tt.
@@ -153,5 +153,5 @@ xqnb nb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 xqbo bo pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xqgn gn pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xqgda gda pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xqgdb gdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xqgdb dbo pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends khn_ota
