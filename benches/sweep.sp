@@ -7,10 +7,10 @@ vsn sn 0 dc {vicm} ac 0.5 180
 vpd pds 0 0
 xb sp sn pds vdd khn_bench
 
-* Outputs sit at VCM and divider buses near 0.35 V. With this guess the operating point of each code converges in a few
-* Newton steps, where from scratch it needs gmin stepping and five times the time.
-.nodeset v(xb.hpp)={vicm} v(xb.hpn)={vicm} v(xb.bpp)={vicm} v(xb.bpn)={vicm} v(xb.lpp)={vicm} v(xb.lpn)={vicm}
-+ v(xb.xdut.xfilter.xgm1.busp)=0.35 v(xb.xdut.xfilter.xgm1.busn)=0.35 v(xb.xdut.xfilter.xgm1.dumpa)=0.35 v(xb.xdut.xfilter.xgm1.dumpb)=0.35 v(xb.xdut.xfilter.xgm2.busp)=0.35 v(xb.xdut.xfilter.xgm2.busn)=0.35 v(xb.xdut.xfilter.xgm2.dumpa)=0.35 v(xb.xdut.xfilter.xgm2.dumpb)=0.35 v(xb.xdut.xfilter.xgm3.busp)=0.35 v(xb.xdut.xfilter.xgm3.busn)=0.35 v(xb.xdut.xfilter.xgm3.dumpa)=0.35 v(xb.xdut.xfilter.xgm3.dumpb)=0.35 v(xb.xdut.xfilter.xgm4.busp)=0.35 v(xb.xdut.xfilter.xgm4.busn)=0.35 v(xb.xdut.xfilter.xgm4.dumpa)=0.35 v(xb.xdut.xfilter.xgm4.dumpb)=0.35 v(xb.xdut.xfilter.xgm5.busp)=0.35 v(xb.xdut.xfilter.xgm5.busn)=0.35 v(xb.xdut.xfilter.xgm5.dumpa)=0.35 v(xb.xdut.xfilter.xgm5.dumpb)=0.35
+* Each code's operating point is solved from scratch, because ngspice starts every analysis from its junction
+* guesses. The ladder devices all sit at zero Vds, where plain Newton steps swing the ladder nodes by kilovolts,
+* so the direct attempt fails at three corners out of four and only costs time. Go straight to gmin stepping.
+.options noopiter
 
 .control
 set num_threads=1
