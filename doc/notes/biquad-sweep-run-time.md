@@ -1,0 +1,38 @@
+# Biquad: the frequency sweep ran for 20 to 40 minutes a corner
+
+## Failure
+
+The sweep bench solves one operating point and one short AC sweep for each of the 255 codes. In the sign-off
+run of the first cut it took 1284 s of CPU at tt, 2160 s at ss_hot, 2530 s at ff_cold and 1345 to 1665 s for
+each mismatch sample, 86 % of the whole run. Every code fell back to dynamic gmin stepping, except at ss_cold.
+
+## Cause
+
+ngspice starts every analysis from its junction guesses, not from the last solution, so each code's `ac`
+solves its operating point from scratch. With the code word altered in place nothing else can be carried over.
+
+- The plain Newton attempt fails because every ladder device sits at zero Vds, where the drain and source
+  swap from one iteration to the next. With gmin and source stepping turned off at ff_cold, the
+  non-convergence dump showed the ladder nodes of several transconductors at −31 kV to +3.9 kV.
+- The bench's guess of 0.35 V on the divider buses made it worse. The buses sit at 0.29 V (ss_hot) to 0.43 V
+  (ss_cold), and a guess that far off still failed, and then made each gmin-stepping solve slower.
+- A full guess taken from the operating point of the same corner converges in about 10 iterations for every
+  code, because the code changes no DC voltage outside the ladder switches. The margin is small, though.
+  Moving the bias line of the current sources by 50 mV, or the buses from 0.386 V to 0.35 V, at ff_cold
+  sent every code back to gmin stepping. A guess that holds at every corner, mismatch sample and extracted
+  netlist cannot be written as fixed numbers, so none is used.
+
+## Fix
+
+The bench drops the guess and sets `noopiter`, which skips the plain Newton attempt and goes straight to gmin
+stepping. Whole sweeps at ff_cold, run by ngspice on the deck that `signoff sim` wrote, with one thread and
+six to seven other simulations on the machine:
+
+| Deck | CPU (user + sys) |
+|---|---|
+| bus guess, as before | 537 s |
+| no guess | 280 s |
+| no guess, `noopiter` | 205 s |
+
+The sweep at tt with the new deck gives the same figures as before (fp_min 24.69 kHz, fp_max 5.375 MHz, four
+backward codes). The CPU time of every bench in CI is in the sign-off log of each landing.
