@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := resp noise thd power wake
 
-.PHONY: all sim check test signoff lock plots clean
+.PHONY: all sim check test signoff lock plots crossings clean
 
 all:
 
@@ -28,6 +28,11 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# CROSSINGS
+# the shortest bench of each block where the specified ranges cross, outside CI; misses go to signoff/pending
+crossings:
+	$(SIGNOFF) sim crossings/khn_biquad.toml resp --corner ff_hot_low,ss_fast_rc,ff_slow_rc --samples 0 -j 3 --out build/crossings
 
 # LOCKED LIMITS
 # run by hand when the locked limits change; the sign-off compares the copies itself
