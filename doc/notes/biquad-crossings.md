@@ -19,7 +19,7 @@ code is out of its 1.6 to 2.4 band at ff_hot_low and ss_fast_rc, and Q at the 3 
 
 ## Cause
 
-The same excess phase of the integrators as at ss_hot (see the notes on excess phase and on Q rising with
+Not traced device by device. The pattern fits the excess phase of the integrators seen at ss_hot (see the notes on excess phase and on Q rising with
 code). It grows where the supply is low and the devices are hot or slow, and the phase lead of the MIM lead
 resistors shrinks where the passives are fast. At ff_slow_rc the lead gives too much phase lead and Q falls.
 
