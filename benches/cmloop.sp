@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 vsp sp 0 dc {vicm}
 vsn sn 0 dc {vicm}
 vpd pds 0 0
-xb sp sn pds vdd hpp hpn bpp bpn lpp lpn shp shn sbp sbn slp sln bohp bghp bobp bgbp bolp bglp
-+ dohp dohp dobp dobp dolp dolp khn_bench_open
+xb sp sn pds vdd hpp hpn bpp bpn lpp lpn shp shn sbp sbn slp sln bout1 gout1 bout4 gout4 bout5 gout5
++ bdump1 gdump1 bdump4 gdump4 bdump5 gdump5 khn_bench_open
 
 * TIAN PROBES
 * common-mode loops: both sense paths of a node broken together and driven alike
@@ -22,13 +22,22 @@ vtlpp lpp slp dc 0 ac 0
 vtlpn lpn sln dc 0 ac 0
 itlpp 0 slp dc 0 ac 0
 itlpn 0 sln dc 0 ac 0
-* output-bus boosters of Gm1, Gm4 and Gm5
-vtbush bohp bghp dc 0 ac 0
-itbush 0 bghp dc 0 ac 0
-vtbusb bobp bgbp dc 0 ac 0
-itbusb 0 bgbp dc 0 ac 0
-vtbusl bolp bglp dc 0 ac 0
-itbusl 0 bglp dc 0 ac 0
+
+* Bus boosters of Gm1, Gm4 and Gm5, each broken between its output and the
+* cascode gate. The busn and dumpa boosters mirror busp and dumpb, so one of
+* each kind is probed.
+vtout1 bout1 gout1 dc 0 ac 0
+itout1 0 gout1 dc 0 ac 0
+vtdump1 bdump1 gdump1 dc 0 ac 0
+itdump1 0 gdump1 dc 0 ac 0
+vtout4 bout4 gout4 dc 0 ac 0
+itout4 0 gout4 dc 0 ac 0
+vtdump4 bdump4 gdump4 dc 0 ac 0
+itdump4 0 gdump4 dc 0 ac 0
+vtout5 bout5 gout5 dc 0 ac 0
+itout5 0 gout5 dc 0 ac 0
+vtdump5 bdump5 gdump5 dc 0 ac 0
+itdump5 0 gdump5 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -37,52 +46,15 @@ set wr_singlescale
 
 op
 wrdata op.dat xb.vcm hpp hpn bpp bpn lpp lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
+let supply = v(vdd)
+set supply = $&supply
 
-* one pair of runs per loop: voltage injection, then current injection
-foreach loop hp bp lp bush busb busl
-  strcmp other $loop hp
-  if $other = 0
-    set probe = hpp
-    set sense = shp
-    set sources = ( vthpp vthpn ithpp ithpn )
-    set file = loop_hp.dat
-  end
-  strcmp other $loop bp
-  if $other = 0
-    set probe = bpp
-    set sense = sbp
-    set sources = ( vtbpp vtbpn itbpp itbpn )
-    set file = loop_bp.dat
-  end
-  strcmp other $loop lp
-  if $other = 0
-    set probe = lpp
-    set sense = slp
-    set sources = ( vtlpp vtlpn itlpp itlpn )
-    set file = loop_lp.dat
-  end
-  strcmp other $loop bush
-  if $other = 0
-    set probe = bush
-    set sense = bghp
-    set sources = ( vtbush vtbush itbush itbush )
-    set file = loop_bus_hp.dat
-  end
-  strcmp other $loop busb
-  if $other = 0
-    set probe = busb
-    set sense = bgbp
-    set sources = ( vtbusb vtbusb itbusb itbusb )
-    set file = loop_bus_bp.dat
-  end
-  strcmp other $loop busl
-  if $other = 0
-    set probe = busl
-    set sense = bglp
-    set sources = ( vtbusl vtbusl itbusl itbusl )
-    set file = loop_bus_lp.dat
-  end
-
+* COMMON-MODE LOOPS
+* at the bench code, one pair of runs per node: voltage injection, then current injection
+foreach node h b l
+  set probe = {$node}pp
+  set sense = s{$node}p
+  set sources = ( vt{$node}pp vt{$node}pn it{$node}pp it{$node}pn )
   alter @$sources[1][acmag] = 1
   alter @$sources[2][acmag] = 1
   ac dec 20 1k 1g
@@ -103,7 +75,44 @@ foreach loop hp bp lp bush busb busl
   let v2_im = imag(v($sense))
   let i2_re = real(vt{$probe}#branch)
   let i2_im = imag(vt{$probe}#branch)
-  wrdata $file v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im
+  wrdata loop_{$node}p.dat v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im
+end
+
+* BUS BOOSTER LOOPS
+* At F = 0 every leg of Gm4 and Gm5 hangs on the dump bus, at F = 255 on the output bus.
+foreach code 0 255
+  foreach bit 0 1 2 3 4 5 6 7
+    let level = (floor($code/2^$bit) - 2*floor($code/2^($bit+1)))*$supply
+    alter @v.xb.xdrive.vf{$bit}[dc] = $&level
+  end
+  alter @v.xb.xdrive.vfcode[dc] = $code
+  op
+  wrdata op_f{$code}.dat xb.vcm hpp hpn bpp bpn lpp lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
+
+  foreach gm 1 4 5
+    foreach bus out dump
+      set probe = {$bus}{$gm}
+      set sense = g{$probe}
+      set sources = ( vt{$probe} it{$probe} )
+      alter @$sources[1][acmag] = 1
+      ac dec 20 1k 1g
+      set voltage_run = $curplot
+      alter @$sources[1][acmag] = 0
+      alter @$sources[2][acmag] = 1
+      ac dec 20 1k 1g
+      alter @$sources[2][acmag] = 0
+
+      let v1_re = real({$voltage_run}.v($sense))
+      let v1_im = imag({$voltage_run}.v($sense))
+      let i1_re = real({$voltage_run}.vt{$probe}#branch)
+      let i1_im = imag({$voltage_run}.vt{$probe}#branch)
+      let v2_re = real(v($sense))
+      let v2_im = imag(v($sense))
+      let i2_re = real(vt{$probe}#branch)
+      let i2_im = imag(vt{$probe}#branch)
+      wrdata loop_gm{$gm}_{$bus}_f{$code}.dat v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im
+    end
+  end
 end
 .endc
 .end

@@ -700,8 +700,10 @@ proc meas::loop_margin {path} {
 }
 
 # A missing or bad loop file loses only its own figure. The failures come
-# back as a second list. The bus figure is the worst of the three probed
-# boosters, one transconductor on each node, so it needs all three files.
+# back as a second list. The bus figure is the worst booster loop, an
+# output-bus and a dump-bus booster of Gm1, Gm4 and Gm5 at F = 0 and 255,
+# so it needs all twelve. Each code has its own operating point, checked
+# like the one at the bench code.
 proc meas::bench_cmloop {directory} {
     set op [read_table [file join $directory op.dat]]
     set figures [list cm_offset_mv [cm_offset $op]]
@@ -709,15 +711,37 @@ proc meas::bench_cmloop {directory} {
     if {[catch {check_operating_point $op} reason]} {
         return [list $figures [list "loop margins withheld: $reason"]]
     }
-    foreach loop {hp bp lp bus} {
-        set files [expr {$loop eq "bus" ? {loop_bus_hp.dat loop_bus_bp.dat loop_bus_lp.dat} : "loop_$loop.dat"}]
-        if {[catch {
-            tcl::mathfunc::min {*}[lmap file $files {loop_margin [file join $directory $file]}]
-        } margin]} {
+
+    # common-mode loops
+    foreach loop {hp bp lp} {
+        if {[catch {loop_margin [file join $directory loop_$loop.dat]} margin]} {
             lappend failures "pm_${loop}_deg: $margin"
         } else {
             lappend figures pm_${loop}_deg $margin
         }
+    }
+
+    # bus boosters
+    set boosters {}
+    foreach code {0 255} {
+        if {[catch {check_operating_point [read_table [file join $directory op_f$code.dat]]} reason]} {
+            lappend failures "booster margins at F = $code withheld: $reason"
+            continue
+        }
+        foreach loop {gm1_out gm1_dump gm4_out gm4_dump gm5_out gm5_dump} {
+            set name ${loop}_f$code
+            if {[catch {loop_margin [file join $directory loop_$name.dat]} margin]} {
+                lappend failures "pm_${name}_deg: $margin"
+            } else {
+                lappend figures pm_${name}_deg $margin
+                lappend boosters $margin
+            }
+        }
+    }
+    if {[llength $boosters] == 12} {
+        lappend figures pm_bus_deg [tcl::mathfunc::min {*}$boosters]
+    } else {
+        lappend failures "pm_bus_deg: [llength $boosters] of the 12 booster loops measured"
     }
     return [list $figures $failures]
 }

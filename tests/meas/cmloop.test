@@ -206,64 +206,145 @@ test loop_fails_without_crossing {
     expect_error "*never reaches 0 dB*" {meas::loop_margin $path}
 }
 
-set loop_poles {hp {1e3 100e3} bp {1e3 300e3} lp {1e3 30e3} bus_hp {1e3 3e6} bus_bp {1e3 1e6} bus_lp {1e3 2e6}}
+set loop_poles {
+    hp {1e3 100e3} bp {1e3 300e3} lp {1e3 30e3}
+    gm1_out_f0 {1e3 3e6} gm1_dump_f0 {1e3 1.5e6} gm4_out_f0 {1e3 1e6}
+    gm4_dump_f0 {1e3 700e3} gm5_out_f0 {1e3 550e3} gm5_dump_f0 {1e3 450e3}
+    gm1_out_f255 {1e3 370e3} gm1_dump_f255 {1e3 310e3} gm4_out_f255 {1e3 260e3}
+    gm4_dump_f255 {1e3 220e3} gm5_out_f255 {1e3 190e3} gm5_dump_f255 {1e3 160e3}
+}
+
+set booster_loops {
+    gm1_out_f0 gm1_dump_f0 gm4_out_f0 gm4_dump_f0 gm5_out_f0 gm5_dump_f0
+    gm1_out_f255 gm1_dump_f255 gm4_out_f255 gm4_dump_f255 gm5_out_f255 gm5_dump_f255
+}
 
 proc write_loops {folder {poles {}}} {
     write_op $folder
+    foreach code {0 255} {
+        file copy -force [file join $folder op.dat] [file join $folder op_f$code.dat]
+    }
     set freqs [log_grid 10 100e6 20]
     foreach {loop pair} [dict merge $::loop_poles $poles] {
         write_loop [file join $folder loop_$loop.dat] $freqs [lmap f $freqs {pole_loop 100.0 $pair $f}]
     }
 }
 
-test cmloop_prints_four_margins {
+proc expected_margin {pair} {
+    return [exact_margin [list pole_loop 100.0 $pair] 10 100e6]
+}
+
+test cmloop_prints_every_margin {
     set folder [scratch_folder]
     write_loops $folder
     set figures [post_figures cmloop $folder]
-    expect_equal names [dict keys $figures] {cm_offset_mv pm_hp_deg pm_bp_deg pm_lp_deg pm_bus_deg}
+    set loops [list hp bp lp {*}$::booster_loops]
+    expect_equal names [dict keys $figures] \
+        [list cm_offset_mv {*}[lmap loop $loops {string cat pm_ $loop _deg}] pm_bus_deg]
     expect_close cm_offset [dict get $figures cm_offset_mv] 0.0 1e-9
-    foreach loop {hp bp lp bus_bp} {
-        set name [expr {$loop eq "bus_bp" ? "bus" : $loop}]
-        expect_close pm_$name [dict get $figures pm_${name}_deg] \
-            [exact_margin [list pole_loop 100.0 [dict get $::loop_poles $loop]] 10 100e6] 0.3
+    foreach loop $loops {
+        expect_close pm_$loop [dict get $figures pm_${loop}_deg] \
+            [expected_margin [dict get $::loop_poles $loop]] 0.3
     }
+    set worst [expected_margin {1e3 160e3}]
+    expect_close "worst booster" [expr {$worst < [expected_margin {1e3 190e3}] - 3}] 1 0
+    expect_close pm_bus [dict get $figures pm_bus_deg] $worst 0.3
 }
 
+# Two unequal boosters below all others, swapped between an output bus at
+# F = 255 and a dump bus at F = 0, then between Gm1 and Gm5
 test cmloop_bus_takes_the_worst_booster {
-    set worst [exact_margin [list pole_loop 100.0 {1e3 1e6}] 10 100e6]
-    foreach order {{bus_hp {1e3 1e6} bus_bp {1e3 3e6}} {bus_lp {1e3 1e6} bus_bp {1e3 3e6}}} {
+    set worst [expected_margin {1e3 60e3}]
+    set next [expected_margin {1e3 100e3}]
+    expect_close "margins apart" [expr {$next - $worst > 3}] 1 0
+    foreach pair {
+        {gm4_out_f255 gm4_dump_f0} {gm4_dump_f0 gm4_out_f255}
+        {gm1_out_f0 gm5_dump_f255} {gm5_dump_f255 gm1_out_f0}
+    } {
+        lassign $pair low high
         set folder [scratch_folder]
-        write_loops $folder $order
-        expect_close pm_bus [dict get [post_figures cmloop $folder] pm_bus_deg] $worst 0.3
+        write_loops $folder [list $low {1e3 60e3} $high {1e3 100e3}]
+        set figures [post_figures cmloop $folder]
+        expect_close "pm_bus for $pair" [dict get $figures pm_bus_deg] $worst 0.3
+        expect_close "pm_$high" [dict get $figures pm_${high}_deg] $next 0.3
     }
 }
 
 test cmloop_missing_loop_loses_only_its_figure {
     set folder [scratch_folder]
     write_loops $folder
-    file delete [file join $folder loop_bus_lp.dat]
+    file delete [file join $folder loop_gm5_out_f255.dat]
     corrupt_field [file join $folder loop_bp.dat] 12 3 nan
     set result [run_post cmloop $folder]
     expect_equal code [dict get $result code] 0
     set names [lmap line [split [dict get $result out] \n] {lindex $line 0}]
-    expect_equal names $names {cm_offset_mv pm_hp_deg pm_lp_deg}
+    set boosters [lsearch -all -inline -not -exact $::booster_loops gm5_out_f255]
+    expect_equal names $names \
+        [list cm_offset_mv pm_hp_deg pm_lp_deg {*}[lmap loop $boosters {string cat pm_ $loop _deg}]]
     set reasons [split [dict get $result err] \n]
-    expect_equal reasons [llength $reasons] 2
+    expect_equal reasons [llength $reasons] 3
     if {![string match "*pm_bp_deg*not a number*" [lindex $reasons 0]]
-            || ![string match "*pm_bus_deg*loop_bus_lp.dat: missing*" [lindex $reasons 1]]} {
+            || ![string match "*pm_gm5_out_f255_deg*loop_gm5_out_f255.dat: missing*" [lindex $reasons 1]]
+            || ![string match "*pm_bus_deg*11 of the 12*" [lindex $reasons 2]]} {
         error "reasons '$reasons'"
+    }
+}
+
+# A bad operating point at one code withholds that code's six boosters and
+# the bus figure, and leaves the other code's figures
+test cmloop_code_operating_point_withholds_its_boosters {
+    foreach {code other} {0 255 255 0} {
+        set folder [scratch_folder]
+        write_loops $folder
+        write_op $folder {hpn 0.7}
+        file rename -force [file join $folder op.dat] [file join $folder op_f$code.dat]
+        write_op $folder
+        set result [run_post cmloop $folder]
+        expect_equal code [dict get $result code] 0
+        set names [lmap line [split [dict get $result out] \n] {lindex $line 0}]
+        set kept [lsearch -all -inline $::booster_loops *_f$other]
+        expect_equal "names at F = $code" $names \
+            [list cm_offset_mv pm_hp_deg pm_bp_deg pm_lp_deg {*}[lmap loop $kept {string cat pm_ $loop _deg}]]
+        set reasons [split [dict get $result err] \n]
+        if {[llength $reasons] != 2
+                || ![string match "*F = $code withheld*common mode*" [lindex $reasons 0]]
+                || ![string match "*pm_bus_deg*6 of the 12*" [lindex $reasons 1]]} {
+            error "reasons '$reasons'"
+        }
+    }
+
+    set folder [scratch_folder]
+    write_loops $folder
+    file delete [file join $folder op_f255.dat]
+    set result [run_post cmloop $folder]
+    if {[string match "*pm_gm1_out_f255_deg*" [dict get $result out]]
+            || ![string match "*F = 255 withheld*op_f255.dat: missing*" [dict get $result err]]} {
+        error "out '[dict get $result out]', reasons '[dict get $result err]'"
+    }
+
+    set folder [scratch_folder]
+    write_loops $folder
+    corrupt_field [file join $folder op_f0.dat] 1 4 x
+    set result [run_post cmloop $folder]
+    if {[string match "*pm_gm1_out_f0_deg*" [dict get $result out]]
+            || ![string match "*F = 0 withheld*not a number*" [dict get $result err]]} {
+        error "out '[dict get $result out]', reasons '[dict get $result err]'"
     }
 }
 
 test cmloop_fails_on_bad_input {
     set folder [scratch_folder]
-    foreach loop {hp bp lp bus_hp bus_bp bus_lp} {
+    foreach loop [dict keys $::loop_poles] {
         write_text [file join $folder loop_$loop.dat] ""
     }
     write_op $folder
+    foreach code {0 255} {
+        file copy [file join $folder op.dat] [file join $folder op_f$code.dat]
+    }
     set result [run_post cmloop $folder]
     expect_equal "empty loops print the offset alone" [dict get $result out] "cm_offset_mv = 0"
-    if {![string match "*pm_hp_deg*empty*" [dict get $result err]]} {
+    if {![string match "*pm_hp_deg*empty*" [dict get $result err]]
+            || ![string match "*pm_gm4_dump_f0_deg*empty*" [dict get $result err]]} {
         error "reasons '[dict get $result err]'"
     }
 
