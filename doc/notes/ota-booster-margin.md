@@ -12,6 +12,42 @@ The bus node carries the ladder, and through the ladder resistance most of its 1
 
 Each booster output carries a 7 um by 7 um cap_mim_m3_1 (about 100 fF) to VSS. The crossover drops to 16 MHz with 65 degrees at tt, 66 at ss_cold, 64 at ff_cold and 66 at ss_hot.
 
+## Every booster over the code
+
+The figures above came from the busp booster alone at F = 55. The cmloop bench now breaks one output-bus booster (busp) and one dump-bus booster (dumpb) of Gm1, Gm4 and Gm5 at F = 0 and at F = 255, with the same Tian probe, and bus_pm is the worst of the twelve. At F = 0 every leg of Gm4 and Gm5 hangs on the dump bus, at F = 255 on the output bus. Gm1 keeps its code (128) at both.
+
+The busn and dumpa boosters see the same loading as busp and dumpb, so they are not probed. A single check with the breaks moved to busn and dumpa, on a modified copy of the schematic netlist outside the sign-off flow, read the same margins within 0.01 degrees at tt and 0.4 degrees at ff_cold.
+
+Phase margins in degrees, schematic, from `signoff sim signoff/khn_biquad.toml cmloop --corner C --samples 0` with the bench load (0.1 pF on each output pin):
+
+| Loop | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Gm1 output bus, F = 0 | 60.2 | 62.5 | 62.3 | 57.1 |
+| Gm1 dump bus, F = 0 | 49.8 | 54.0 | 51.7 | 45.8 |
+| Gm4 output bus, F = 0 | 58.6 | 61.0 | 61.0 | 54.4 |
+| Gm4 dump bus, F = 0 | 47.6 | 54.0 | 49.5 | **41.8** |
+| Gm5 output bus, F = 0 | 58.6 | 61.0 | 61.0 | 54.4 |
+| Gm5 dump bus, F = 0 | 47.6 | 53.9 | 49.5 | **41.8** |
+| Gm1 output bus, F = 255 | 60.3 | 62.5 | 62.5 | 57.3 |
+| Gm1 dump bus, F = 255 | 49.8 | 54.0 | 51.7 | 45.8 |
+| Gm4 output bus, F = 255 | 54.2 | 59.2 | 53.3 | **41.1** |
+| Gm4 dump bus, F = 255 | 60.6 | 61.2 | 62.5 | 59.0 |
+| Gm5 output bus, F = 255 | 58.1 | 58.3 | 58.3 | 49.6 |
+| Gm5 dump bus, F = 255 | 60.6 | 61.2 | 62.5 | 59.2 |
+| bus_pm | 47.6 | 53.9 | 49.5 | **41.1** |
+
+The same runs with the output pins unloaded (cload = 0, which no bus row judges) move the dump-bus loops by less than 0.3 degrees, but the output-bus loops at F = 255 fall to 50.9 (Gm4) and 59.7 (Gm5) at tt and to 32.4 (Gm4) and 38.2 (Gm5) at ff_cold.
+
+We read three things from these runs:
+
+- The loops of Gm4 and Gm5 lose margin as the ladder moves onto their bus, and the dump-bus booster with the whole ladder is the weakest loop at tt, ss_hot and ss_cold.
+- The output-bus loop depends on the node the cascode drives. Gm4 on the band-pass node reads below Gm5 on the low-pass node, and at ff_cold both fall sharply when the pins are unloaded, so the output node's impedance enters the booster loop through the cascode drain.
+- ff_cold is the worst corner for every loop, and bus_pm misses its 45 degree limit there by 3.9 degrees.
+
+The circuit is unchanged. Each cmloop run takes 45 to 65 s of wall time on one thread.
+
 ## Open
+
+bus_pm is 41.1 degrees at ff_cold (Gm4 output bus at F = 255), with the dump-bus loops of Gm4 and Gm5 at F = 0 close behind at 41.8 degrees. The loops were compensated against the busp booster at F = 55 only, so the compensation must be revisited with the full ladder on either bus and with unloaded output pins.
 
 The bus impedance is 131 Ohm at DC but 410 Ohm at 1 MHz and about 1.9 kOhm at 5 MHz at tt (2.5 kOhm at ss_cold), against 200 Ohm up to 5 MHz. DC division is unaffected (no backward step at any corner run), but the divided current gains phase error at high frequency. Closing this needs more cascode current or a lighter bus, and both cost power or ladder matching.
