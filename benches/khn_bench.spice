@@ -4,7 +4,7 @@
 
 * CODES AND BENCH SETTINGS
 * fcode gives 0.98 to 1.00 MHz and qcode Q = 2 at tt, both read off resp
-.param fcode=55 qcode=61
+.param fcode=55 qcode=62
 .param cload=0.1p irefscale=1 vicm={0.36*vdd}
 .func bit(n,k) {floor(n/2**k) - 2*floor(n/2**(k+1))}
 

@@ -36,7 +36,7 @@ xt2b s2 ib dt2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.
 * short channel both cost G_u (gm 330 uS at gm/Id 16, 2Rs 11.3 kOhm, G_u 95 uS).
 xm1 f1 inp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xm2 f2 inn s2 s2 sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=47.4 ; trimmed for G_u at tt, f0 near 0.99 MHz at the 1 MHz code
+xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=45 ; trimmed for G_u at tt, f0 near 1.01 MHz at the 1 MHz code
 
 * FOLDING SINKS
 * Two NMOS units each, so the ladders carry signal current only.
@@ -68,28 +68,28 @@ xkdb dumpb nb skdb vss sky130_fd_pr__nfet_01v8_lvt w=19.3 l=4 ad=5.597 as=5.597 
 xrkdb skdb vss vss sky130_fd_pr__res_high_po w=0.43 l=7.6
 
 * REGULATED CASCODES
-* One booster each. Its Vgs sets the bus voltage, hence the low-VT, wide device.
-* The booster's input noise sits on the bus and drives current through the ladder,
-* so each booster runs at 3 uA, with W and the MIM scaled by three to hold its Vgs
-* and phase margin. A wider booster loads the bus and lifts the transconductance
-* near 10 MHz (1.3 dB of high-pass gain at 5 uA), so the current stops at 3 uA.
+* One booster each, at 3 uA. Its Vgs sets the bus voltage, and so the drain voltage of
+* the folding sinks. At W = 30 the bus sits at 0.42 V at tt and 0.38 V at ss_hot, where a
+* wider booster left the sinks near the edge of saturation, raised the excess phase and
+* with it Q when hot. The narrow gate also loads the bus less, which keeps the booster
+* loops above 52 degrees with the ladder's capacitance on either bus.
 xcp outp bg busp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
-xbp bo busp vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 ; Vgs near 0.35 V at 3 uA
+xbp bo busp vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; Vgs near 0.42 V at 3 uA
 xlbp bo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA, low gm/Id and light drain
 xcbp bo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 300 fF
 
 xcn outn gn busn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
-xbn gn busn vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xbn gn busn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xlbn gn pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
 xcbn gn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 xcda vdd gda dumpa vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
-xbda gda dumpa vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xbda gda dumpa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xlbda gda pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
 xcbda gda vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 xcdb vdd dbg dumpb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
-xbdb dbo dumpb vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58
+xbdb dbo dumpb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xlbdb dbo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
 xcbdb dbo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
