@@ -46,8 +46,23 @@ We read three things from these runs:
 
 The circuit is unchanged. Each cmloop run takes 45 to 65 s of wall time on one thread.
 
+## Boosters at W = 30 um
+
+The boosters went from W = 180 um to W = 30 um at the same 3 uA to lift the bus (see the note on excess
+phase). The narrower gate also loads the bus less. On the schematic, `signoff sim` of cmloop at every corner:
+
+| Loop (bench load) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Gm1 dump bus, F = 0 | 60.7 | 66.3 | 63.7 | 57.0 |
+| Gm4 dump bus, F = 0 | 58.0 | 65.2 | 61.3 | 52.3 |
+| Gm5 dump bus, F = 0 | 57.9 | 65.1 | 61.3 | 52.2 |
+| Gm4 output bus, F = 255 | 63.5 | 69.9 | 67.0 | 55.7 |
+| Gm5 output bus, F = 255 | 65.0 | 69.2 | 68.6 | 62.6 |
+| bus_pm | 57.9 | 65.1 | 61.3 | 52.2 |
+
+Every other booster loop reads above 76 degrees. With the output pins unloaded the worst is 51.7 degrees (Gm4
+output bus, F = 255, ff_cold). The HP common-mode loop rose from 65.3 to 78.0 degrees at tt.
+
 ## Open
 
-bus_pm is 41.1 degrees at ff_cold (Gm4 output bus at F = 255), with the dump-bus loops of Gm4 and Gm5 at F = 0 close behind at 41.8 degrees. The loops were compensated against the busp booster at F = 55 only, so the compensation must be revisited with the full ladder on either bus and with unloaded output pins.
-
-The bus impedance is 131 Ohm at DC but 410 Ohm at 1 MHz and about 1.9 kOhm at 5 MHz at tt (2.5 kOhm at ss_cold), against 200 Ohm up to 5 MHz. DC division is unaffected (no backward step at any corner run), but the divided current gains phase error at high frequency. Closing this needs more cascode current or a lighter bus, and both cost power or ladder matching.
+The bus impedance is 131 Ohm at DC but 410 Ohm at 1 MHz and about 1.9 kOhm at 5 MHz at tt (2.5 kOhm at ss_cold), against 200 Ohm up to 5 MHz, with the boosters at W = 180 um. It was not measured again at W = 30 um. DC division is unaffected (no backward step at any corner run), but the divided current gains phase error at high frequency.

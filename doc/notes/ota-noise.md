@@ -35,6 +35,7 @@ The first cut gives 482 uV at tt. An earlier run, before the PMOS cascode gate o
 13. Attempt 12 without the NMOS drop change. Noise 385 uV at tt and 478 uV at ss_hot. ss_hot resp 0.676 MHz, Q 2.58.
 14. Attempt 13 with the keep-alive drop 1.5 times by its own resistor (W=28). Noise 377 uV, ss_hot resp 0.678 MHz, Q 2.57, but the CM was 37 to 42 mV high at ss_hot and 28 mV low at ff_cold. Rejected.
 15. Final: attempt 13 with the keep-alive W set to 19.3 to centre the CM, and Rs shortened from l=48 to l=47.4 to bring f0 off the 0.98 MHz edge. This raised the code-55 transconductance by 0.6 % (10.31 to 10.37 uS on the OTA bench).
+16. Boosters at W = 30 um (see the note on excess phase), Rs at l = 45, Q = 2 code at 62. Noise 373 uV at tt, 446 uV at ss_hot, 313 uV at ss_cold and 367 uV at ff_cold. Kept for Q and the booster margins, and it lowers noise because Q at ss_hot falls from 2.55 to 2.36.
 
 ## Status
 
