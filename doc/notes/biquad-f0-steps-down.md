@@ -24,3 +24,7 @@ code, so it is still missed. A faster bus (lower ladder capacitance on the bus, 
 more cascode current) or a higher ladder R relative to the bus impedance are the candidates. The noise work
 showed that a higher ladder R alone costs transconductance at the folding node (see the transconductor noise
 note).
+
+With the boosters at W = 30 um, which take gate capacitance off the buses (see the note on excess phase), the
+sweep on the schematic (`signoff sim` of sweep at every corner) finds 4 backward codes at tt, none at ss_hot,
+6 at ss_cold and 19 at ff_cold, against 4, 3, 5 and 20 before. The lighter bus alone does not close the row.
