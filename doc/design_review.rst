@@ -119,3 +119,80 @@ The figures are from the sign-off run on the schematic netlists. What is still o
 - R-9: span_high is met at every corner, 3.56 MHz at ss_hot.
 - R-11: covered by the unloaded rows, 47.1 degrees at worst (ss_hot).
 - R-12: code_min_step is met at tt, ss_hot and ss_cold and missed at ff_cold. Open.
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was then run on cases that its rows did not cover: the code map from F = 6 to 255,
+IREF at 0.8 and 1.2 times nominal, F = 0 and Q = 0, wake at high codes and over the Q word at ff_cold, an
+0.8 V differential kick of 0.5 us on a 100 mV DC input, and the loops at F = 200 and 255. The plan was
+revised and read once more against the specification. Both readings gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-13
+     - tt, Q code 61. After the kick the filter stays in a limit cycle at F = 167 and 255 (LP 0.69 and
+       1.18 Vpp 16 to 21 us later). Wake never settles at F = 200 to 255. Inside the cycle the buses of
+       Gm2, Gm4 and Gm5 leave regulation and their output cascodes cut off every cycle.
+     - blocks the span above 3 MHz at tt
+     - The macro recovers from overload and wake at every F code with the Q = 2 code at every corner.
+       The fix adds no noise or load in normal operation.
+     - kick rows at F = 167 and 255 at every corner with a late-swing row, wake at F = 167 and 255,
+       and the kick at F = 255 at ff_cold at both ends of the listed Q codes
+   * - R-14
+     - The whole sign-off run took 56 minutes, 86 % of it the sweep bench, because ngspice fell back to
+       gmin stepping at each of the 256 codes.
+     - threatens the run-time aim
+     - Every bench run within 240 s of CPU at every corner, the whole check within 45 minutes in CI.
+       The sweep starts each code from the last solution without a bus nodeset and skips the first
+       plain Newton step.
+     - the CI log of each landing
+   * - R-15
+     - tt, F = 55. A fold-node clamp sized for the overload current carries about 1 uA at rest and
+       moves f0 out of its row.
+     - blocks pole_1mhz, span_high and thd if adopted
+     - No fold-node clamp.
+     - the kick rows, with pole_1mhz and thd
+   * - R-16
+     - HP node. A full-range common-mode path on the load gates puts a pole at 14 to 18 MHz into a loop
+       that crosses at 48 to 63 MHz.
+     - blocks cm_pm_hp if adopted
+     - The fast common-mode path stays on the bus side.
+     - cm_pm_hp and its unloaded row, the kick rows
+   * - R-17
+     - ss_hot, F = 55. 4kT is 1.33 times higher at 125 C where devices are not PTAT-compensated, so a
+       tt noise budget scaled by 1.25 underestimates ss_hot.
+     - threatens noise
+     - The noise budget is set at ss_hot itself, 370 uV. The MIM may grow to 3.5 pF.
+     - noise at every corner
+   * - R-18
+     - ss_hot, F = 55. A spread of 0.68 times tt at ss_hot leaves no margin for a typical of 0.98 MHz.
+     - threatens pole_1mhz
+     - The 1 MHz code is centred near 1.007 MHz at tt.
+     - pole_1mhz_typ and pole_1mhz
+   * - R-19
+     - every corner, F = 6. A healthy Q = 2 filter at 108 kHz needs about 27 us to reach 1 %, so an
+       8 us recovery or wake row there fails any circuit, and one Q code tests one end of the Q range.
+     - hole in verification
+     - Recovery and wake are held to 8 us from the 1 MHz code up. F = 6 is measured for the datasheet.
+       Each kick row also needs a quiet late window.
+     - the kick and wake rows
+   * - R-20
+     - tt, F = 55. The lead resistor in series with each MIM puts a zero near 13 MHz into each
+       integrator, so the LP stopband flattens near -30 dB from 5 to 15 MHz.
+     - degrades selectivity, no row sees it
+     - The datasheet gives the LP stopband at 5 and 10 f0 over F.
+     - resp at F = 6, 55 and 167, in the datasheet
+   * - R-21
+     - every corner, F = 0 and 255. bus_pm probed only one output-bus booster at F = 55, while the
+       ladder's capacitance moves to the dump bus at F = 0 and to the output bus at F = 255.
+     - hole in verification
+     - A loop-break port on each kind of booster, one of each measured at F = 0 and 255, bus_pm the worst.
+     - cmloop at every corner

@@ -63,6 +63,22 @@ phase). The narrower gate also loads the bus less. On the schematic, `signoff si
 Every other booster loop reads above 76 degrees. With the output pins unloaded the worst is 51.7 degrees (Gm4
 output bus, F = 255, ff_cold). The HP common-mode loop rose from 65.3 to 78.0 degrees at tt.
 
+Before W = 30 um, other booster sizes were tried at W = 180 um's 3 uA, each on cmloop at tt and ff_cold and on
+resp at tt and ff_cold (schematic, `signoff sim ... --samples 0`):
+
+| Boosters | bus_pm tt | bus_pm ff_cold | resp at tt | Why not kept |
+|---|---|---|---|---|
+| W = 120 | 50.7 | 44.7 | 0.995 MHz, Q 2.02 | under 45 degrees at ff_cold |
+| W = 120, 16 um MIMs on the dump boosters | | 42.9 | Q 1.86 (1.55 at ff_cold) | a slower dump bus upsets the division at f0, resp_err 2.5 dB at ff_cold |
+| W = 90 | 52.7 | 46.6 | 0.990 MHz, Q 2.03 | little margin at ff_cold |
+| W = 90, 14 um MIMs | 56.4 | 49.7 | 0.992 MHz, Q 1.98 | Q 1.72 and resp_err 1.63 dB at ff_cold |
+| W = 60 | 55.2 | 49.0 | 0.982 MHz, Q 2.05 | f0 at the edge of its tt limit before Rs was retrimmed |
+| W = 90, 13 um MIMs | 54.6 | 48.8 | 0.991 MHz | superseded by W = 30 with Rs retrimmed, which has more margin |
+
+A narrower booster takes gate capacitance off the bus, which lifts every loop and raises Q, but lowers f0 at
+tt by 0.5 to 0.8 % a step. A larger MIM lowers the crossover, which helps the dump-bus loops but lowers Q.
+The four boosters are kept alike, so that the output and dump buses have the same impedance at f0.
+
 ## Open
 
 The bus impedance is 131 Ohm at DC but 410 Ohm at 1 MHz and about 1.9 kOhm at 5 MHz at tt (2.5 kOhm at ss_cold), against 200 Ohm up to 5 MHz, with the boosters at W = 180 um. It was not measured again at W = 30 um. DC division is unaffected (no backward step at any corner run), but the divided current gains phase error at high frequency.
