@@ -28,3 +28,46 @@ note).
 With the boosters at W = 30 um, which take gate capacitance off the buses (see the note on excess phase), the
 sweep on the schematic (`signoff sim` of sweep at every corner) finds 4 backward codes at tt, none at ss_hot,
 6 at ss_cold and 19 at ff_cold, against 4, 3, 5 and 20 before. The lighter bus alone does not close the row.
+
+### Third attempt: booster current doubled
+
+The boosters set how fast a bus follows its current, so we raised their current from 3 to 6 uA, with every
+booster load (xlbp, xlbn, xlbda, xlbdb) at W = 12 um, L = 5 um in place of W = 6 um. The boosters stay at
+W = 30 um, and the bus rises by the extra Vgs. Raising the output-bus boosters alone is not possible, because
+the output bus then sits above its dump bus and drives current through the ladder. That first try read a
+common-mode offset of 251 mV at ff_cold (`signoff sim signoff/khn_biquad.toml cmloop --corner ff_cold
+--samples 0`), with the HP common mode 80 mV below VCM.
+
+With all four boosters at 6 uA, the sweep on the schematic (`signoff sim signoff/khn_biquad.toml sweep --corner
+C --samples 0`) gives:
+
+| Corner | Backward codes | Before | fp_min | fp_max | CPU of the sweep |
+|---|---|---|---|---|---|
+| tt | 0 | 4 | 23.5 kHz | 5.07 MHz | 354 s |
+| ss_hot | 0 | 0 | 15.4 kHz | 3.54 MHz | 166 s |
+| ss_cold | 4 (225, 233, 241, 249) | 6 | 17.8 kHz | 3.85 MHz | 197 s |
+| ff_cold | 9 | 19 | 35.4 kHz | 6.44 MHz | 437 s |
+
+At ff_cold the backward codes are 193, 209, 217, 225, 229, 233, 241, 245 and 249, all above 4.5 MHz. Each of
+them adds the LSB to a code whose low bits are clear, so the LSB current, which passes the whole ladder, still
+arrives with too little weight at those frequencies. The largest step is −0.39 % (241, 5.893 to 5.870 MHz).
+
+The other rows on the schematic, with `signoff sim` and `--samples 0`:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| f0 at F = 55, Q code 62 | 0.991 MHz | 0.702 MHz | 0.767 MHz | 1.270 MHz |
+| Q at F = 55, Q code 62 | 2.10 | 2.44 | 2.18 | 1.95 |
+| Q at F = 55, Q code 64 | 2.04 | 2.36 | 2.11 | 1.91 |
+| Q at F = 167, Q code 62 | 2.01 | 2.68 | 2.17 | 2.00 |
+| bus_pm | 54.8 deg | 64.1 deg | 58.7 deg | 47.4 deg |
+| common-mode offset | 7.5 mV | 1.4 mV | 17.2 mV | 16.7 mV |
+| noise | 367 uV | 449 uV | | |
+| THD | −75.5 dBc | −59.0 dBc | | |
+| wake-up | | 6.0 us | | |
+| power | 0.967 mW | | | |
+
+The higher bus costs Q. At the Q code of 62 Q reads 2.44 at ss_hot, over the 2.4 limit, and f0 at tt falls
+from 1.011 to 0.991 MHz. The Q code of 64 brings ss_hot back to 2.36. Noise at ss_hot reads 449 uV against
+446 uV with the 3 uA boosters. The circuit was not changed, because ss_cold and ff_cold still step down and
+the Q code and Rs would have to be trimmed again.
