@@ -49,8 +49,8 @@ C --samples 0`) gives:
 | ff_cold | 9 | 19 | 35.4 kHz | 6.44 MHz | 437 s |
 
 At ff_cold the backward codes are 193, 209, 217, 225, 229, 233, 241, 245 and 249, all above 4.5 MHz. Each of
-them adds the LSB to a code whose low bits are clear, so the LSB current, which passes the whole ladder, still
-arrives with too little weight at those frequencies. The largest step is −0.39 % (241, 5.893 to 5.870 MHz).
+them adds the LSB to an even code, which points to the LSB path, the longest through the ladder. The largest
+step is −0.39 % (241, 5.893 to 5.870 MHz).
 
 The other rows on the schematic, with `signoff sim` and `--samples 0`:
 
@@ -69,5 +69,23 @@ The other rows on the schematic, with `signoff sim` and `--samples 0`:
 
 The higher bus costs Q. At the Q code of 62 Q reads 2.44 at ss_hot, over the 2.4 limit, and f0 at tt falls
 from 1.011 to 0.991 MHz. The Q code of 64 brings ss_hot back to 2.36. Noise at ss_hot reads 449 uV against
-446 uV with the 3 uA boosters. The circuit was not changed, because ss_cold and ff_cold still step down and
-the Q code and Rs would have to be trimmed again.
+446 uV with the 3 uA boosters.
+
+At 9 uA (booster loads at W = 18 um) the same runs give:
+
+| Corner | Backward codes | fp_min | fp_max | CPU of the sweep | bus_pm |
+|---|---|---|---|---|---|
+| tt | 0 | 23.1 kHz | 4.99 MHz | 269 s | 54.7 deg |
+| ss_hot | 0 | 15.0 kHz | 3.47 MHz | 157 s | 64.4 deg |
+| ss_cold | 5 (209, 225, 233, 241, 249) | 17.8 kHz | 3.67 MHz | 125 s | 58.8 deg |
+| ff_cold | 4 (225, 233, 241, 249) | 34.9 kHz | 6.37 MHz | 377 s | 46.2 deg |
+
+The ff_cold steps shrink to −0.14 % at most, but ss_cold does not improve, and its step at 209 lies at 2.95 MHz,
+inside the specified span. There the steps seem to follow the ladder's own delay rather than the bus. At the Q
+code of 62, f0 at tt reads 0.979 MHz, under the 0.98 MHz limit, and Q reads 2.14 at tt and 2.48 at ss_hot. The Q
+code of 66 gives 2.01 at tt, 2.31 at ss_hot, 2.10 at ss_cold and 1.91 at ff_cold. Power is 1.06 mW at tt, noise
+367 uV at tt and 454 uV at ss_hot, THD −74.7 dBc at tt and −57.7 dBc at ss_hot, and wake-up 6.3 us at ss_hot.
+Another 3 uA on each booster would take power to about 1.15 mW at tt.
+
+Neither current was kept. Both leave backward codes at ss_cold and ff_cold, and both would need Rs and the Q
+code trimmed again.

@@ -45,10 +45,10 @@ the outputs, and reads the differential output current from `op`. Figures are rm
 | Ladder, dump keep-alive sinks, khn_bias | | 0.1 or less |
 | Every device | | 314 |
 
-The sense devices are 1.5 by 0.35 um (σVt about 15 mV) at 0.63 uA, and each of them steers
-into one bus only, so a mismatch between the two halves of one sense device is a differential current. The
-booster share comes from the offset between the output-bus and dump-bus voltages, which drives current through
-the ladder. It depends on the code (88 nA rms at F = 55, 45 nA at F = 255).
+The sense devices are 1.5 by 0.35 um (σVt about 15 mV) at 0.63 uA, and each of them steers into one bus only, so
+a mismatch between the two halves of one sense device is a differential current. The booster share comes from
+the offset between the output-bus and dump-bus voltages, which drives current through the ladder. It depends on
+the code (88 nA rms at F = 55, 45 nA at F = 255).
 
 In the filter at F = 55 the same switch confirms the order. Without the CMFB group's mismatch, HP goes from
 −15.7 to −4.6 mV and BP from −28.9 to −8.6 mV in sample 1, and from −19.7 to −7.4 mV and +22.2 to +9.2 mV in
@@ -63,11 +63,12 @@ With the mismatch of the four groups above scaled down together (`mult` = 16, 64
 | Mismatch of the four groups | Sample 1 | Sample 2 |
 |---|---|---|
 | σ/4 | no crossing | no crossing |
-| σ/8 | no crossing | no crossing |
+| σ/8 | 45.3 kHz, Q 2.51 | 29.2 kHz, Q 4.83 |
 | σ/16 | 25.3 kHz, Q 1.96 | 24.2 kHz, Q 2.98 |
 | σ/32 | 24.5 kHz, Q 1.88 | 23.9 kHz, Q 2.25 |
 
-So the undivided offset current must come down to roughly 10 to 20 nA rms, 16 to 32 times below the present
+At σ/8 the integrators are not saturated, but they work off their centre and the figures are wrong. So the
+undivided offset current must come down to roughly 10 to 20 nA rms, 16 to 32 times below the present
 314 nA. By size alone that is 256 to 1024 times the gate and resistor area of the four groups.
 
 ## Attempts
@@ -83,13 +84,13 @@ come from the resp deck of `signoff sim signoff/khn_biquad.toml resp --corner tt
 2. Sense and reference devices at W = 1.5 um, L = 5.6 um (16 times the area, W/L 16 times lower, so lower
    gm/Id). The offset current falls to 92.5 nA rms. The sense group is down to 28 nA and the rest now leads:
    keep-alive resistors 60.5 nA, load devices 38.2 nA, keep-alive devices 37.0 nA, boosters 31.3 nA, load
-   resistors 14.7 nA and booster loads 11.7 nA. F = 1 still saturates in both samples, and F = 2 in sample 2.
-   Of the codes tried (2, 4, 8, 16, 24), the lowest measured in both samples moves from F = 16 (where sample 2
-   reads Q 4.49) to F = 4 (76.8 and 82.0 kHz against 76.6 kHz without mismatch). With `signoff sim signoff/khn_biquad.toml resp noise thd --corner tt --samples 0` (115 s
-   CPU) f0 reads 0.992 MHz, Q 2.10 (2.53 at F = 167), noise 367 uV and THD −76.2 dBc. At ss_cold, though,
-   `signoff sim signoff/khn_biquad.toml cmloop --corner ss_cold --samples 0` (102 s CPU) reads a common-mode
-   offset of 67.3 mV against 50 mV and withholds the loop margins, because the long sense devices need more
-   Vsg than the tails leave.
+   resistors 14.7 nA and booster loads 11.7 nA. F = 1 still saturates in both samples, and F = 2 in sample 2. Of
+   the codes tried (2, 4, 8, 16, 24), the lowest measured in both samples moves from F = 16 (where sample 2
+   reads Q 4.49) to F = 4 (76.8 and 82.0 kHz against 76.6 kHz without mismatch). With `signoff sim
+   signoff/khn_biquad.toml resp noise thd --corner tt --samples 0` (115 s CPU) f0 reads 0.992 MHz, Q 2.10 (2.53
+   at F = 167), noise 367 uV and THD −76.2 dBc. At ss_cold, though, `signoff sim signoff/khn_biquad.toml cmloop
+   --corner ss_cold --samples 0` (102 s CPU) reads a common-mode offset of 67.3 mV against 50 mV and withholds
+   the loop margins, because the long sense devices need more Vsg than the tails leave.
 3. Attempt 2 with both dump keep-alive sinks doubled (W = 38.6 um, resistor w = 0.86), which widens the input
    range of the integrators at low codes, where the dump bus carries nearly all the signal current. The offsets
    grow into the wider range instead (HP −182 and +98 mV at F = 1), and F = 1 fails in both samples. F = 2 is
@@ -102,7 +103,7 @@ None of the three was kept.
 
 Open, and out of reach by device size. The output bus would have to carry no undivided DC current: the
 output-branch bias drawn through the ladder, so that it scales with the code, and the CMFB acting on the load
-gates, so that its sense mismatch stays common-mode. Even then the boosters' share (31 to 36 nA rms) is several times
-too much, because an offset between the output-bus and dump-bus voltages drives ladder current at every code. That is a change of the
-transconductor's architecture. F = 1 lies below the specified span (110 kHz is near F = 6 at tt), but the
-monotonic row counts every code.
+gates, so that its sense mismatch stays common-mode. Even then the boosters' share (31 to 36 nA rms) is several
+times too much, because an offset between the output-bus and dump-bus voltages drives ladder current at every
+code. That is a change of the transconductor's architecture. F = 1 lies below the specified span (110 kHz is
+near F = 6 at tt), but the monotonic row counts every code.
