@@ -42,7 +42,7 @@ the outputs, and reads the differential output current from `op`. Figures are rm
 | Boosters with their loads and cascodes | xbp, xbn, xbda, xbdb, xlbp to xlbdb, xcp to xcdb | 36 |
 | Input pair, tails, folding sinks, local bias | | 1.1 |
 | Load cascodes | xclp, xcln | 1.0 |
-| Ladder, dump keep-alive sinks, khn_bias | | 0.1 or less |
+| Ladder, dump keep-alive sinks, bit inverters, power-down switches, khn_bias | | 0.1 or less |
 | Every device | | 314 |
 
 The sense devices are 1.5 by 0.35 um (σVt about 15 mV) at 0.63 uA, and each of them steers into one bus only, so
