@@ -36,3 +36,20 @@ six to seven other simulations on the machine:
 
 The sweep at tt with the new deck gives the same figures as before (fp_min 24.69 kHz, fp_max 5.375 MHz, four
 backward codes). The CPU time of every bench in CI is in the sign-off log of each landing.
+
+## Later attempts
+
+Both were run by ngspice on the tt deck that `signoff sim` wrote for the sweep bench, on the schematic, with
+one thread and five to seven other simulations on the machine.
+
+- Options for the gmin stepping. On codes 120 to 135 the bench took 18.3 s of CPU as it stands, 19.4 s with
+  `gminfactor=100`, 20.7 s with source stepping in place of gmin stepping and 20.7 s without `noopiter`.
+  Nothing gained.
+- A warm start. After the first operating point the deck wrote every node voltage (`wrnodev`), wrote its own
+  expanded netlist (`listing r`), and loaded that netlist again with the voltages as nodesets and without
+  `noopiter`. Codes 120 to 135 then needed gmin stepping at only 3 of 16 codes, but over the whole word at
+  128 of 255, and the whole sweep took 213 s against 210 s for the bench as it stands. The nodesets hold near
+  the first code only, since every code moves the ladder nodes and switch states, so the bench was not changed.
+
+The sweep therefore stays near 210 s at tt on a quiet machine, and more when the machine is loaded. Each
+landing's sign-off log gives the CPU time of every bench run.
