@@ -1,0 +1,603 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/khn_ota.tcl
+
+set out build/layout
+file delete -force $out/cells
+file mkdir $out/cells
+
+# DEVICE SIZES
+# One line a device: name, model, W and L in um, fingers (segments of a bent
+# resistor), then its nets. MOS: d g s b. Resistor: a b body. MIM: top bottom.
+set devices {
+    xrpd   rhp   0.69  27.2   1 {vdd pr vss}
+    xpd    plvt  40    2.5    4 {ib ib pr vdd}
+    xrnf   rhp   0.69  27.2   1 {vdd nfr vss}
+    xnf    plvt  40    2.5    4 {nb ib nfr vdd}
+    xnd    nlvt  30    4      3 {nb nb nr vss}
+    xrnd   rhp   0.69  7.6    1 {nr vss vss}
+    xnbf   nlvt  3     4      1 {pbb nb nbr vss}
+    xrnbf  rhp   0.35  38.5   2 {nbr vss vss}
+    xpbd   plvt  2     5      1 {pbb pbb vdd vdd}
+
+    xrt1   rhp   1.38  27.2   1 {vdd dt1 vss}
+    xt1a   plvt  40    2.5    4 {s1 ib dt1 vdd}
+    xt1b   plvt  40    2.5    4 {s1 ib dt1 vdd}
+    xrt2   rhp   1.38  27.2   1 {vdd dt2 vss}
+    xt2a   plvt  40    2.5    4 {s2 ib dt2 vdd}
+    xt2b   plvt  40    2.5    4 {s2 ib dt2 vdd}
+
+    xm1a   plvt  80    0.5   16 {f1 inp s1 s1}
+    xm1b   plvt  80    0.5   16 {f1 inp s1 s1}
+    xm2a   plvt  80    0.5   16 {f2 inn s2 s2}
+    xm2b   plvt  80    0.5   16 {f2 inn s2 s2}
+    xrs    rhp   1.41  47.4   2 {s1 s2 vss}
+
+    xf1a   nlvt  30    4      3 {f1 nb sf1 vss}
+    xf1b   nlvt  30    4      3 {f1 nb sf1 vss}
+    xrf1   rhp   1.38  7.6    1 {sf1 vss vss}
+    xf2a   nlvt  30    4      3 {f2 nb sf2 vss}
+    xf2b   nlvt  30    4      3 {f2 nb sf2 vss}
+    xrf2   rhp   1.38  7.6    1 {sf2 vss vss}
+
+    xkp    nlvt  19.3  4      2 {busp nb skp vss}
+    xrkp   rhp   0.43  7.6    1 {skp vss vss}
+    xkn    nlvt  19.3  4      2 {busn nb skn vss}
+    xrkn   rhp   0.43  7.6    1 {skn vss vss}
+    xkda   nlvt  19.3  4      2 {dumpa nb skda vss}
+    xrkda  rhp   0.43  7.6    1 {skda vss vss}
+    xkdb   nlvt  19.3  4      2 {dumpb nb skdb vss}
+    xrkdb  rhp   0.43  7.6    1 {skdb vss vss}
+
+    xcp    n     10    0.5    1 {outp bg busp vss}
+    xbp    nlvt  180   0.5   18 {bo busp vss vss}
+    xlbp   plvt  6     5      1 {bo pbb vdd vdd}
+    xcbp   mim   12    12     1 {bo vss}
+    xcn    n     10    0.5    1 {outn gn busn vss}
+    xbn    nlvt  180   0.5   18 {gn busn vss vss}
+    xlbn   plvt  6     5      1 {gn pbb vdd vdd}
+    xcbn   mim   12    12     1 {gn vss}
+    xcda   n     10    0.5    1 {vdd gda dumpa vss}
+    xbda   nlvt  180   0.5   18 {gda dumpa vss vss}
+    xlbda  plvt  6     5      1 {gda pbb vdd vdd}
+    xcbda  mim   12    12     1 {gda vss}
+    xcdb   n     10    0.5    1 {vdd dbg dumpb vss}
+    xbdb   nlvt  180   0.5   18 {dbo dumpb vss vss}
+    xlbdb  plvt  6     5      1 {dbo pbb vdd vdd}
+    xcbdb  mim   12    12     1 {dbo vss}
+
+    xrlp   rhp   0.69  55.2   2 {vdd lp vss}
+    xlp    plvt  20    2.5    2 {cp ib lp vdd}
+    xclp   plvt  40    0.5    4 {outp vcp cp vdd}
+    xrln   rhp   0.69  55.2   2 {vdd ln vss}
+    xln    plvt  20    2.5    2 {cn ib ln vdd}
+    xcln   plvt  40    0.5    4 {outn vcp cn vdd}
+
+    xrta   rhp   0.69  110.4  4 {vdd ta vss}
+    xta    plvt  10    2.5    1 {sa ib ta vdd}
+    xsap   plvt  1.5   0.35   1 {busp senp sa vdd}
+    xsan   plvt  1.5   0.35   1 {busn senp sa vdd}
+    xsar1  plvt  1.5   0.35   1 {dumpa vcm sa vdd}
+    xsar2  plvt  1.5   0.35   1 {dumpb vcm sa vdd}
+    xrtb   rhp   0.69  110.4  4 {vdd tb vss}
+    xtb    plvt  10    2.5    1 {sb ib tb vdd}
+    xsbp   plvt  1.5   0.35   1 {busp senn sb vdd}
+    xsbn   plvt  1.5   0.35   1 {busn senn sb vdd}
+    xsbr1  plvt  1.5   0.35   1 {dumpa vcm sb vdd}
+    xsbr2  plvt  1.5   0.35   1 {dumpb vcm sb vdd}
+
+    xipp   p     1     0.5    1 {pdn pd vdd vdd}
+    xipn   n     0.5   0.5    1 {pdn pd vss vss}
+    xqib   p     1     0.5    1 {ib pdn vdd vdd}
+    xqpbb  p     1     0.5    1 {pbb pdn vdd vdd}
+    xqnb   n     1     0.5    1 {nb pd vss vss}
+    xqbo   n     0.5   0.5    1 {bo pd vss vss}
+    xqgn   n     0.5   0.5    1 {gn pd vss vss}
+    xqgda  n     0.5   0.5    1 {gda pd vss vss}
+    xqgdb  n     0.5   0.5    1 {dbo pd vss vss}
+}
+
+# bit inverters
+foreach bit {7 6 5 4 3 2 1 0} {
+    lappend devices xi${bit}p p 1   0.5 1 [list bn$bit b$bit vdd vdd]
+    lappend devices xi${bit}n n 0.5 0.5 1 [list bn$bit b$bit vss vss]
+}
+
+# DIVIDER UNIT
+# Every khn_cdn element is this nfet_01v8. Its nets are local to one divider,
+# except in, out, dump, the bits, vdd and vss.
+set ladder_unit {n 0.84 4 1}
+set ladder {
+    l7 {in vdd m7}  o7 {m7 b7 out}  d7 {m7 bn7 dump}  s7 {in vdd n6}
+    l6 {n6 vdd m6}  o6 {m6 b6 out}  d6 {m6 bn6 dump}  s6 {n6 vdd n5}
+    l5 {n5 vdd m5}  o5 {m5 b5 out}  d5 {m5 bn5 dump}  s5 {n5 vdd n4}
+    l4 {n4 vdd m4}  o4 {m4 b4 out}  d4 {m4 bn4 dump}  s4 {n4 vdd n3}
+    l3 {n3 vdd m3}  o3 {m3 b3 out}  d3 {m3 bn3 dump}  s3 {n3 vdd n2}
+    l2 {n2 vdd m2}  o2 {m2 b2 out}  d2 {m2 bn2 dump}  s2 {n2 vdd n1}
+    l1 {n1 vdd m1}  o1 {m1 b1 out}  d1 {m1 bn1 dump}  s1 {n1 vdd n0}
+    l0 {n0 vdd m0}  o0 {m0 b0 out}  d0 {m0 bn0 dump}
+    lt {n0 vdd mt}  dt {mt vdd dump}
+}
+set dividers {xcdna {in f1 out busn dump dumpa} xcdnb {in f2 out busp dump dumpb}}
+
+# PORTS
+set ports {inp inn outp outn senp senn bo bg dbo dbg vcm ib vcp pd b7 b6 b5 b4 b3 b2 b1 b0 vdd vss}
+set probes {dt1 dt2 busp busn dumpa dumpb f1 f2}
+
+# PLACEMENT
+# Rows from the bottom up, each listed left to right. Devices right of the
+# axis are mirrored, so the halves of the signal path are mirror images.
+# Ladder rows are filled by the ladder_row proc below.
+set rows {
+    {xcbn xcbda xcbdb xcbp}
+    {xbn xbda xbdb xbp}
+    {xf1a xf1b xkn xkda xnd xnbf xkdb xkp xf2b xf2a}
+    {xqgn xqgda xcn xcda xipn xqnb xcdb xcp xqgdb xqbo}
+    {xi7n xi6n xi5n xi4n xi3n xi2n xi1n xi0n}
+    LADDER
+    {xrta xrln xrt1 xrf1 xrkn xrkda xrnbf xrpd xrs xrnf xrnd xrkdb xrkp xrf2 xrt2 xrlp xrtb}
+    {xm1a xm2a xm2b xm1b}
+    {xta xln xt1a xt1b xpd xnf xt2b xt2a xlp xtb}
+    {xsap xsan xsar1 xsar2 xlbn xlbda xcln xpbd xclp xlbdb xlbp xsbr2 xsbr1 xsbn xsbp}
+    {xi7p xi6p xi5p xi4p xi3p xi2p xi1p xi0p xipp xqib xqpbb}
+}
+set ladder_rows {
+    {l7 o7 d7 s7 l6 o6 d6 s6}
+    {l5 o5 d5 s5 l4 o4 d4 s4}
+    {l3 o3 d3 s3 l2 o2 d2 s2}
+    {l1 o1 d1 s1 l0 o0 d0 lt dt}
+}
+
+# GEOMETRY RULES
+set device_gap 1.3      ;# clears n-well to n-well spacing of 1.27
+set track_pitch 0.72
+set track_width 0.34
+set spine_pitch 0.9
+set row_margin 0.8
+set mim_margin 1.6      ;# met3 clears the bottom plate by 1.2 and capm by 1.34
+
+# GENERATORS
+array set generator {
+    n    sky130_fd_pr__nfet_01v8
+    nlvt sky130_fd_pr__nfet_01v8_lvt
+    p    sky130_fd_pr__pfet_01v8
+    plvt sky130_fd_pr__pfet_01v8_lvt
+    mim  sky130_fd_pr__cap_mim_m3_1
+}
+
+proc resistor_generator {w} {
+    if {$w <= 0.35} {return sky130_fd_pr__res_high_po_0p35}
+    if {$w <= 0.69} {return sky130_fd_pr__res_high_po_0p69}
+    return sky130_fd_pr__res_high_po_1p41
+}
+
+# Expand the dividers into the device table, with a dummy unit at each row end.
+foreach {instance map} $dividers {
+    foreach {unit nets} $ladder {
+        set global {}
+        foreach net $nets {
+            if {[dict exists $map $net]} {
+                lappend global [dict get $map $net]
+            } elseif {[regexp {^(vdd|vss|b[0-7]|bn[0-7])$} $net]} {
+                lappend global $net
+            } else {
+                lappend global ${instance}_$net
+            }
+        }
+        lappend global vss
+        lappend devices ${instance}_x$unit {*}$ladder_unit $global
+    }
+}
+set dummy 0
+proc ladder_row {units} {
+    global devices ladder_unit dummy
+    set left [list ldummy$dummy]
+    lappend devices ldummy$dummy {*}$ladder_unit {vss vss vss vss}
+    incr dummy
+    set half [expr {[llength $units] / 2}]
+    set index 0
+    set right {}
+    foreach unit $units {
+        if {$index < $half} {
+            lappend left xcdna_x$unit xcdnb_x$unit
+        } else {
+            lappend right xcdnb_x$unit xcdna_x$unit
+        }
+        incr index
+    }
+    lappend right ldummy$dummy
+    lappend devices ldummy$dummy {*}$ladder_unit {vss vss vss vss}
+    incr dummy
+    return [concat $left $right]
+}
+set placed {}
+foreach row $rows {
+    if {$row eq "LADDER"} {
+        foreach units $ladder_rows {lappend placed [ladder_row $units]}
+    } else {
+        lappend placed $row
+    }
+}
+
+# CELL GEOMETRY
+# A generated cell is saved and its own .mag read back, to find the
+# contacts that wiring lands on. Coordinates are kept in um.
+proc read_rects {path} {
+    set rects {}
+    set layer ""
+    set fp [open $path]
+    foreach line [split [read $fp] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            if {$layer eq "checkpaint"} continue
+            lappend rects [list $layer [expr {$x0 * 0.005}] [expr {$y0 * 0.005}] \
+                [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+        }
+    }
+    close $fp
+    return $rects
+}
+
+proc extent {rects} {
+    set box {1e9 1e9 -1e9 -1e9}
+    foreach r $rects {
+        lassign $r layer x0 y0 x1 y1
+        set box [list [expr {min([lindex $box 0], $x0)}] [expr {min([lindex $box 1], $y0)}] \
+            [expr {max([lindex $box 2], $x1)}] [expr {max([lindex $box 3], $y1)}]]
+    }
+    return $box
+}
+
+proc of_layer {rects pattern} {
+    set found {}
+    foreach r $rects {
+        if {[regexp "^($pattern)\$" [lindex $r 0]]} {lappend found [lrange $r 1 end]}
+    }
+    return $found
+}
+
+# the top-right corner of a guard ring, where the body contact goes
+proc ring_corner {rects} {
+    set taps [of_layer $rects {psubdiffcont|nsubdiffcont}]
+    set xr -1e9
+    set yt -1e9
+    foreach t $taps {
+        lassign $t x0 y0 x1 y1
+        if {$y1 - $y0 > $x1 - $x0} {
+            set xr [expr {max($xr, ($x0 + $x1) / 2.0)}]
+        } else {
+            set yt [expr {max($yt, ($y0 + $y1) / 2.0)}]
+        }
+    }
+    return [list $xr $yt]
+}
+
+proc drawn_length {cell} {
+    global out
+    load $cell
+    set here [pwd]
+    cd $out/cells
+    extract all
+    ext2spice lvs
+    ext2spice -o length.spice
+    set fp [open length.spice]
+    regexp {\sl=([0-9.]+)} [read $fp] -> length
+    close $fp
+    file delete {*}[glob *.ext] length.spice
+    cd $here
+    return $length
+}
+
+# Each cell becomes: its extent, pins {net layer x y} where a wire leaves
+# upward, and local wiring {layer x0 y0 x1 y1}, all in the cell's own frame.
+proc make_cell {name model w l nf nets} {
+    global generator out
+    if {$model eq "rhp"} {
+        set segment [expr {$l / $nf}]
+        set params [list w $w l $segment nx $nf snake [expr {$nf > 1}] guard 1]
+        set gen [resistor_generator $w]
+    } elseif {$model eq "mim"} {
+        set params [list w $w l $l]
+        set gen $generator($model)
+    } else {
+        set params [list w [expr {$w / $nf}] l $l nf $nf topc 1 botc 0 guard 1]
+        set gen $generator($model)
+    }
+    set cell [magic::gencell_makecell sky130::$gen {*}$params]
+    if {$model eq "rhp" && $nf > 1} {
+        # Magic counts each bend of a snake as more or less than its centre line,
+        # so the segments are redrawn to make the extracted length equal L.
+        set segment [expr {round(($segment + ($l - [drawn_length $cell]) / $nf) * 100) / 100.0}]
+        dict set params l $segment
+        set cell [magic::gencell_makecell sky130::$gen {*}$params]
+    }
+    if {![file exists $out/cells/$cell.mag]} {
+        load $cell
+        save $out/cells/$cell
+    }
+    set rects [read_rects $out/cells/$cell.mag]
+    set box [extent $rects]
+    set pins {}
+    set wires {}
+
+    if {$model eq "mim"} {
+        lassign [lindex [of_layer $rects mimcapcontact] 0] x0 y0 x1 y1
+        lappend pins [list [lindex $nets 0] m4 [expr {($x0 + $x1) / 2.0}] [expr {$y1 - 0.5}]]
+        lassign [lindex [of_layer $rects via3] 0] x0 y0 x1 y1
+        lappend pins [list [lindex $nets 1] m4 [expr {($x0 + $x1) / 2.0}] [expr {$y1 - 0.5}]]
+    } elseif {$model eq "rhp"} {
+        set heads [of_layer $rects xpolycontact]
+        set edge [lindex $box 2]
+        foreach head $heads net [lrange $nets 0 1] {
+            lassign $head x0 y0 x1 y1
+            set x [expr {($x0 + $x1) / 2.0}]
+            set y [expr {($y0 + $y1) / 2.0}]
+            set contacted 0
+            foreach c [of_layer $rects viali] {
+                if {[lindex $c 0] < $x1 && [lindex $c 2] > $x0 && [lindex $c 1] < $y1 && [lindex $c 3] > $y0} {set contacted 1}
+            }
+            if {!$contacted} {
+                # snaked cells come without metal on their heads
+                set half [expr {max(0.085, ($x1 - $x0) / 2.0 - 0.1)}]
+                lappend wires [list mcon [expr {$x - $half}] [expr {$y0 + 0.12}] [expr {$x + $half}] [expr {$y1 - 0.12}]]
+                lappend wires [list m1 [expr {$x0 + 0.04}] [expr {$y0 + 0.06}] [expr {$x1 - 0.04}] [expr {$y1 - 0.06}]]
+            }
+            set blocked 0
+            foreach other $heads {
+                if {[lindex $other 1] > $y1 && [lindex $other 0] < $x1 && [lindex $other 2] > $x0} {set blocked 1}
+            }
+            if {$blocked} {
+                # a head under the other end leaves sideways, beside the body
+                set xe [expr {$edge + 0.6}]
+                lappend wires [list m1 $x [expr {$y - 0.15}] [expr {$xe + 0.18}] [expr {$y + 0.15}]]
+                lappend pins [list $net m2 $xe $y]
+            } else {
+                lappend pins [list $net m2 $x $y]
+            }
+        }
+        lappend pins [list [lindex $nets 2] m2 {*}[ring_corner $rects] ring]
+    } else {
+        lassign $nets d g s b
+        set gates [lsort -real -index 0 [of_layer $rects viali]]
+        set columns {}
+        set pads {}
+        foreach c $gates {
+            lassign $c x0 y0 x1 y1
+            if {$y1 - $y0 > $x1 - $x0} {lappend columns $c} else {lappend pads $c}
+        }
+        set gy0 1e9
+        set gy1 -1e9
+        set gx1 -1e9
+        foreach p $pads {
+            set gy0 [expr {min($gy0, [lindex $p 1])}]
+            set gy1 [expr {max($gy1, [lindex $p 3])}]
+            set gx1 [expr {max($gx1, [lindex $p 2])}]
+        }
+        set bar_low [expr {$gy0 - 0.03}]
+        set bar_high [expr {$gy1 + 0.03}]
+        set xg [expr {[lindex $box 0] - 0.5}]
+        lappend wires [list m1 [expr {$xg - 0.18}] $bar_low $gx1 $bar_high]
+        lappend pins [list $g m2 $xg [expr {($bar_low + $bar_high) / 2.0}]]
+        set index 0
+        foreach c $columns {
+            lassign $c x0 y0 x1 y1
+            set y [expr {min($y1 - 0.07, $bar_low - 0.14 - 0.13)}]
+            lappend pins [list [expr {$index % 2 ? $s : $d}] m2 [expr {($x0 + $x1) / 2.0}] $y]
+            incr index
+        }
+        lappend pins [list $b m2 {*}[ring_corner $rects] ring]
+        set box [lreplace $box 0 0 [expr {$xg - 0.3}]]
+    }
+    foreach p $pins {
+        set x [lindex $p 2]
+        set box [lreplace $box 2 2 [expr {max([lindex $box 2], $x + 0.3)}]]
+    }
+    return [list $cell $box $pins $wires]
+}
+
+# PAINTING
+proc paint_um {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc via1_at {x y} {
+    paint_um via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_um m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    paint_um m2 [expr {$x - 0.14}] [expr {$y - 0.18}] [expr {$x + 0.14}] [expr {$y + 0.18}]
+}
+
+proc via2_at {x y} {
+    paint_um via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint_um m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    paint_um m3 [expr {$x - 0.19}] [expr {$y - 0.17}] [expr {$x + 0.19}] [expr {$y + 0.17}]
+}
+
+proc via3_at {x y} {
+    paint_um via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint_um m3 [expr {$x - 0.21}] [expr {$y - 0.17}] [expr {$x + 0.21}] [expr {$y + 0.17}]
+    paint_um m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc mcon_at {x y} {
+    paint_um mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    paint_um m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
+# straight wire from (x, y0) up to (x, y1)
+proc vertical {layer x y0 y1 width} {
+    set h [expr {$width / 2.0}]
+    paint_um $layer [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+}
+
+proc horizontal {layer y x0 x1 width} {
+    set h [expr {$width / 2.0}]
+    paint_um $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
+}
+
+# BUILD CELLS
+array set cells {}
+set channels {}
+set spines {}
+set uses {}
+set spans {}
+addpath $out/cells
+foreach {name model w l nf nets} $devices {
+    set cells($name) [make_cell $name $model $w $l $nf $nets]
+}
+
+cellname create khn_ota
+load khn_ota
+snap internal
+
+# PLACE ROWS
+# A placed pin is {net layer x y}, in um of the top cell.
+set y_base 0
+set row_pins {}
+set row_tops {}
+set width_max 0
+foreach row $placed {
+    set total [expr {-$device_gap}]
+    set height 0
+    foreach name $row {
+        lassign [lindex $cells($name) 1] x0 y0 x1 y1
+        set total [expr {$total + $x1 - $x0 + $device_gap}]
+        set height [expr {max($height, $y1 - $y0)}]
+    }
+    set width_max [expr {max($width_max, $total)}]
+    set x [expr {-$total / 2.0}]
+    set pins {}
+    foreach name $row {
+        lassign $cells($name) cell box local wires
+        lassign $box x0 y0 x1 y1
+        set cy [expr {$y_base - $y0}]
+        # mirror image for every cell right of the axis
+        if {$x + ($x1 - $x0) / 2.0 > 0.01} {
+            set sign -1
+            set cx [expr {$x + $x1}]
+            set orient h
+        } else {
+            set sign 1
+            set cx [expr {$x - $x0}]
+            set orient 0
+        }
+        box values 0 0 0 0
+        getcell $cell $orient child 0 0 parent [expr {round($cx * 200)}] [expr {round($cy * 200)}]
+        select clear
+        foreach wire $wires {
+            lassign $wire layer u0 v0 u1 v1
+            set a [expr {$cx + $sign * $u0}]
+            set b [expr {$cx + $sign * $u1}]
+            paint_um $layer [expr {min($a, $b)}] [expr {$cy + $v0}] [expr {max($a, $b)}] [expr {$cy + $v1}]
+        }
+        foreach pin $local {
+            lassign $pin net layer u v kind
+            set px [expr {$cx + $sign * $u}]
+            set py [expr {$cy + $v}]
+            if {$kind eq "ring"} {mcon_at $px $py}
+            if {$layer eq "m2"} {via1_at $px $py}
+            lappend pins [list $net $layer $px $py]
+        }
+        set x [expr {$x + $x1 - $x0 + $device_gap}]
+    }
+    lappend row_pins $pins
+    set y_base [expr {$y_base + $height}]
+    lappend row_tops $y_base
+
+    # CHANNEL
+    # one m3 track a net above the row; every pin rises straight to it
+    set nets {}
+    foreach pin $pins {
+        set net [lindex $pin 0]
+        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+    }
+    set margin $row_margin
+    foreach name $row {
+        if {[lindex $devices [expr {[lsearch -exact $devices $name] + 1}]] eq "mim"} {set margin $mim_margin}
+    }
+    set y_track [expr {$y_base + $margin + $track_width / 2.0}]
+    set tracks {}
+    foreach net $nets {
+        dict set tracks $net $y_track
+        set y_track [expr {$y_track + $track_pitch}]
+    }
+    lappend channels $tracks
+    set y_base [expr {$y_track - $track_pitch + $track_width / 2.0 + $row_margin}]
+}
+
+# WIRES TO TRACKS
+set index 0
+foreach pins $row_pins tracks $channels {
+    foreach pin $pins {
+        lassign $pin net layer x y
+        set yt [dict get $tracks $net]
+        if {$layer eq "m2"} {
+            vertical m2 $x $y $yt 0.28
+            via2_at $x $yt
+        } else {
+            vertical m4 $x $y $yt 0.4
+            via3_at $x $yt
+        }
+        dict lappend spans $index/$net $x
+    }
+    incr index
+}
+
+# SPINES
+# A net used in more than one channel gets an m4 spine right of the rows.
+set spine_x [expr {$width_max / 2.0 + 2.0}]
+set spine_nets {}
+set index 0
+foreach tracks $channels {
+    dict for {net y} $tracks {
+        dict lappend uses $net $index
+    }
+    incr index
+}
+dict for {net list} $uses {
+    if {[llength $list] > 1} {
+        dict set spines $net $spine_x
+        set spine_x [expr {$spine_x + $spine_pitch}]
+    }
+}
+set index 0
+foreach tracks $channels {
+    dict for {net y} $tracks {
+        set xs [dict get $spans $index/$net]
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x0 + 0.8)}]
+        if {[dict exists $spines $net]} {
+            set x1 [expr {[dict get $spines $net] + 0.21}]
+            via3_at [dict get $spines $net] $y
+            dict lappend spine_ys $net $y
+        }
+        horizontal m3 $y $x0 $x1 $track_width
+        dict set label_at $net [list [expr {$x0 + 0.2}] $y]
+    }
+    incr index
+}
+dict for {net x} $spines {
+    set ys [dict get $spine_ys $net]
+    vertical m4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] 0.4
+}
+
+# LABELS
+set index 1
+foreach net $ports {
+    lassign [dict get $label_at $net] x y
+    box values ${x}um [expr {$y - 0.1}]um [expr {$x + 0.2}]um [expr {$y + 0.1}]um
+    label $net c metal3
+    port make $index
+    incr index
+}
+foreach net $probes {
+    lassign [dict get $label_at $net] x y
+    box values ${x}um [expr {$y - 0.1}]um [expr {$x + 0.2}]um [expr {$y + 0.1}]um
+    label $net c metal3
+}
+
+# OUTPUT
+select top cell
+set bbox [box values]
+puts "khn_ota: [array size cells] devices, [expr {[lindex $bbox 2] - [lindex $bbox 0]}] x [expr {[lindex $bbox 3] - [lindex $bbox 1]}] internal units"
+gds write $out/khn_ota.gds
+save $out/khn_ota
+quit -noprompt
