@@ -4,9 +4,23 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := resp noise thd power wake
 
-.PHONY: all sim check test signoff lock plots crossings clean
+.PHONY: all sim check test signoff lock plots picture crossings clean
 
-all:
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: build/layout/khn_ota.gds
+
+# LAYOUT
+build/layout/khn_ota.gds: layout/khn_ota.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/khn_ota.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@grep '^khn_ota:' build/layout/magic.log
+
+# committed with this rule as its generator
+picture: build/layout/khn_ota.gds
+	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); \
+	    view.load_layout('build/layout/khn_ota.gds', 0); view.max_hier(); view.zoom_fit(); \
+	    view.save_image('doc/img/khn_ota_layout.png', 480, 660)"
 
 # MAIN JOB
 # the biquad at tt on the schematic

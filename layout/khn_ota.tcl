@@ -596,8 +596,12 @@ foreach net $probes {
 
 # OUTPUT
 select top cell
-set bbox [box values]
-puts "khn_ota: [array size cells] devices, [expr {[lindex $bbox 2] - [lindex $bbox 0]}] x [expr {[lindex $bbox 3] - [lindex $bbox 1]}] internal units"
+set scale [cif scale out]
+lassign [box values] x0 y0 x1 y1
+set width [expr {($x1 - $x0) * $scale}]
+set height [expr {($y1 - $y0) * $scale}]
+puts [format "khn_ota: %d devices, %.1f x %.1f um, %.4f mm2 against 0.025 mm2 planned" \
+    [array size cells] $width $height [expr {$width * $height * 1e-6}]]
 gds write $out/khn_ota.gds
 save $out/khn_ota
 quit -noprompt
