@@ -151,6 +151,7 @@ set device_gap 1.3      ;# clears n-well to n-well spacing of 1.27
 set track_pitch 0.72
 set track_width 0.34
 set spine_pitch 0.9
+set track_space 0.4
 set row_margin 0.8
 set mim_margin 1.6      ;# met3 clears the bottom plate by 1.2 and capm by 1.34
 
@@ -435,10 +436,6 @@ proc horizontal {layer y x0 x1 width} {
 
 # BUILD CELLS
 array set cells {}
-set channels {}
-set spines {}
-set uses {}
-set spans {}
 addpath $out/cells
 foreach {name model w l nf nets} $devices {
     set cells($name) [make_cell $name $model $w $l $nf $nets]
@@ -448,27 +445,27 @@ cellname create khn_ota
 load khn_ota
 snap internal
 
-# PLACE ROWS
-# A placed pin is {net layer x y}, in um of the top cell.
-set y_base 0
-set row_pins {}
-set row_tops {}
+# PLACE ROWS IN X
+# A placed pin is {net layer x v kind}, with v above the bottom of its row.
+set layout_rows {}
 set width_max 0
 foreach row $placed {
     set total [expr {-$device_gap}]
     set height 0
+    set margin $row_margin
     foreach name $row {
         lassign [lindex $cells($name) 1] x0 y0 x1 y1
         set total [expr {$total + $x1 - $x0 + $device_gap}]
         set height [expr {max($height, $y1 - $y0)}]
+        if {[lindex $devices [expr {[lsearch -exact $devices $name] + 1}]] eq "mim"} {set margin $mim_margin}
     }
     set width_max [expr {max($width_max, $total)}]
     set x [expr {-$total / 2.0}]
+    set items {}
     set pins {}
     foreach name $row {
         lassign $cells($name) cell box local wires
         lassign $box x0 y0 x1 y1
-        set cy [expr {$y_base - $y0}]
         # mirror image for every cell right of the axis
         if {$x + ($x1 - $x0) / 2.0 > 0.01} {
             set sign -1
@@ -479,6 +476,103 @@ foreach row $placed {
             set cx [expr {$x - $x0}]
             set orient 0
         }
+        lappend items [list $name $cx [expr {-$y0}] $sign $orient]
+        foreach pin $local {
+            lassign $pin net layer u v kind
+            lappend pins [list $net $layer [expr {$cx + $sign * $u}] [expr {$v - $y0}] $kind]
+        }
+        set x [expr {$x + $x1 - $x0 + $device_gap}]
+    }
+    lappend layout_rows [list $items $pins $height $margin]
+}
+
+# SPINES
+# A net used in more than one channel gets an m4 spine on a slot near its pins,
+# free over the channels it spans. MIM wires rise on m4 in the first channel.
+set uses {}
+set reserved {}
+set index 0
+foreach row $layout_rows {
+    foreach pin [lindex $row 1] {
+        lassign $pin net layer x
+        if {![dict exists $uses $net] || [lindex [dict get $uses $net] end] != $index} {
+            dict lappend uses $net $index
+        }
+        dict lappend pin_xs $net $x
+        if {$layer eq "m4"} {lappend reserved [list $x $index $index]}
+    }
+    incr index
+}
+set slots [expr {int($width_max / 2.0 / $spine_pitch)}]
+set spines {}
+set order {}
+dict for {net list} $uses {
+    if {[llength $list] > 1} {
+        lappend order [list $net [expr {[lindex $list end] - [lindex $list 0]}]]
+    }
+}
+foreach entry [lsort -integer -decreasing -index 1 $order] {
+    set net [lindex $entry 0]
+    set list [dict get $uses $net]
+    set first [lindex $list 0]
+    set last [lindex $list end]
+    set xs [lsort -real [dict get $pin_xs $net]]
+    set target [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $spine_pitch)}]
+    for {set step 0} {$step <= 2 * $slots} {incr step} {
+        set slot [expr {$target + ($step % 2 ? 1 : -1) * (($step + 1) / 2)}]
+        if {abs($slot) > $slots} continue
+        set x [expr {$slot * $spine_pitch}]
+        set free 1
+        foreach taken $reserved {
+            lassign $taken xr c0 c1
+            if {abs($xr - $x) < $spine_pitch - 0.01 && $c0 <= $last && $c1 >= $first} {set free 0; break}
+        }
+        if {$free} break
+    }
+    if {!$free} {error "no spine slot for $net"}
+    dict set spines $net $x
+    lappend reserved [list $x $first $last]
+}
+
+# CHANNELS
+# Nets whose spans do not overlap share an m3 track.
+set channels {}
+set index 0
+foreach row $layout_rows {
+    set spans {}
+    foreach pin [lindex $row 1] {
+        dict lappend spans [lindex $pin 0] [lindex $pin 2]
+    }
+    set intervals {}
+    dict for {net xs} $spans {
+        if {[dict exists $spines $net]} {lappend xs [dict get $spines $net]}
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $x0 + 0.8)}]
+        lappend intervals [list $net $x0 $x1]
+    }
+    set ends {}
+    set tracks {}
+    foreach interval [lsort -real -index 1 $intervals] {
+        lassign $interval net x0 x1
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + $track_space > $x0} {incr track}
+        if {$track == [llength $ends]} {lappend ends $x1} else {lset ends $track $x1}
+        dict set tracks $net [list $track $x0 $x1]
+    }
+    lappend channels [list $tracks [llength $ends]]
+    incr index
+}
+
+# PAINT ROWS AND CHANNELS
+set y_base 0
+set index 0
+foreach row $layout_rows channel $channels {
+    lassign $row items pins height margin
+    lassign $channel tracks count
+    foreach item $items {
+        lassign $item name cx dy sign orient
+        lassign $cells($name) cell box local wires
+        set cy [expr {$y_base + $dy}]
         box values 0 0 0 0
         getcell $cell $orient child 0 0 parent [expr {round($cx * 200)}] [expr {round($cy * 200)}]
         select clear
@@ -488,90 +582,33 @@ foreach row $placed {
             set b [expr {$cx + $sign * $u1}]
             paint_um $layer [expr {min($a, $b)}] [expr {$cy + $v0}] [expr {max($a, $b)}] [expr {$cy + $v1}]
         }
-        foreach pin $local {
-            lassign $pin net layer u v kind
-            set px [expr {$cx + $sign * $u}]
-            set py [expr {$cy + $v}]
-            if {$kind eq "ring"} {mcon_at $px $py}
-            if {$layer eq "m2"} {via1_at $px $py}
-            lappend pins [list $net $layer $px $py]
+    }
+    set y_first [expr {$y_base + $height + $margin + $track_width / 2.0}]
+    dict for {net track} $tracks {
+        lassign $track number x0 x1
+        set y [expr {$y_first + $number * $track_pitch}]
+        horizontal m3 $y $x0 $x1 $track_width
+        dict set label_at $net [list [expr {$x0 + 0.25}] $y]
+        if {[dict exists $spines $net]} {
+            via3_at [dict get $spines $net] $y
+            dict lappend spine_ys $net $y
         }
-        set x [expr {$x + $x1 - $x0 + $device_gap}]
     }
-    lappend row_pins $pins
-    set y_base [expr {$y_base + $height}]
-    lappend row_tops $y_base
-
-    # CHANNEL
-    # one m3 track a net above the row; every pin rises straight to it
-    set nets {}
     foreach pin $pins {
-        set net [lindex $pin 0]
-        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
-    }
-    set margin $row_margin
-    foreach name $row {
-        if {[lindex $devices [expr {[lsearch -exact $devices $name] + 1}]] eq "mim"} {set margin $mim_margin}
-    }
-    set y_track [expr {$y_base + $margin + $track_width / 2.0}]
-    set tracks {}
-    foreach net $nets {
-        dict set tracks $net $y_track
-        set y_track [expr {$y_track + $track_pitch}]
-    }
-    lappend channels $tracks
-    set y_base [expr {$y_track - $track_pitch + $track_width / 2.0 + $row_margin}]
-}
-
-# WIRES TO TRACKS
-set index 0
-foreach pins $row_pins tracks $channels {
-    foreach pin $pins {
-        lassign $pin net layer x y
-        set yt [dict get $tracks $net]
+        lassign $pin net layer x v kind
+        set y [expr {$y_base + $v}]
+        set yt [expr {$y_first + [lindex [dict get $tracks $net] 0] * $track_pitch}]
+        if {$kind eq "ring"} {mcon_at $x $y}
         if {$layer eq "m2"} {
+            via1_at $x $y
             vertical m2 $x $y $yt 0.28
             via2_at $x $yt
         } else {
             vertical m4 $x $y $yt 0.4
             via3_at $x $yt
         }
-        dict lappend spans $index/$net $x
     }
-    incr index
-}
-
-# SPINES
-# A net used in more than one channel gets an m4 spine right of the rows.
-set spine_x [expr {$width_max / 2.0 + 2.0}]
-set spine_nets {}
-set index 0
-foreach tracks $channels {
-    dict for {net y} $tracks {
-        dict lappend uses $net $index
-    }
-    incr index
-}
-dict for {net list} $uses {
-    if {[llength $list] > 1} {
-        dict set spines $net $spine_x
-        set spine_x [expr {$spine_x + $spine_pitch}]
-    }
-}
-set index 0
-foreach tracks $channels {
-    dict for {net y} $tracks {
-        set xs [dict get $spans $index/$net]
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-        set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x0 + 0.8)}]
-        if {[dict exists $spines $net]} {
-            set x1 [expr {[dict get $spines $net] + 0.21}]
-            via3_at [dict get $spines $net] $y
-            dict lappend spine_ys $net $y
-        }
-        horizontal m3 $y $x0 $x1 $track_width
-        dict set label_at $net [list [expr {$x0 + 0.2}] $y]
-    }
+    set y_base [expr {$y_first + ($count - 1) * $track_pitch + $track_width / 2.0 + $row_margin}]
     incr index
 }
 dict for {net x} $spines {
