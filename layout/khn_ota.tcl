@@ -8,20 +8,20 @@ file mkdir $out/cells
 # One line a device: name, model, W and L in um, fingers (segments of a bent
 # resistor), then its nets. MOS: d g s b. Resistor: a b body. MIM: top bottom.
 set devices {
-    xrpd   rhp   0.69  27.2   1 {vdd pr vss}
+    xrpd   rhp   0.69  27.2   2 {vdd pr vss}
     xpd    plvt  40    2.5    4 {ib ib pr vdd}
-    xrnf   rhp   0.69  27.2   1 {vdd nfr vss}
+    xrnf   rhp   0.69  27.2   2 {vdd nfr vss}
     xnf    plvt  40    2.5    4 {nb ib nfr vdd}
     xnd    nlvt  30    4      3 {nb nb nr vss}
     xrnd   rhp   0.69  7.6    1 {nr vss vss}
     xnbf   nlvt  3     4      1 {pbb nb nbr vss}
-    xrnbf  rhp   0.35  38.5   2 {nbr vss vss}
+    xrnbf  rhp   0.35  38.5   4 {nbr vss vss}
     xpbd   plvt  2     5      1 {pbb pbb vdd vdd}
 
-    xrt1   rhp   1.38  27.2   1 {vdd dt1 vss}
+    xrt1   rhp   1.38  27.2   2 {vdd dt1 vss}
     xt1a   plvt  40    2.5    4 {s1 ib dt1 vdd}
     xt1b   plvt  40    2.5    4 {s1 ib dt1 vdd}
-    xrt2   rhp   1.38  27.2   1 {vdd dt2 vss}
+    xrt2   rhp   1.38  27.2   2 {vdd dt2 vss}
     xt2a   plvt  40    2.5    4 {s2 ib dt2 vdd}
     xt2b   plvt  40    2.5    4 {s2 ib dt2 vdd}
 
@@ -29,7 +29,7 @@ set devices {
     xm1b   plvt  80    0.5   16 {f1 inp s1 s1}
     xm2a   plvt  80    0.5   16 {f2 inn s2 s2}
     xm2b   plvt  80    0.5   16 {f2 inn s2 s2}
-    xrs    rhp   1.41  47.4   2 {s1 s2 vss}
+    xrs    rhp   1.41  47.4   4 {s1 s2 vss}
 
     xf1a   nlvt  30    4      3 {f1 nb sf1 vss}
     xf1b   nlvt  30    4      3 {f1 nb sf1 vss}
@@ -64,20 +64,20 @@ set devices {
     xlbdb  plvt  6     5      1 {dbo pbb vdd vdd}
     xcbdb  mim   12    12     1 {dbo vss}
 
-    xrlp   rhp   0.69  55.2   2 {vdd lp vss}
+    xrlp   rhp   0.69  55.2   4 {vdd lp vss}
     xlp    plvt  20    2.5    2 {cp ib lp vdd}
     xclp   plvt  40    0.5    4 {outp vcp cp vdd}
-    xrln   rhp   0.69  55.2   2 {vdd ln vss}
+    xrln   rhp   0.69  55.2   4 {vdd ln vss}
     xln    plvt  20    2.5    2 {cn ib ln vdd}
     xcln   plvt  40    0.5    4 {outn vcp cn vdd}
 
-    xrta   rhp   0.69  110.4  4 {vdd ta vss}
+    xrta   rhp   0.69  110.4  8 {vdd ta vss}
     xta    plvt  10    2.5    1 {sa ib ta vdd}
     xsap   plvt  1.5   0.35   1 {busp senp sa vdd}
     xsan   plvt  1.5   0.35   1 {busn senp sa vdd}
     xsar1  plvt  1.5   0.35   1 {dumpa vcm sa vdd}
     xsar2  plvt  1.5   0.35   1 {dumpb vcm sa vdd}
-    xrtb   rhp   0.69  110.4  4 {vdd tb vss}
+    xrtb   rhp   0.69  110.4  8 {vdd tb vss}
     xtb    plvt  10    2.5    1 {sb ib tb vdd}
     xsbp   plvt  1.5   0.35   1 {busp senn sb vdd}
     xsbn   plvt  1.5   0.35   1 {busn senn sb vdd}
@@ -127,8 +127,7 @@ set probes {dt1 dt2 busp busn dumpa dumpb f1 f2}
 # axis are mirrored, so the halves of the signal path are mirror images.
 # Ladder rows are filled by the ladder_row proc below.
 set rows {
-    {xcbn xcbda xcbdb xcbp}
-    {xbn xbda xbdb xbp}
+    {xbn xcbn xcbda xbda xbdb xcbdb xcbp xbp}
     {xf1a xf1b xkn xkda xnd xnbf xkdb xkp xf2b xf2a}
     {xqgn xqgda xcn xcda xipn xqnb xcdb xcp xqgdb xqbo}
     {xi7n xi6n xi5n xi4n xi3n xi2n xi1n xi0n}
@@ -148,6 +147,7 @@ set ladder_rows {
 
 # GEOMETRY RULES
 set device_gap 1.3      ;# clears n-well to n-well spacing of 1.27
+set ptap_gap 0.6        ;# rows without n-well
 set track_pitch 0.72
 set track_width 0.34
 set spine_pitch 0.9
@@ -450,12 +450,18 @@ snap internal
 set layout_rows {}
 set width_max 0
 foreach row $placed {
-    set total [expr {-$device_gap}]
+    set gap $ptap_gap
+    foreach name $row {
+        set model [lindex $devices [expr {[lsearch -exact $devices $name] + 1}]]
+        if {$model in {p plvt}} {set gap [expr {max($gap, $device_gap)}]}
+        if {$model eq "mim"} {set gap [expr {max($gap, $mim_margin)}]}
+    }
+    set total [expr {-$gap}]
     set height 0
     set margin $row_margin
     foreach name $row {
         lassign [lindex $cells($name) 1] x0 y0 x1 y1
-        set total [expr {$total + $x1 - $x0 + $device_gap}]
+        set total [expr {$total + $x1 - $x0 + $gap}]
         set height [expr {max($height, $y1 - $y0)}]
         if {[lindex $devices [expr {[lsearch -exact $devices $name] + 1}]] eq "mim"} {set margin $mim_margin}
     }
@@ -481,7 +487,7 @@ foreach row $placed {
             lassign $pin net layer u v kind
             lappend pins [list $net $layer [expr {$cx + $sign * $u}] [expr {$v - $y0}] $kind]
         }
-        set x [expr {$x + $x1 - $x0 + $device_gap}]
+        set x [expr {$x + $x1 - $x0 + $gap}]
     }
     lappend layout_rows [list $items $pins $height $margin]
 }
