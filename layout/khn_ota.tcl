@@ -47,38 +47,38 @@ set devices {
     xkdb   nlvt  19.3  4      2 {dumpb nb skdb vss}
     xrkdb  rhp   0.43  7.6    1 {skdb vss vss}
 
-    xcp    n     10    0.5    1 {outp bg busp vss}
+    xcp    n     10    0.5    2 {outp bg busp vss}
     xbp    nlvt  180   0.5   18 {bo busp vss vss}
-    xlbp   plvt  6     5      1 {bo pbb vdd vdd}
+    xlbp   plvt  6     5      2 {bo pbb vdd vdd}
     xcbp   mim   12    12     1 {bo vss}
-    xcn    n     10    0.5    1 {outn gn busn vss}
+    xcn    n     10    0.5    2 {outn gn busn vss}
     xbn    nlvt  180   0.5   18 {gn busn vss vss}
-    xlbn   plvt  6     5      1 {gn pbb vdd vdd}
+    xlbn   plvt  6     5      2 {gn pbb vdd vdd}
     xcbn   mim   12    12     1 {gn vss}
-    xcda   n     10    0.5    1 {vdd gda dumpa vss}
+    xcda   n     10    0.5    2 {vdd gda dumpa vss}
     xbda   nlvt  180   0.5   18 {gda dumpa vss vss}
-    xlbda  plvt  6     5      1 {gda pbb vdd vdd}
+    xlbda  plvt  6     5      2 {gda pbb vdd vdd}
     xcbda  mim   12    12     1 {gda vss}
-    xcdb   n     10    0.5    1 {vdd dbg dumpb vss}
+    xcdb   n     10    0.5    2 {vdd dbg dumpb vss}
     xbdb   nlvt  180   0.5   18 {dbo dumpb vss vss}
-    xlbdb  plvt  6     5      1 {dbo pbb vdd vdd}
+    xlbdb  plvt  6     5      2 {dbo pbb vdd vdd}
     xcbdb  mim   12    12     1 {dbo vss}
 
     xrlp   rhp   0.69  55.2   4 {vdd lp vss}
     xlp    plvt  20    2.5    2 {cp ib lp vdd}
-    xclp   plvt  40    0.5    4 {outp vcp cp vdd}
+    xclp   plvt  40    0.5    8 {outp vcp cp vdd}
     xrln   rhp   0.69  55.2   4 {vdd ln vss}
     xln    plvt  20    2.5    2 {cn ib ln vdd}
-    xcln   plvt  40    0.5    4 {outn vcp cn vdd}
+    xcln   plvt  40    0.5    8 {outn vcp cn vdd}
 
     xrta   rhp   0.69  110.4  8 {vdd ta vss}
-    xta    plvt  10    2.5    1 {sa ib ta vdd}
+    xta    plvt  10    2.5    2 {sa ib ta vdd}
     xsap   plvt  1.5   0.35   1 {busp senp sa vdd}
     xsan   plvt  1.5   0.35   1 {busn senp sa vdd}
     xsar1  plvt  1.5   0.35   1 {dumpa vcm sa vdd}
     xsar2  plvt  1.5   0.35   1 {dumpb vcm sa vdd}
     xrtb   rhp   0.69  110.4  8 {vdd tb vss}
-    xtb    plvt  10    2.5    1 {sb ib tb vdd}
+    xtb    plvt  10    2.5    2 {sb ib tb vdd}
     xsbp   plvt  1.5   0.35   1 {busp senn sb vdd}
     xsbn   plvt  1.5   0.35   1 {busn senn sb vdd}
     xsbr1  plvt  1.5   0.35   1 {dumpa vcm sb vdd}
@@ -139,20 +139,21 @@ set rows {
     {xi7p xi6p xi5p xi4p xi3p xi2p xi1p xi0p xipp xqib xqpbb}
 }
 set ladder_rows {
-    {l7 o7 d7 s7 l6 o6 d6 s6}
-    {l5 o5 d5 s5 l4 o4 d4 s4}
-    {l3 o3 d3 s3 l2 o2 d2 s2}
-    {l1 o1 d1 s1 l0 o0 d0 lt dt}
+    {l7 o7 d7 s7 l6 o6 d6}
+    {s6 l5 o5 d5 s5 l4 o4}
+    {d4 s4 l3 o3 d3 s3 l2}
+    {o2 d2 s2 l1 o1 d1}
+    {s1 l0 o0 d0 lt dt}
 }
 
 # GEOMETRY RULES
 set device_gap 1.3      ;# clears n-well to n-well spacing of 1.27
 set ptap_gap 0.6        ;# rows without n-well
-set track_pitch 0.72
+set track_pitch 0.66
 set track_width 0.34
 set spine_pitch 0.9
 set track_space 0.4
-set row_margin 0.8
+set row_margin 0.4
 set mim_margin 1.6      ;# met3 clears the bottom plate by 1.2 and capm by 1.34
 
 # GENERATORS
