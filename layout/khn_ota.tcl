@@ -219,6 +219,15 @@ foreach row $rows {
     }
 }
 
+# A device left out of the rows, or placed twice, stops the build here
+# rather than as an LVS mismatch.
+set names [concat {*}$placed]
+foreach {name model w l nf nets} $devices {
+    set count [llength [lsearch -all -exact $names $name]]
+    if {$count != 1} {error "$name is placed $count times"}
+}
+if {[llength $names] != [llength $devices] / 6} {error "a placed name is not in the device table"}
+
 # CELL GEOMETRY
 # A generated cell is saved and its own .mag read back, to find the
 # contacts that wiring lands on. Coordinates are kept in um.
