@@ -125,13 +125,15 @@ set probes {dt1 dt2 busp busn dumpa dumpb f1 f2}
 # PLACEMENT
 # Rows from the bottom up, each listed left to right. Devices right of the
 # axis are mirrored, so the halves of the signal path are mirror images.
-# Ladder rows are filled by the ladder_row proc below.
+# Ladder rows are filled by the ladder_row proc below. The ladder inputs,
+# folding sinks and input pair are kept in neighbouring rows, because wiring
+# on the fold nodes raises the filter's Q.
 set rows {
     {xbn xcbn xcbda xbda xbdb xcbdb xcbp xbp}
-    {xf1a xf1b xkn xkda xnd xnbf xkdb xkp xf2b xf2a}
     {xqgn xqgda xcn xcda xipn xqnb xcdb xcp xqgdb xqbo}
     {xi7n xi6n xi5n xi4n xi3n xi2n xi1n xi0n}
     LADDER
+    {xf1a xf1b xkn xkda xnd xnbf xkdb xkp xf2b xf2a}
     {xrta xrln xrt1 xrf1 xrkn xrkda xrnbf xrpd xrs xrnf xrnd xrkdb xrkp xrf2 xrt2 xrlp xrtb}
     {xm1a xm2a xm2b xm1b}
     {xta xln xt1a xt1b xpd xnf xt2b xt2a xlp xtb}
@@ -139,11 +141,11 @@ set rows {
     {xi7p xi6p xi5p xi4p xi3p xi2p xi1p xi0p xipp xqib xqpbb}
 }
 set ladder_rows {
-    {l7 o7 d7 s7 l6 o6 d6}
-    {s6 l5 o5 d5 s5 l4 o4}
-    {d4 s4 l3 o3 d3 s3 l2}
-    {o2 d2 s2 l1 o1 d1}
     {s1 l0 o0 d0 lt dt}
+    {o2 d2 s2 l1 o1 d1}
+    {d4 s4 l3 o3 d3 s3 l2}
+    {s6 l5 o5 d5 s5 l4 o4}
+    {l7 o7 d7 s7 l6 o6 d6}
 }
 
 # GEOMETRY RULES
@@ -552,9 +554,17 @@ foreach entry [lsort -integer -decreasing -index 1 $order] {
 
 # CHANNELS
 # Nets whose spans do not overlap share an m3 track.
+# Over the input pair the tracks are stacked so that each fold node runs
+# beside nets of the other half. Beside its own source or gate, a fold node
+# gets a feedforward capacitance of the wrong sign, which adds excess phase.
+set track_order {xm1a {inp s2 f1 inn s1 f2}}
 set channels {}
 set index 0
-foreach row $layout_rows {
+foreach row $layout_rows names $placed {
+    set first_nets {}
+    foreach {name nets} $track_order {
+        if {$name in $names} {set first_nets $nets}
+    }
     set spans {}
     foreach pin [lindex $row 1] {
         dict lappend spans [lindex $pin 0] [lindex $pin 2]
@@ -568,9 +578,17 @@ foreach row $layout_rows {
     }
     set ends {}
     set tracks {}
+    set sorted {}
+    foreach net $first_nets {
+        lappend sorted [lsearch -inline -index 0 $intervals $net]
+    }
     foreach interval [lsort -real -index 1 $intervals] {
+        if {[lindex $interval 0] ni $first_nets} {lappend sorted $interval}
+    }
+    foreach interval $sorted {
         lassign $interval net x0 x1
         set track 0
+        if {$net in $first_nets} {set track [llength $ends]}
         while {$track < [llength $ends] && [lindex $ends $track] + $track_space > $x0} {incr track}
         if {$track == [llength $ends]} {lappend ends $x1} else {lset ends $track $x1}
         dict set tracks $net [list $track $x0 $x1]
