@@ -133,19 +133,23 @@ set rows {
     {xqgn xqgda xcn xcda xipn xqnb xcdb xcp xqgdb xqbo}
     {xi7n xi6n xi5n xi4n xi3n xi2n xi1n xi0n}
     LADDER
-    {xf1a xf1b xkn xkda xnd xnbf xkdb xkp xf2b xf2a}
+    {xkn xkda xf1a xf1b xnd xnbf xf2b xf2a xkdb xkp}
     {xrta xrln xrt1 xrf1 xrkn xrkda xrnbf xrpd xrs xrnf xrnd xrkdb xrkp xrf2 xrt2 xrlp xrtb}
     {xm1a xm2a xm2b xm1b}
     {xta xln xt1a xt1b xpd xnf xt2b xt2a xlp xtb}
     {xsap xsan xsar1 xsar2 xlbn xlbda xcln xpbd xclp xlbdb xlbp xsbr2 xsbr1 xsbn xsbp}
     {xi7p xi6p xi5p xi4p xi3p xi2p xi1p xi0p xipp xqib xqpbb}
 }
+
+# Units are listed left to right. The chain runs from the ladder inputs at the
+# centre of the top row and turns at each row end, so every ladder node stays
+# within a row or two of the turn.
 set ladder_rows {
     {s1 l0 o0 d0 lt dt}
-    {o2 d2 s2 l1 o1 d1}
+    {d1 o1 l1 s2 d2 o2}
     {d4 s4 l3 o3 d3 s3 l2}
-    {s6 l5 o5 d5 s5 l4 o4}
-    {l7 o7 d7 s7 l6 o6 d6}
+    {o4 l4 s5 d5 o5 l5 s6}
+    {o7 d7 l7 s7 l6 o6 d6}
 }
 
 # GEOMETRY RULES
@@ -312,6 +316,12 @@ proc make_cell {name model w l nf nets} {
         set gen $generator($model)
     } else {
         set params [list w [expr {$w / $nf}] l $l nf $nf topc 1 botc 0 guard 1]
+        if {$w / $nf >= 3} {
+            # Metal covers only the top of a wide finger's contacts, where the
+            # wiring leaves, so drain and source columns couple less. The local
+            # interconnect below carries the current.
+            lappend params viasrc -30 viadrn -30
+        }
         set gen $generator($model)
     }
     set cell [magic::gencell_makecell sky130::$gen {*}$params]
