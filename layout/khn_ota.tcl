@@ -29,7 +29,7 @@ set devices {
     xm1b   plvt  80    0.5   16 {f1 inp s1 s1}
     xm2a   plvt  80    0.5   16 {f2 inn s2 s2}
     xm2b   plvt  80    0.5   16 {f2 inn s2 s2}
-    xrs    rhp   1.41  47.4   4 {s1 s2 vss}
+    xrs    rhp   1.41  45     4 {s1 s2 vss}
 
     xf1a   nlvt  30    4      3 {f1 nb sf1 vss}
     xf1b   nlvt  30    4      3 {f1 nb sf1 vss}
@@ -48,19 +48,19 @@ set devices {
     xrkdb  rhp   0.43  7.6    1 {skdb vss vss}
 
     xcp    n     10    0.5    2 {outp bg busp vss}
-    xbp    nlvt  180   0.5   18 {bo busp vss vss}
+    xbp    nlvt  30    0.5   3  {bo busp vss vss}
     xlbp   plvt  6     5      2 {bo pbb vdd vdd}
     xcbp   mim   12    12     1 {bo vss}
     xcn    n     10    0.5    2 {outn gn busn vss}
-    xbn    nlvt  180   0.5   18 {gn busn vss vss}
+    xbn    nlvt  30    0.5   3  {gn busn vss vss}
     xlbn   plvt  6     5      2 {gn pbb vdd vdd}
     xcbn   mim   12    12     1 {gn vss}
     xcda   n     10    0.5    2 {vdd gda dumpa vss}
-    xbda   nlvt  180   0.5   18 {gda dumpa vss vss}
+    xbda   nlvt  30    0.5   3  {gda dumpa vss vss}
     xlbda  plvt  6     5      2 {gda pbb vdd vdd}
     xcbda  mim   12    12     1 {gda vss}
     xcdb   n     10    0.5    2 {vdd dbg dumpb vss}
-    xbdb   nlvt  180   0.5   18 {dbo dumpb vss vss}
+    xbdb   nlvt  30    0.5   3  {dbo dumpb vss vss}
     xlbdb  plvt  6     5      2 {dbo pbb vdd vdd}
     xcbdb  mim   12    12     1 {dbo vss}
 
