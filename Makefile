@@ -8,13 +8,18 @@ MAIN_BENCHES := resp noise thd power wake
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: build/layout/khn_ota.gds
+all: build/layout/khn_ota.gds build/layout/khn_ota.spice
 
 # LAYOUT
 build/layout/khn_ota.gds: layout/khn_ota.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/khn_ota.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	@grep '^khn_ota:' build/layout/magic.log
+
+# the extracted netlist that the benches simulate, reduced for speed
+build/layout/khn_ota.spice: build/layout/khn_ota.gds layout/reduce_netlist.tcl spice/khn_ota.spice spice/khn_cdn.spice
+	$(SIGNOFF) extract signoff/khn_ota.toml khn_ota
+	tclsh layout/reduce_netlist.tcl build/extracted/khn_ota.spice $@
 
 # committed with this rule as its generator
 picture: build/layout/khn_ota.gds
@@ -37,6 +42,7 @@ check: test signoff
 test:
 	tclsh tests/meas/run.tcl
 	tclsh tests/dr8.tcl
+	tclsh tests/reduce_netlist.tcl
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
