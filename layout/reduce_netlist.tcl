@@ -4,12 +4,13 @@
 # capacitors, which makes each operating point of the filter three to four
 # times slower than on the schematic. The reduced netlist is the same circuit
 # for AC and transient runs with fixed codes:
+#  - a dummy, with all four terminals on one net, is dropped
 #  - fingers with the same nets, model and L become one device with nf fingers
 #    and the sums of their widths, junction areas and perimeters
 #  - a capacitor to a supply or a code bit goes to vdd or vss, summed per net,
 #    because those nets never move within one analysis
 #  - a capacitor between two such nets is dropped
-#  - a coupling under 0.1 fF between two other nets goes to vss at both ends
+#  - a coupling under 0.5 fF between two other nets goes to vss at both ends
 
 lassign $argv source target
 if {$source eq "" || $target eq ""} {
@@ -17,7 +18,7 @@ if {$source eq "" || $target eq ""} {
     exit 2
 }
 
-set coupling_min 0.1e-15
+set coupling_min 0.5e-15
 set static {^(vdd|vss|b[0-7]|bn[0-7])$}
 
 set fp [open $source]
@@ -47,6 +48,7 @@ set couplings {}
 set order {}
 set kept {}
 set fingers 0
+set dummies 0
 set capacitors 0
 set total 0.0
 set dropped 0.0
@@ -85,6 +87,10 @@ foreach line $lines {
     if {![regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)\s+(.*)$} \
             $line -> drain gate source body model rest]} {
         lappend kept $line
+        continue
+    }
+    if {$drain eq $gate && $gate eq $source && $source eq $body} {
+        incr dummies
         continue
     }
     set params [dict create]
@@ -155,5 +161,5 @@ foreach coupling $couplings {
 set out [open $target w]
 puts $out [join [concat [lrange $kept 0 [expr {$ends - 1}]] $reduced [lrange $kept $ends end]] \n]
 close $out
-puts [format "%s: %d fingers into %d transistors, %d capacitors into %d, %.0f of %.0f fF between supplies and code bits dropped" \
-    [file tail $target] $fingers $index $capacitors $count [expr {$dropped * 1e15}] [expr {$total * 1e15}]]
+puts [format "%s: %d dummies dropped, %d fingers into %d transistors, %d capacitors into %d, %.0f of %.0f fF between supplies and code bits dropped" \
+    [file tail $target] $dummies $fingers $index $capacitors $count [expr {$dropped * 1e15}] [expr {$total * 1e15}]]

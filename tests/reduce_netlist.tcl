@@ -49,6 +49,7 @@ check reduce_length_kept [expr {[llength [lsearch -all -regexp $lines { w=5 l=1 
     "the L = 1 finger was merged or lost"
 check reduce_transistors [expr {[llength [lsearch -all -regexp $lines {^XM}]] == 3}] \
     "expected 3 transistors in '$text'"
+check reduce_dummy_dropped [expr {[lsearch -regexp $lines {^XM\d+ vss vss vss vss }] < 0}] "the dummy is left"
 check reduce_resistor_kept [expr {[lsearch -exact $lines "X4 a b vss sky130_fd_pr__res_high_po_0p69 l=7.6"] >= 0}] \
     "resistor lost"
 check reduce_ends_last [string match "*.ends pair*" [lindex [lsearch -all -inline -regexp $lines {\S}] end]] \
