@@ -21,12 +21,13 @@ xgm5 bpp bpn lpp lpn slp sln bolp bglp dolp dglp vcm ib5 vcp pd f7 f6 f5 f4 f3 f
 xrsum hpp hpn vss sky130_fd_pr__res_high_po w=1 l=125
 
 * INTEGRATING CAPACITORS
-* 4.2 kOhm lead resistor in series with each MIM puts a zero near 13 MHz, a phase lead that grows with f0
-* as the integrators' excess phase does
-xlbpp bpp cbpp vss sky130_fd_pr__res_high_po w=1 l=12
-xlbpn bpn cbpn vss sky130_fd_pr__res_high_po w=1 l=12
-xllpp lpp clpp vss sky130_fd_pr__res_high_po w=1 l=12
-xllpn lpn clpn vss sky130_fd_pr__res_high_po w=1 l=12
+* 6.3 kOhm lead resistor in series with each MIM puts a zero near 8.7 MHz, a phase lead that grows with f0
+* as the integrators' excess phase does. Sized against the extracted transconductor, whose wiring on the
+* fold nodes adds lag that the schematic does not show.
+xlbpp bpp cbpp vss sky130_fd_pr__res_high_po w=1 l=18
+xlbpn bpn cbpn vss sky130_fd_pr__res_high_po w=1 l=18
+xllpp lpp clpp vss sky130_fd_pr__res_high_po w=1 l=18
+xllpn lpn clpn vss sky130_fd_pr__res_high_po w=1 l=18
 xcbpp cbpp vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xcbpn cbpn vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xclpp clpp vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
