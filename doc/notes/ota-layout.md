@@ -8,7 +8,7 @@ Rows from the bottom up:
 
 | Row | Devices |
 |---|---|
-| 1 | boosters beside their MIMs |
+| 1 | boosters (W = 30 um in three fingers) beside their MIMs |
 | 2 | regulated cascodes, power-down clamps |
 | 3 | NMOS of the bit inverters |
 | 4 to 8 | both khn_cdn ladders, interleaved, with a dummy unit at each row end |
@@ -21,15 +21,27 @@ Rows from the bottom up:
 
 The ladder chain starts at the centre of the top ladder row, where the inputs of both dividers are, and turns at each row end. The folding sinks are in the row just above, at the centre, and the input pair two rows higher, so the fold nodes stay short.
 
-The cell measures 133.6 x 179.7 um, which is 24,008 um2 against the 0.025 mm2 planned (signoff run of the khn_ota configuration, area figure from its LVS).
+The cell measures 133.3 x 177.7 um, which is 23,692 um2 against the 0.025 mm2 planned (area figure of the LVS in the khn_ota sign-off run below).
 
 ## Adding a device
 
-Every device is one line of the table under DEVICE SIZES (name, model, W, L, fingers and nets in the schematic's order), and its name must appear in exactly one row of the placement. The build stops with an error when a device is missing from the rows or placed twice. A small device (such as an overload shunt beside a bus or booster) fits at the end of an existing row; a row that gains a PMOS gets the n-well gap over its whole length.
+Every device is one line of the table under DEVICE SIZES (name, model, W, L, fingers and nets in the schematic's order), and its name must appear in exactly one row of the placement. The build stops with an error when a device is missing from the rows or placed twice. A small device (such as an overload shunt beside a bus or booster) fits at the end of an existing row. A row that gains a PMOS gets the n-well gap over its whole length.
 
 ## DRC and LVS
 
-The layout passed DRC (KLayout deck and Magic's full rules) and LVS before the changes below, and passes both after them. The hazards that the script handles were checked by undoing each handling in turn:
+`signoff run signoff/khn_ota.toml -j 2` passes every check on the layout with the W = 30 um boosters and the 45 um degeneration resistor:
+
+| Check | Result | Time |
+|---|---|---|
+| drc | no violation in the KLayout deck and in Magic's full rules | 9 s |
+| lvs | 157 devices and 24 ports match | 4 s |
+| pex | 2357 fF of wiring, capacitance only | 4 s |
+| spec | code_steps 0 at tt, ss_hot and ff_cold (codes bench on Magic's netlist) | 226 s |
+| faults | ladder_open caught by LVS, 99 nets in the layout against 97 in the schematic | 14 s |
+
+The whole run took 4 min 1 s and 6 min 8 s of CPU. The planted fault (tests/faults/ladder_open.patch) opens the series unit of bit 6 in the ladder description, and its build makes only the GDS, because the extraction in `make all` would already stop on the mismatch.
+
+The hazards that the script handles were checked by undoing each handling in turn on an earlier version of the layout:
 
 | Handling undone | Result |
 |---|---|
@@ -43,11 +55,67 @@ Magic also extracts a snaked resistor with a length that differs from its centre
 
 The configuration first listed khn_bias as a cell. A listed cell without a layout fails every row (code_steps: "khn_bias has no layout yet"), so the bias block is now included as plain SPICE for the testbench only.
 
-The planted fault (ladder_open, the series unit of bit 6 opened in the ladder description) fails LVS with 99 nets in the layout against 97 in the schematic.
+## Simulated netlist
+
+Magic's netlist of khn_ota has 274 transistors (every finger is one) and 1870 wiring capacitors. On it, the resp bench at tt took 100 s of CPU for its three codes, and the sweep bench at tt did 47 of its 255 codes in 6 min 38 s of CPU before we stopped it. The filter benches therefore simulate build/layout/khn_ota.spice, which `make all` writes from the output of `signoff extract` with layout/reduce_netlist.tcl:
+
+- fingers with the same nets, model and L become one transistor with nf fingers and the summed W, ad, as, pd and ps
+- the ten shorted ladder dummies are dropped
+- a capacitor to vdd, vss or a code bit goes to vdd or vss, summed per net, since those nets do not move within one analysis
+- a capacitor between two such nets is dropped (635 fF, mostly vdd to vss)
+- a coupling under 0.5 fF between two other nets goes to vss at both ends
+
+This leaves 132 transistors and 354 capacitors, and every other net keeps its total capacitance. The resp bench at tt (`signoff sim signoff/khn_biquad.toml resp --corner tt --samples 0`, lead resistors at l = 12 um) compares the forms:
+
+| Netlist | f0 at F = 55 | Q at F = 55 | Error | Q at F = 6 | Q at F = 167 | CPU, three codes |
+|---|---|---|---|---|---|---|
+| Magic's | 0.97993 MHz | 2.2278 | 0.937 dB | 1.9444 | 3.2139 | 100 s |
+| fingers merged | 0.97993 MHz | 2.2278 | 0.937 dB | 1.9444 | 3.2142 | 38 s |
+| also couplings under 0.1 fF grounded | 0.97995 MHz | 2.2274 | 0.935 dB | 1.9443 | 3.2112 | 22 s |
+| also couplings under 0.5 fF grounded (kept) | 0.97999 MHz | 2.2294 | 0.944 dB | 1.9462 | 3.2186 | 21 s |
+
+The merged form matches Magic's netlist under `signoff sim`. Run by plain ngspice outside `signoff sim`, the same merged deck settled at a 6 mV lower output common mode and read Q 3.17 at F = 167, while Magic's own netlist gave the same result both ways. Figures of the merged netlist therefore come from `signoff sim` runs only.
+
+The sweep bench stays over 240 s of CPU even so. Run side by side at tt, the reduced netlist took 441 s and the schematic 360 s (305 s in a quieter run). Every code goes through dynamic gmin stepping, so the time is set by the bench and not by the netlist.
 
 ## Extracted transconductor in the filter
 
-With the layout key for khn_ota in the models configuration, every biquad bench runs on the extracted transconductor (capacitance only). Its wiring raises Q and lowers f0. The resp bench at tt (F = 55, Q code 61, `signoff sim ... resp --corner tt --samples 0`) gave:
+With the layout key and the reduced netlist in the models configuration, every biquad bench runs on the extracted transconductor. Its wiring raises Q, most at high codes, and lowers f0 by 2 to 3 %. The resp bench at every corner (`signoff sim signoff/khn_biquad.toml resp --corner tt,ss_hot,ss_cold,ff_cold --samples 0`):
+
+| Corner | Netlist, lead resistor | f0 at F = 55 | Q at F = 55 | Error | Q at F = 6 | Q at F = 167 |
+|---|---|---|---|---|---|---|
+| tt | schematic, 4.2 kOhm | 1.0107 MHz | 2.00 | 0.18 dB | 1.91 | 2.03 |
+| tt | extracted, 4.2 kOhm | 0.9799 MHz | 2.23 | 0.94 dB | 1.94 | 3.21 |
+| tt | extracted, 6.3 kOhm | 0.9909 MHz | 1.95 | 0.32 dB | 1.92 | 1.75 |
+| ss_hot | schematic, 4.2 kOhm | 0.7212 MHz | 2.36 | 1.34 dB | 2.05 | 2.75 |
+| ss_hot | extracted, 4.2 kOhm | 0.7012 MHz | 2.77 | 2.73 dB | 2.10 | 5.70 |
+| ss_hot | extracted, 6.3 kOhm | 0.7068 MHz | 2.35 | 1.32 dB | 2.07 | 2.52 |
+| ss_cold | schematic, 4.2 kOhm | 0.7914 MHz | 2.05 | 0.51 dB | 1.94 | 2.06 |
+| ss_cold | extracted, 4.2 kOhm | 0.7704 MHz | 2.31 | 1.13 dB | 1.98 | 3.16 |
+| ss_cold | extracted, 6.3 kOhm | 0.7783 MHz | 2.01 | 0.63 dB | 1.95 | 1.77 |
+| ff_cold | schematic, 4.2 kOhm | 1.2907 MHz | 1.79 | 1.22 dB | 1.77 | 2.10 |
+| ff_cold | extracted, 4.2 kOhm | 1.2503 MHz | 1.92 | 0.56 dB | 1.78 | 3.04 |
+| ff_cold | extracted, 6.3 kOhm | 1.2663 MHz | 1.73 | 1.51 dB | 1.76 | 1.77 |
+
+### Cause
+
+To find the cause, the wiring capacitors of Magic's netlist were deleted by group in the resp deck at tt and F = 167 (lead resistors at 4.2 kOhm), run by ngspice directly. The unchanged deck reproduced the `signoff sim` figures exactly.
+
+| Deleted | Q at F = 167 | f0 |
+|---|---|---|
+| none | 3.21 | 3.078 MHz |
+| every wiring capacitor | 1.90 | 3.178 MHz |
+| fold nodes f1 and f2 | 2.27 | 3.134 MHz |
+| fold-node couplings to s1, s2, inp and inn only | 2.66 | 3.124 MHz |
+| the other fold-node capacitors only | 2.67 | 3.084 MHz |
+| ladder nodes | 2.86 | 3.060 MHz |
+| divider buses | 2.94 | 3.065 MHz |
+
+The fold node works into the ladder's input resistance, so its capacitance is a pole in every integrator, and the effect grows with the code because the other poles do too. Each fold node carries 71 fF of wiring. Of f1's, 23 fF couple to s1 and 9 fF to inp, almost all inside the fingered input pair, so the rest of the routing cannot remove it.
+
+### Attempts
+
+The first three attempts were made on an earlier schematic (boosters at W = 180 um, degeneration resistor at 47.4 um, Q code 61). Each was checked with DRC, LVS and the resp bench at tt:
 
 | Netlist | Wiring | Fold node f1 | Ladder node (mean) | f0 | Q | Error | Q at F = 167 |
 |---|---|---|---|---|---|---|---|
@@ -55,20 +123,18 @@ With the layout key for khn_ota in the models configuration, every biquad bench 
 | extracted, layout at the start | 2720 fF | 103 fF | 15.1 fF | 0.960 MHz | 2.35 | 1.37 dB | 4.96 |
 | extracted, attempt 1 | 2652 fF | 90 fF | 15.0 fF | 0.965 MHz | 2.33 | 1.33 dB | 4.60 |
 | extracted, attempt 2 | 2609 fF | 81 fF | 11.4 fF | 0.967 MHz | 2.28 | 1.11 dB | 4.11 |
-| extracted, attempt 3 (kept) | 2498 fF | 70 fF | 11.4 fF | 0.970 MHz | 2.26 | 1.03 dB | 3.80 |
-
-To find the cause, the wiring capacitors of the first extraction were deleted by group from the resp deck at tt. With none left, the result equals the schematic (1.002 MHz, Q 1.99), so the device geometry is not the cause. Deleting only the fold-node capacitors (f1, f2) gave Q 2.12 and 0.983 MHz, only the ladder nodes Q 2.24, only the buses Q 2.32 and only the source nodes Q 2.31. The fold node works into the ladder's input resistance, so its capacitance is a pole in every integrator. The drain-to-source coupling inside the input pair was the largest single part of it (about 30 fF), but deleting it alone moved Q by only 0.03.
-
-Attempts, each checked with DRC, LVS and the resp bench at tt:
+| extracted, attempt 3 | 2498 fF | 70 fF | 11.4 fF | 0.970 MHz | 2.26 | 1.03 dB | 3.80 |
 
 1. The folding sinks moved from the second row to just above the ladder, and the ladder turned over, so its inputs face the sinks and the input pair. Over the input pair each fold node's track runs beside nets of the other half. Kept, a small gain.
 2. The ladder chain turns at each row end instead of restarting at the left, the inputs of both dividers sit at the centre of the top ladder row, and the folding sinks at the centre of theirs. Kept. The cell also came out 5.3 um shorter.
-3. Metal covers only the top 30 % of the contacts of every finger that is 3 um or wider, where the wiring leaves; local interconnect carries the current below. This adds a few tens of ohms to each column, which the capacitance-only extraction does not show. Kept. 10 % cut only 3 fF more from the fold node.
+3. Metal covers only the top 30 % of the contacts of every finger that is 3 um or wider, where the wiring leaves, and local interconnect carries the current below. This adds a few tens of ohms to each column, which the capacitance-only extraction does not show. Kept. At 10 % it cut only 3 fF more from the fold node.
+4. The lead resistor in series with each integrating MIM went from l = 12 um (4.2 kOhm) to l = 18 um (6.3 kOhm), which moves its zero from 13 MHz to 8.7 MHz and offsets the added lag at every corner (the table above). Kept. With it, Q at the Q = 2 code lies within 1.6 to 2.4 at all four corners, f0 at the 1 MHz code reads 0.991 MHz at tt and the passband error 0.32 dB, so the degeneration resistor keeps its schematic value (l = 45 um). Other benches on the extracted netlist with this change:
 
-After three attempts the rows pole_1mhz_typ (0.970 MHz against 0.98) and function_typ (1.03 dB against 1 dB) stay open at tt with the extracted transconductor, and q2_3mhz reads 3.80. A longer lead resistor in series with each integrating MIM compensates most of the added lag. In the resp deck of attempt 1 with l = 18 um instead of 12 um (about 6.3 kOhm), we saw f0 0.975 MHz, Q 2.02 and 0.18 dB at F = 55, and Q 2.11 at F = 167. That belongs to the filter schematic and was not applied; f0 would then also need the degeneration trim.
+| Bench | Corner | 4.2 kOhm | 6.3 kOhm |
+|---|---|---|---|
+| noise | ss_hot | 474 uV rms | 446 uV rms |
+| noise | tt | | 368 uV rms |
+| thd | ss_hot | -58.2 dBc | -58.2 dBc |
+| cmloop, lowest margin (bus) | tt | | 55.9 degrees |
 
-## Simulation time
-
-The extracted khn_ota has 355 devices (every finger is a device) and about 1,850 wiring capacitors, against 157 devices in the schematic. The deck of one resp run at tt, run alone under ngspice, took 96 s of CPU on the extracted netlist of attempt 3 and 17 s on the schematic. The operating point, which falls back to gmin stepping in both, takes 83 s of the 96, so the fingers cost more than the capacitors. A netlist of our own with the parallel fingers merged (the extracted key of the configuration) would cut the devices back to the schematic's count.
-
-The sweep bench at tt on attempt 1 took 11 min 42 s of CPU, and its post-processing failed at F = 223, where the low-pass phase falls by more than 180 degrees between two of its 15 points a decade, so the measurement reads no 90-degree crossing. A fall that steep means a very high Q at that code.
+Q at the code for 3 MHz still reads 2.52 at ss_hot, against 2.4, and stays open.
