@@ -39,7 +39,7 @@ check: test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test:
+test: all
 	tclsh tests/meas/run.tcl
 	tclsh tests/dr8.tcl
 	tclsh tests/reduce_netlist.tcl
