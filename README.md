@@ -45,15 +45,18 @@ The macro's pins, the design and the figures at every corner are in the datashee
 
 | Command | What it does |
 |---|---|
+| `make all` | draws khn_ota into build/layout/ and writes the reduced extraction that the filter benches simulate |
 | `make sim` | the biquad at tt on the schematic: f0, Q, gains, noise, THD, power and wake-up time |
 | `make check` | the project's own tests, then `signoff run` on every configuration in signoff/, then the open items |
 | `make plots` | remakes the datasheet's PNG plots from fresh tt runs (needs Debian's gnuplot-nox) |
+| `make picture` | remakes the layout's PNG in doc/img/ (needs $PYTHON_EXE with the klayout module) |
 | `make lock` | copies the locked limits in after they change |
 
 `signoff` is the project's sign-off tool and must be installed (`signoff help`). Only its last line
 `SIGNOFF PASS` means signed off. While rows are open it ends with SIGNOFF OPEN (everything that failed is on
-the open list) or SIGNOFF FAIL. The project also needs ngspice, Tcl 8.6 (tclsh) and GNU make. `.ci/run`
-installs Tcl and make from Debian and runs `make check`.
+the open list) or SIGNOFF FAIL. The project also needs ngspice, Magic, KLayout, netgen, the
+sky130A PDK under $PDK_ROOT, Tcl 8.6 (tclsh) and GNU make. `.ci/run` installs Tcl and make from Debian,
+checks for the rest and runs `make check`.
 
 The open items, every row, cell and fault not met or not built yet with its reason and best figure, are
 listed in signoff/pending, which `make check` prints.
@@ -63,8 +66,9 @@ listed in signoff/pending, which `make check` prints.
 | Path | Contents |
 |---|---|
 | spice/ | the circuits: khn_cdn, khn_ota, khn_bias (leaf blocks), khn_filter and khn_biquad (top level) |
+| layout/ | the Magic Tcl script that draws khn_ota, and the script that reduces its extracted netlist |
 | benches/ | one ngspice deck per bench and the fixture that drives and loads the macro |
 | meas/ | the Tcl measurements that turn each bench's data into figures |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | the measurement tests, the dead-reference test and the planted faults |
+| tests/ | the measurement tests, the dead-reference test, the netlist reduction test and the planted faults |
 | doc/ | datasheet, design review, design notes and plots |

@@ -76,7 +76,7 @@ This leaves 132 transistors and 354 capacitors, and every other net keeps its to
 
 The merged form matches Magic's netlist under `signoff sim`. Run by plain ngspice outside `signoff sim`, the same merged deck settled at a 6 mV lower output common mode and read Q 3.17 at F = 167, while Magic's own netlist gave the same result both ways. Figures of the merged netlist therefore come from `signoff sim` runs only.
 
-The sweep bench stays over 240 s of CPU even so. Run side by side at tt, the reduced netlist took 441 s and the schematic 360 s (305 s in a quieter run). Every code goes through dynamic gmin stepping, so the time is set by the bench and not by the netlist.
+The sweep bench can still pass 240 s of CPU. Run side by side at tt, with the lead resistors at 4.2 kOhm, the reduced netlist took 441 s and the schematic 360 s (305 s in a quieter run). Every code goes through dynamic gmin stepping, so most of the time is set by the bench and not by the netlist. The CPU times of the final sweeps are in the table below.
 
 ## Extracted transconductor in the filter
 
@@ -138,3 +138,17 @@ The first three attempts were made on an earlier schematic (boosters at W = 180 
 | cmloop, lowest margin (bus) | tt | | 55.9 degrees |
 
 Q at the code for 3 MHz still reads 2.52 at ss_hot, against 2.4, and stays open.
+
+### Frequency sweep
+
+The sweep bench on the extracted transconductor with 6.3 kOhm lead resistors (`signoff sim signoff/khn_biquad.toml sweep --corner CORNER --samples 0`, one core each, two runs at a time), against the schematic with 4.2 kOhm at tt:
+
+| Corner | Netlist | Lowest f0 | Highest f0 | Backward steps | Codes | CPU |
+|---|---|---|---|---|---|---|
+| tt | schematic, 4.2 kOhm | 24.27 kHz | 5.259 MHz | 4 | 225 233 241 249 | 305 s |
+| tt | extracted | 23.80 kHz | 5.886 MHz | 4 | 224 225 240 241 | 291 s |
+| ss_hot | extracted | 15.69 kHz | 4.009 MHz | 0 | | 225 s |
+| ss_cold | extracted | 18.31 kHz | 4.496 MHz | 5 | 209 225 233 241 249 | 256 s |
+| ff_cold | extracted | 35.62 kHz | 7.665 MHz | 19 | 177 to 253 | 406 s |
+
+The span holds at every corner. Every backward step lies above 3.3 MHz (code 209 at ss_cold), so the cause is the one in the note on f0 stepping down. Only the ss_hot run stayed within 240 s of CPU.
