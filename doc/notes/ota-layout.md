@@ -1,0 +1,154 @@
+# Transconductor layout
+
+## Floorplan
+
+The khn_ota layout is placed by layout/khn_ota.tcl from the kit's device generators, and `make all` writes build/layout/khn_ota.gds. Devices sit in rows centred on one vertical axis, and every cell right of the axis is mirrored, so the two halves of the signal path are mirror images. Above each row is a channel of m3 tracks, and a net that reaches more than one channel gets an m4 spine. Ports are m3 labels on their tracks.
+
+Rows from the bottom up:
+
+| Row | Devices |
+|---|---|
+| 1 | boosters (W = 30 um in three fingers) beside their MIMs |
+| 2 | regulated cascodes, power-down clamps |
+| 3 | NMOS of the bit inverters |
+| 4 to 8 | both khn_cdn ladders, interleaved, with a dummy unit at each row end |
+| 9 | folding sinks, keep-alive sinks, NMOS reference |
+| 10 | source resistors and degeneration resistor |
+| 11 | input pair, common centroid (xm1a xm2a xm2b xm1b) |
+| 12 | PMOS tails, loads and reference |
+| 13 | CMFB pairs, booster loads, PMOS cascodes |
+| 14 | PMOS of the bit inverters, power-down switches |
+
+The ladder chain starts at the centre of the top ladder row, where the inputs of both dividers are, and turns at each row end. The folding sinks are in the row just above, at the centre, and the input pair two rows higher, so the fold nodes stay short.
+
+The cell measures 133.3 x 177.7 um, which is 23,692 um2 against the 0.025 mm2 planned (area figure of the LVS in the khn_ota sign-off run below).
+
+## Adding a device
+
+Every device is one line of the table under DEVICE SIZES (name, model, W, L, fingers and nets in the schematic's order), and its name must appear in exactly one row of the placement. The build stops with an error when a device is missing from the rows or placed twice. A small device (such as an overload shunt beside a bus or booster) fits at the end of an existing row. A row that gains a PMOS gets the n-well gap over its whole length.
+
+## DRC and LVS
+
+`signoff run signoff/khn_ota.toml -j 2` passes every check on the layout with the W = 30 um boosters and the 45 um degeneration resistor:
+
+| Check | Result | Time |
+|---|---|---|
+| drc | no violation in the KLayout deck and in Magic's full rules | 9 s |
+| lvs | 157 devices and 24 ports match | 4 s |
+| pex | 2357 fF of wiring, capacitance only | 4 s |
+| spec | code_steps 0 at tt, ss_hot and ff_cold (codes bench on Magic's netlist) | 226 s |
+| faults | ladder_open caught by LVS, 99 nets in the layout against 97 in the schematic | 14 s |
+
+The whole run took 4 min 1 s and 6 min 8 s of CPU. The planted fault (tests/faults/ladder_open.patch) opens the series unit of bit 6 in the ladder description, and its build makes only the GDS, because the extraction in `make all` would already stop on the mismatch.
+
+The hazards that the script handles were checked by undoing each handling in turn on an earlier version of the layout:
+
+| Handling undone | Result |
+|---|---|
+| 1.3 um between cells in rows with PMOS (1.0 um) | DRC nwell.2a, n-well spacing under 1.27 um |
+| 1.6 um margin around the MIM rows (0.8 um) | DRC capm.2b_a in KLayout and capm.11 in Magic, m3 too close to the bottom plate and capm |
+| metal and contacts painted on snaked resistor heads | LVS, 8 resistor ends missing on vdd and 1 on vss, so their nets float |
+| a resistor head under the other end routed out sideways | LVS, 7 resistors shorted, because the lower head's wire lands on the upper head's pin |
+| body contact at each guard ring's corner | LVS, bodies of 34 PMOS float in their own wells |
+
+Magic also extracts a snaked resistor with a length that differs from its centre line. Since LVS does not compare resistor bodies, the segments are redrawn until the extracted length equals the schematic's, or the simulated value would be off.
+
+The configuration first listed khn_bias as a cell. A listed cell without a layout fails every row (code_steps: "khn_bias has no layout yet"), so the bias block is now included as plain SPICE for the testbench only.
+
+## Simulated netlist
+
+Magic's netlist of khn_ota has 274 transistors (every finger is one) and 1870 wiring capacitors. On it, the resp bench at tt took 100 s of CPU for its three codes, and the sweep bench at tt did 47 of its 255 codes in 6 min 38 s of CPU before we stopped it. The filter benches therefore simulate build/layout/khn_ota.spice, which `make all` writes from the output of `signoff extract` with layout/reduce_netlist.tcl:
+
+- fingers with the same nets, model and L become one transistor with nf fingers and the summed W, ad, as, pd and ps
+- the ten shorted ladder dummies are dropped
+- a capacitor to vdd, vss or a code bit goes to vdd or vss, summed per net, since those nets do not move within one analysis
+- a capacitor between two such nets is dropped (635 fF, mostly vdd to vss)
+- a coupling under 0.5 fF between two other nets goes to vss at both ends
+
+This leaves 132 transistors and 354 capacitors, and every other net keeps its total capacitance. The resp bench at tt (`signoff sim signoff/khn_biquad.toml resp --corner tt --samples 0`, lead resistors at l = 12 um) compares the forms:
+
+| Netlist | f0 at F = 55 | Q at F = 55 | Error | Q at F = 6 | Q at F = 167 | CPU, three codes |
+|---|---|---|---|---|---|---|
+| Magic's | 0.97993 MHz | 2.2278 | 0.937 dB | 1.9444 | 3.2139 | 100 s |
+| fingers merged | 0.97993 MHz | 2.2278 | 0.937 dB | 1.9444 | 3.2142 | 38 s |
+| also couplings under 0.1 fF grounded | 0.97995 MHz | 2.2274 | 0.935 dB | 1.9443 | 3.2112 | 22 s |
+| also couplings under 0.5 fF grounded (kept) | 0.97999 MHz | 2.2294 | 0.944 dB | 1.9462 | 3.2186 | 21 s |
+
+The merged form matches Magic's netlist under `signoff sim`. Run by plain ngspice outside `signoff sim`, the same merged deck settled at a 6 mV lower output common mode and read Q 3.17 at F = 167, while Magic's own netlist gave the same result both ways. Figures of the merged netlist therefore come from `signoff sim` runs only.
+
+The sweep bench can still pass 240 s of CPU. Run side by side at tt, with the lead resistors at 4.2 kOhm, the reduced netlist took 441 s and the schematic 360 s (305 s in a quieter run). Every code goes through dynamic gmin stepping, so most of the time is set by the bench and not by the netlist. The CPU times of the final sweeps are in the table below.
+
+## Extracted transconductor in the filter
+
+With the layout key and the reduced netlist in the models configuration, every biquad bench runs on the extracted transconductor. Its wiring raises Q, most at high codes, and lowers f0 by 2 to 3 %. The resp bench at every corner (`signoff sim signoff/khn_biquad.toml resp --corner tt,ss_hot,ss_cold,ff_cold --samples 0`):
+
+| Corner | Netlist, lead resistor | f0 at F = 55 | Q at F = 55 | Error | Q at F = 6 | Q at F = 167 |
+|---|---|---|---|---|---|---|
+| tt | schematic, 4.2 kOhm | 1.0107 MHz | 2.00 | 0.18 dB | 1.91 | 2.03 |
+| tt | extracted, 4.2 kOhm | 0.9799 MHz | 2.23 | 0.94 dB | 1.94 | 3.21 |
+| tt | extracted, 6.3 kOhm | 0.9909 MHz | 1.95 | 0.32 dB | 1.92 | 1.75 |
+| ss_hot | schematic, 4.2 kOhm | 0.7212 MHz | 2.36 | 1.34 dB | 2.05 | 2.75 |
+| ss_hot | extracted, 4.2 kOhm | 0.7012 MHz | 2.77 | 2.73 dB | 2.10 | 5.70 |
+| ss_hot | extracted, 6.3 kOhm | 0.7068 MHz | 2.35 | 1.32 dB | 2.07 | 2.52 |
+| ss_cold | schematic, 4.2 kOhm | 0.7914 MHz | 2.05 | 0.51 dB | 1.94 | 2.06 |
+| ss_cold | extracted, 4.2 kOhm | 0.7704 MHz | 2.31 | 1.13 dB | 1.98 | 3.16 |
+| ss_cold | extracted, 6.3 kOhm | 0.7783 MHz | 2.01 | 0.63 dB | 1.95 | 1.77 |
+| ff_cold | schematic, 4.2 kOhm | 1.2907 MHz | 1.79 | 1.22 dB | 1.77 | 2.10 |
+| ff_cold | extracted, 4.2 kOhm | 1.2503 MHz | 1.92 | 0.56 dB | 1.78 | 3.04 |
+| ff_cold | extracted, 6.3 kOhm | 1.2663 MHz | 1.73 | 1.51 dB | 1.76 | 1.77 |
+
+### Cause
+
+To find the cause, the wiring capacitors of Magic's netlist were deleted by group in the resp deck at tt and F = 167 (lead resistors at 4.2 kOhm), run by ngspice directly. The unchanged deck reproduced the `signoff sim` figures exactly.
+
+| Deleted | Q at F = 167 | f0 |
+|---|---|---|
+| none | 3.21 | 3.078 MHz |
+| every wiring capacitor | 1.90 | 3.178 MHz |
+| fold nodes f1 and f2 | 2.27 | 3.134 MHz |
+| fold-node couplings to s1, s2, inp and inn only | 2.66 | 3.124 MHz |
+| the other fold-node capacitors only | 2.67 | 3.084 MHz |
+| ladder nodes | 2.86 | 3.060 MHz |
+| divider buses | 2.94 | 3.065 MHz |
+
+The fold node works into the ladder's input resistance, so its capacitance is a pole in every integrator, and the effect grows with the code because the other poles do too. Each fold node carries 71 fF of wiring. Of f1's, 23 fF couple to s1 and 9 fF to inp, almost all inside the fingered input pair, so the rest of the routing cannot remove it.
+
+### Attempts
+
+The first three attempts were made on an earlier schematic (boosters at W = 180 um, degeneration resistor at 47.4 um, Q code 61). Each was checked with DRC, LVS and the resp bench at tt:
+
+| Netlist | Wiring | Fold node f1 | Ladder node (mean) | f0 | Q | Error | Q at F = 167 |
+|---|---|---|---|---|---|---|---|
+| schematic | | | | 1.002 MHz | 2.00 | 0.58 dB | 2.21 |
+| extracted, layout at the start | 2720 fF | 103 fF | 15.1 fF | 0.960 MHz | 2.35 | 1.37 dB | 4.96 |
+| extracted, attempt 1 | 2652 fF | 90 fF | 15.0 fF | 0.965 MHz | 2.33 | 1.33 dB | 4.60 |
+| extracted, attempt 2 | 2609 fF | 81 fF | 11.4 fF | 0.967 MHz | 2.28 | 1.11 dB | 4.11 |
+| extracted, attempt 3 | 2498 fF | 70 fF | 11.4 fF | 0.970 MHz | 2.26 | 1.03 dB | 3.80 |
+
+1. The folding sinks moved from the second row to just above the ladder, and the ladder turned over, so its inputs face the sinks and the input pair. Over the input pair each fold node's track runs beside nets of the other half. Kept, a small gain.
+2. The ladder chain turns at each row end instead of restarting at the left, the inputs of both dividers sit at the centre of the top ladder row, and the folding sinks at the centre of theirs. Kept. The cell also came out 5.3 um shorter.
+3. Metal covers only the top 30 % of the contacts of every finger that is 3 um or wider, where the wiring leaves, and local interconnect carries the current below. This adds a few tens of ohms to each column, which the capacitance-only extraction does not show. Kept. At 10 % it cut only 3 fF more from the fold node.
+4. The lead resistor in series with each integrating MIM went from l = 12 um (4.2 kOhm) to l = 18 um (6.3 kOhm), which moves its zero from 13 MHz to 8.7 MHz and offsets the added lag at every corner (the table above). Kept. With it, Q at the Q = 2 code lies within 1.6 to 2.4 at all four corners, f0 at the 1 MHz code reads 0.991 MHz at tt and the passband error 0.32 dB, so the degeneration resistor keeps its schematic value (l = 45 um). Other benches on the extracted netlist with this change:
+
+| Bench | Corner | 4.2 kOhm | 6.3 kOhm |
+|---|---|---|---|
+| noise | ss_hot | 474 uV rms | 446 uV rms |
+| noise | tt | | 368 uV rms |
+| thd | ss_hot | -58.2 dBc | -58.2 dBc |
+| cmloop, lowest margin (bus) | tt | | 55.9 degrees |
+
+Q at the code for 3 MHz still reads 2.52 at ss_hot, against 2.4, and stays open.
+
+### Frequency sweep
+
+The sweep bench on the extracted transconductor with 6.3 kOhm lead resistors (`signoff sim signoff/khn_biquad.toml sweep --corner CORNER --samples 0`, one core each, two runs at a time), against the schematic with 4.2 kOhm at tt:
+
+| Corner | Netlist | Lowest f0 | Highest f0 | Backward steps | Codes | CPU |
+|---|---|---|---|---|---|---|
+| tt | schematic, 4.2 kOhm | 24.27 kHz | 5.259 MHz | 4 | 225 233 241 249 | 305 s |
+| tt | extracted | 23.80 kHz | 5.886 MHz | 4 | 224 225 240 241 | 291 s |
+| ss_hot | extracted | 15.69 kHz | 4.009 MHz | 0 | | 225 s |
+| ss_cold | extracted | 18.31 kHz | 4.496 MHz | 5 | 209 225 233 241 249 | 256 s |
+| ff_cold | extracted | 35.62 kHz | 7.665 MHz | 19 | 177 to 253 | 406 s |
+
+The span holds at every corner. Every backward step lies above 3.3 MHz (code 209 at ss_cold), so the cause is the one in the note on f0 stepping down. Only the ss_hot run stayed within 240 s of CPU.
