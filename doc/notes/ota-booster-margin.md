@@ -79,6 +79,33 @@ A narrower booster takes gate capacitance off the bus, which lifts every loop an
 tt by 0.5 to 0.8 % a step. A larger MIM lowers the crossover, which helps the dump-bus loops but lowers Q.
 The four boosters are kept alike, so that the output and dump buses have the same impedance at f0.
 
+## The lead resistor and the extracted transconductor
+
+On the extracted transconductor the lead resistors in series with the integrating MIMs went from 4.2 to
+6.3 kOhm to bring Q back (see the note on the transconductor layout). The cmloop bench at ff_cold then read
+bus_pm 35.8 degrees, from the Gm4 output-bus loop at F = 255 (18.7 with the pins unloaded). The same lead on
+the schematic read 45.0, against 55.7 at 4.2 kOhm, so most of the loss comes from the lead and the rest from
+the wiring. The output-bus loop at F = 255 sees the filter's resonance through the cascode drain, and the lead
+moves that resonance onto the loop's crossover.
+
+Lead length against the worst corners, extracted khn_ota, each from `signoff sim signoff/khn_biquad.toml
+cmloop --corner ff_cold --samples 0` and `signoff sim signoff/khn_biquad.toml resp --corner tt,ss_hot
+--samples 0` (the Gm4 output-bus loop at F = 255, with pins loaded and unloaded):
+
+| Lead | Q code | bus_pm ff_cold | Gm4 output bus, unloaded | Q at F = 55, ss_hot | Q at F = 167, ss_hot |
+|---|---|---|---|---|---|
+| l = 15 (5.3 kOhm) | 62 | 49.7 (dump bus) | 44.7 | 2.54 | 3.56 |
+| l = 16.5 (5.8 kOhm) | 62 | 49.7 (dump bus) | 32.1 | 2.44 | 2.97 |
+| l = 17 (6.0 kOhm) | 62 | 48.8 | 27.8 | 2.41 | 2.81 |
+| l = 17 (6.0 kOhm) | 63 | 44.6 | 24.6 | 2.36 | 2.74 |
+| l = 18 (6.3 kOhm) | 62 | 35.8 | 18.7 | 2.35 | 2.52 |
+
+We keep l = 17 with the Q code at 62. It holds bus_pm at ff_cold and misses q2 at ss_hot by 0.01, where
+l = 18 meets q2 and misses bus_pm by 9 degrees. The margin changes steeply with the lead and even with the
+Q code, and the unloaded output-bus loop at F = 255 is below 30 degrees, so this loop is still weak. A
+cascode with less drain feedthrough, or a booster crossing well away from the filter's pole at F = 255, are
+the candidates, and neither has been tried.
+
 ## Open
 
 The bus impedance is 131 Ohm at DC but 410 Ohm at 1 MHz and about 1.9 kOhm at 5 MHz at tt (2.5 kOhm at ss_cold), against 200 Ohm up to 5 MHz, with the boosters at W = 180 um. It was not measured again at W = 30 um. DC division is unaffected (no backward step at any corner run), but the divided current gains phase error at high frequency.
