@@ -14,6 +14,8 @@ namespace eval meas {
     variable settle_band 0.01         ;# of the final low-pass output
     variable settled_part 0.10        ;# closing part of the wake record
     variable wake_gain_tolerance 0.10
+    variable kick_minimum 0.4         ;# V, differential kick above the DC input
+    variable late_window 4e-6         ;# s, closing part of the kick record
     variable codes 256
     variable notes {}                 ;# lines for the bench log
 
@@ -1006,6 +1008,92 @@ proc meas::bench_wake {directory} {
     return [list t_settle_us [expr {($latest - $release) * 1e6}]]
 }
 
+# Start row and end time of the input kick: the last row before vin first
+# rises through the middle of its DC value and its peak, and the time at
+# which it last falls back through it
+proc meas::kick_edges {times vin name} {
+    variable kick_minimum
+
+    set base [lindex $vin 0]
+    set peak [tcl::mathfunc::max {*}$vin]
+    if {$peak - $base < $kick_minimum} {
+        fail [format "%s: vin rises %.4g V above its first value, less than a kick" $name [expr {$peak - $base}]]
+    }
+    set middle [expr {($base + $peak) / 2.0}]
+    set start {}
+    set end {}
+    for {set index 0} {$index < [llength $vin] - 1} {incr index} {
+        set v0 [lindex $vin $index]
+        set v1 [lindex $vin $index+1]
+        if {$start eq "" && $v0 < $middle && $v1 >= $middle} {
+            set start $index
+        }
+        if {$v0 >= $middle && $v1 < $middle} {
+            set t0 [lindex $times $index]
+            set t1 [lindex $times $index+1]
+            set end [expr {$t0 + ($middle - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+        }
+    }
+    if {$start eq "" || $end eq ""} {
+        fail "$name: the kick does not both start and end inside the record"
+    }
+    return [list $start $end]
+}
+
+proc meas::bench_kick {directory} {
+    variable settle_band
+    variable wake_gain_tolerance
+    variable late_window
+
+    set table [read_table [file join $directory kick.dat]]
+    set name [dict get $table name]
+    set times [scale $table 3]
+    set outputs {lp bp hp lpp lpn bpp bpn hpp hpn}
+    lassign [columns $table vin {*}$outputs] vin lp
+    lassign [kick_edges $times $vin $name] before end
+
+    # the filter must be alive and settled on its DC input before the kick
+    check_operating_point $table [list $before]
+    set vin_dc [lindex $vin $before]
+    set lp_dc [lindex $lp $before]
+    if {$vin_dc == 0 || abs($lp_dc - $vin_dc) > $wake_gain_tolerance * abs($vin_dc)} {
+        fail [format "%s: lp %.4g V before the kick is not within %.0f %% of vin %.4g V" \
+            $name $lp_dc [expr {$wake_gain_tolerance * 100}] $vin_dc]
+    }
+
+    set stop [lindex $times end]
+    if {$stop - $end < 2.0 * $late_window} {
+        fail [format "%s: record ends %.3g us after the kick, shorter than twice the late window" \
+            $name [expr {($stop - $end) * 1e6}]]
+    }
+    set first [bracket $times $end]
+    set late_from [expr {$stop - $late_window}]
+    set band [expr {$settle_band * abs($lp_dc)}]
+    set latest {}
+    set swing 0.0
+    foreach output $outputs {
+        set values [column $table $output]
+        set outside [last_outside [lrange $times $first end] [lrange $values $first end] $band]
+        if {$outside ne ""} {
+            set crossing [lindex $outside 0]
+            if {$latest eq "" || $crossing > $latest} {
+                set latest $crossing
+            }
+        }
+        set late {}
+        foreach time $times value $values {
+            if {$time >= $late_from} {
+                lappend late $value
+            }
+        }
+        set swing [expr {max($swing, [tcl::mathfunc::max {*}$late] - [tcl::mathfunc::min {*}$late])}]
+    }
+    if {$latest eq ""} {
+        fail "$name: outputs never leave their band after the kick"
+    }
+    return [list t_recover_us [expr {max(0.0, $latest - $end) * 1e6}] late_swing_mv [expr {$swing * 1e3}]]
+}
+
 # CODES
 
 proc meas::bench_codes {directory} {
@@ -1047,7 +1135,7 @@ proc meas::bench_codes {directory} {
 # COMMAND
 
 proc meas::benches {} {
-    return {resp sweep thd noise cmloop wake power pd codes}
+    return {resp sweep thd noise cmloop wake kick power pd codes}
 }
 
 # Figures of one bench run, as {figures failures}. A failure that voids the
