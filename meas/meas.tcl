@@ -1009,8 +1009,8 @@ proc meas::bench_wake {directory} {
 }
 
 # Start row and end time of the input kick: the last row before vin first
-# rises through the middle of its DC value and its peak, and the time at
-# which it last falls back through it
+# leaves its first value by 1 % of the kick, and the time at which it last
+# falls back through the middle of its DC value and its peak
 proc meas::kick_edges {times vin name} {
     variable kick_minimum
 
@@ -1020,12 +1020,13 @@ proc meas::kick_edges {times vin name} {
         fail [format "%s: vin rises %.4g V above its first value, less than a kick" $name [expr {$peak - $base}]]
     }
     set middle [expr {($base + $peak) / 2.0}]
+    set rise [expr {$base + 0.01 * ($peak - $base)}]
     set start {}
     set end {}
     for {set index 0} {$index < [llength $vin] - 1} {incr index} {
         set v0 [lindex $vin $index]
         set v1 [lindex $vin $index+1]
-        if {$start eq "" && $v0 < $middle && $v1 >= $middle} {
+        if {$start eq "" && $v1 > $rise} {
             set start $index
         }
         if {$v0 >= $middle && $v1 < $middle} {
@@ -1054,7 +1055,7 @@ proc meas::bench_kick {directory} {
 
     # the filter must be alive and settled on its DC input before the kick
     check_operating_point $table [list $before]
-    set vin_dc [lindex $vin $before]
+    set vin_dc [lindex $vin 0]
     set lp_dc [lindex $lp $before]
     if {$vin_dc == 0 || abs($lp_dc - $vin_dc) > $wake_gain_tolerance * abs($vin_dc)} {
         fail [format "%s: lp %.4g V before the kick is not within %.0f %% of vin %.4g V" \

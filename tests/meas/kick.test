@@ -6,17 +6,17 @@
 # and a sine of amplitude swing_lp or swing_hp (V, 1 MHz) rides on lp or hp.
 # A cycle that lasts to the end puts the recovery within its last period.
 # Options also set the DC gain of lp, the common-mode deviation of the
-# single-ended band-pass outputs, the offset of the common mode and the
-# tail drop before the kick.
+# single-ended band-pass outputs, the offset of the common mode, the
+# tail drop before the kick and the time step.
 proc write_kick {folder args} {
     set options [dict merge {ratio 1.02 tau_lp 0.5 tau_bp 0.8 tau_hp 1.2 lp 0.3 bp 0.2 hp 0.1 \
-        cm_bp 0.0 swing_lp 0.0 swing_hp 0.0 offset 0.0 tail 0.2 amplitude 0.8 stop 20e-6} $args]
+        cm_bp 0.0 swing_lp 0.0 swing_hp 0.0 offset 0.0 tail 0.2 amplitude 0.8 stop 20e-6 step 10e-9} $args]
     dict with options {}
     set end 2.515e-6
     set final [expr {0.1 * $ratio}]
     set rows {}
-    for {set index 0} {$index * 10e-9 <= $stop + 1e-15} {incr index} {
-        set t [expr {$index * 10e-9}]
+    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
+        set t [expr {$index * $step}]
         set ramp_up [expr {min(1.0, max(0.0, ($t - 2e-6) / 10e-9))}]
         set ramp_down [expr {min(1.0, max(0.0, ($t - 2.51e-6) / 10e-9))}]
         set vin [expr {0.1 + $amplitude * ($ramp_up - $ramp_down)}]
@@ -70,6 +70,18 @@ test kick_late_swing {
         expect_relative "late_swing_mv with $case largest" [dict get $figures late_swing_mv] $expected 0.002
         expect_close "t_recover_us with a cycle on $case" [dict get $figures t_recover_us] 17.0 0.5
     }
+}
+
+# With rows inside the edge, the DC level and the operating point must still be
+# read before the edge starts, not halfway up it
+test kick_fine_edge {
+    set folder [scratch_folder]
+    write_kick $folder step 1e-9 tau_hp 2.0
+    set figures [meas::bench_kick $folder]
+    expect_relative t_recover_us [dict get $figures t_recover_us] [recovery 0.1 2.0 [expr {0.01 * 0.102}]] 0.005
+
+    write_kick $folder step 1e-9 offset 0.06
+    expect_post_fails kick $folder "*row 2001: hp common mode*"
 }
 
 test kick_command_prints_figures {
