@@ -7,12 +7,16 @@ vsn sn 0 dc {vicm-50m}
 vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xb sp sn pds vdd khn_bench
 
+* the record is lengthened at low codes, where settling alone takes longer
+.param tstop=21u
+.tran 10n {tstop} 0 20n
+
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-tran 10n 21u 0 20n
+run
 let pd = v(xb.pd)
 let vin = v(sp)-v(sn)
 let lp = v(xb.lpp)-v(xb.lpn)

@@ -93,6 +93,50 @@ xbdb dbo dumpb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=6
 xlbdb dbo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
 xcbdb dbo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
+* OVERLOAD SHUNTS
+* When the ladder pushes more current into a bus than its cascode carries, the cascode
+* cuts off and the booster output rails low, and from 0 V its 3 uA load needs about
+* 150 ns to turn the cascode back on, a whole period at F = 255. Below about 0.7 V on
+* the booster output, a 1 uA pbb source is no longer taken by the sense device and flows
+* into a diode instead. The diode is mirrored onto the bus as a shunt, which takes the
+* excess current (12 to 22 uA over the corners), and through a PMOS mirror back onto
+* the booster output (4 to 10 uA), which holds it near the cascode's threshold. With the
+* booster output at its normal 0.9 to 1.2 V the sense device holds the diode below
+* 25 mV, so every shunt and pull-up is off and adds no noise. The sense gate is kept
+* small because it loads the booster output and moved Q at the 1 MHz code.
+* output bus p
+xlsp dsp pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, as the booster reference
+xtsp dsp bo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, takes all of it above 0.7 V
+xdsp dsp dsp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xshp busp dsp vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 ad=1.95 as=1.95 pd=14.1 ps=14.1 ; 16 times the diode
+xmp pmp dsp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42 ; twice the diode
+xpmp pmp pmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpup bo pmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 times the PMOS diode, small drain on the booster output
+* output bus n
+xlsn dsn pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, as the booster reference
+xtsn dsn gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, takes all of it above 0.7 V
+xdsn dsn dsn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xshn busn dsn vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 ad=1.95 as=1.95 pd=14.1 ps=14.1 ; 16 times the diode
+xmn pmn dsn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42 ; twice the diode
+xpmn pmn pmn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpun gn pmn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 times the PMOS diode, small drain on the booster output
+* dump bus a
+xlsda dsda pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, as the booster reference
+xtsda dsda gda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, takes all of it above 0.7 V
+xdsda dsda dsda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xshda dumpa dsda vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 ad=1.95 as=1.95 pd=14.1 ps=14.1 ; 16 times the diode
+xmda pmda dsda vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42 ; twice the diode
+xpmda pmda pmda vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpuda gda pmda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 times the PMOS diode, small drain on the booster output
+* dump bus b
+xlsdb dsdb pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, as the booster reference
+xtsdb dsdb dbo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, takes all of it above 0.7 V
+xdsdb dsdb dsdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xshdb dumpb dsdb vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 ad=1.95 as=1.95 pd=14.1 ps=14.1 ; 16 times the diode
+xmdb pmdb dsdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42 ; twice the diode
+xpmdb pmdb pmdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpudb dbo pmdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 times the PMOS diode, small drain on the booster output
+
 * PMOS LOADS
 * Half a unit each, 5 uA at tt.
 xrlp vdd lp vss sky130_fd_pr__res_high_po w=0.69 l=55.2
