@@ -95,15 +95,14 @@ xcbdb dbo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * OVERLOAD SHUNTS
 * When the ladder pushes more current into a bus than its cascode carries, the cascode
-* cuts off and the booster output rails low, and from 0 V its 3 uA load needs about
-* 150 ns to turn the cascode back on, a whole period at F = 255. Below about 0.7 V on
-* the booster output, a 1 uA pbb source is no longer taken by the sense device and flows
-* into a diode instead. The diode is mirrored onto the bus as a shunt, which takes the
-* excess current (12 to 22 uA over the corners), and through a PMOS mirror back onto
-* the booster output (4 to 10 uA), which holds it near the cascode's threshold. With the
-* booster output at its normal 0.9 to 1.2 V the sense device holds the diode below
-* 25 mV, so every shunt and pull-up is off and adds no noise. The sense gate is kept
-* small because it loads the booster output and moved Q at the 1 MHz code.
+* cuts off and its booster output falls to VSS. The 3 uA load then needs about 80 ns to
+* bring it back to the cascode's threshold, close to half a period at F = 255, and the
+* filter went into a limit cycle. Each booster output is therefore watched by a minimum
+* sense device. Below about 0.7 V it lets a 1 uA source into a diode, which is mirrored
+* onto the bus as a shunt to VSS (up to 20 uA in the kick bench) and back onto the
+* booster output as a pull-up (up to 7 uA), so the bus stays regulated through the
+* overload. At rest the booster outputs sit at 1.0 to 1.3 V, the diodes below 30 mV,
+* and every shunt carries under 1 nA, so the block adds no noise or load.
 * output bus p
 xlsp dsp pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, as the booster reference
 xtsp dsp bo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, takes all of it above 0.7 V
