@@ -27,8 +27,8 @@ carries, the cascode cuts off, the bus rises, and its booster output falls to VS
 the 3 uA booster load must recharge about 300 fF of booster capacitance to the cascode's threshold, which
 takes about 80 ns, close to half a period at F = 255. The cascode therefore comes back late in every cycle,
 and the common-mode loop, which steers through the same buses, loses the output common mode at the same time.
-The HP common mode swings at twice the signal frequency in the cycle, which matches a cut-off on alternate half
-cycles.
+This reading rests on the booster outputs and buses seen in the cycles that remain at Q codes 30 and 255 (below)
+and on the fix ending the cycle at the Q = 2 code. The unfixed circuit was not traced node by node.
 
 A fold-node clamp (DR-12) and a coarse common-mode path on the load gates (DR-13) do not serve, for the reasons
 given in the architecture's section on overload and recovery.
@@ -78,6 +78,10 @@ dumpb. The layout must draw all 28 devices in each transconductor.
   because it did not widen the listed Q range enough to cover Q code 30 and doubled the shunt's drain on the bus.
   From `signoff sim ... kick --corner C --at fcode=255 --at qcode=N --samples 0` on a modified copy of the
   netlist.
+- Sources of 2 uA (W = 4 um) with the shunts at 16 times the diode, which doubles both the shunt and the
+  pull-up. At ff_cold and F = 255, Q code 30 still swung by 8.3 mV at the end of the record (12.6 us), Q codes
+  16 and 255 cycled (549 and 487 mV), and tt at F = 255 read 1.70 us. Not kept, because it did no better than
+  the first and adds 20 uA of supply current. Same commands, modified copy.
 
 ## Results
 
@@ -101,19 +105,22 @@ At F = 6 the record was lengthened (`--at trec=50u` for kick, `--at tstop=60u` f
 for the datasheet and are held to no limit, because a healthy Q = 2 filter near 110 kHz needs about 27 us to
 settle to 1 % (DR-16).
 
-Normal operation at tt, same commands on the circuit with and without the shunts:
+Normal operation, from the same `signoff sim` commands (F = 55 and Q code 62 where the bench takes codes) on
+the circuit with and without the shunts:
 
-| Figure | without shunts | with shunts |
-|---|---|---|
-| f0 at F = 55 (resp) | 1.0107 MHz | 1.0108 MHz |
-| Q at F = 55 (resp) | 1.998 | 1.996 |
-| LP THD, 100 mVpp at 100 kHz (thd) | -76.4 dBc | -76.4 dBc |
-| LP noise, 1 kHz to 10 MHz (noise) | 372.6 uV | 372.5 uV |
-| bus_pm (cmloop) | 57.92 deg | 57.91 deg |
-| bus_pm at ff_cold (cmloop) | 52.25 deg | 52.30 deg |
-| wake at F = 55, ss_hot | 5.87 us | 5.84 us |
-| power (power) | 0.875 mW | 0.909 mW |
-| power-down current at ff, 125 C (pd) | 0.42 uA | 0.99 uA |
+| Bench and figure | Corner | without shunts | with shunts |
+|---|---|---|---|
+| resp, f0 at F = 55 | tt | 1.0107 MHz | 1.0108 MHz |
+| resp, Q at F = 55 | tt | 1.998 | 1.996 |
+| thd, LP THD at 100 mVpp, 100 kHz | tt | -76.4 dBc | -76.4 dBc |
+| noise, LP noise from 1 kHz to 10 MHz | tt | 372.6 uV rms | 372.5 uV rms |
+| cmloop, bus_pm | tt | 57.92 deg | 57.91 deg |
+| cmloop, bus_pm | ff_cold | 52.25 deg | 52.30 deg |
+| cmloop, bus_pm with pins unloaded | ff_cold | 51.66 deg | 51.53 deg |
+| cmloop, pm_hp | tt | 78.04 deg | 77.88 deg |
+| wake at F = 55 | ss_hot | 5.87 us | 5.84 us |
+| power | tt | 0.875 mW | 0.909 mW |
+| pd, power-down current | ff_cold at 125 C | 0.42 uA | 0.99 uA |
 
 The 34 uW of added power is the 1 uA sense current of each of the 20 buses. The power-down current rises by
 the leakage of the added devices and stays far below its 10 uA row.
@@ -165,9 +172,10 @@ and ff_cold hold both ends. The codes in between were sampled, not all run.
 
 With a 20 mV kick in place of 0.8 V (the kick deck of that run, edited and run outside the sign-off flow),
 Q code 30 settles within about 2 us at F = 255 and ff_cold, so the cycles outside the listed span are
-large-signal as well. In the cycles at Q codes 30 and 255 the booster outputs of
-Gm2 to Gm5 still fall to VSS although every shunt of those buses is fully on, so the excess ladder current
-there is larger than the 16 uA that a shunt can take.
+large-signal as well. In the cycles at Q codes 30 and 255, several booster outputs of Gm2 to Gm5
+still fall to VSS while the shunts of those buses are fully on (diode at 0.69 V), so the excess ladder current
+there is larger than the roughly 16 uA that a shunt can take. Doubling the shunt (second attempt) or the
+source (third attempt) did not cure it.
 
 ## Run time
 
