@@ -82,6 +82,10 @@ dumpb. The layout must draw all 28 devices in each transconductor.
   pull-up. At ff_cold and F = 255, Q code 30 still swung by 8.3 mV at the end of the record (12.6 us), Q codes
   16 and 255 cycled (549 and 487 mV), and tt at F = 255 read 1.70 us. Not kept, because it did no better than
   the first and adds 20 uA of supply current. Same commands, modified copy.
+- Shunts at 64 times the diode (W = 26.88 um) with the 1 uA source. At ff_cold and F = 255, Q codes 16, 30
+  and 255 cycled harder than with the first (921, 830 and 657 mV late swing). Not kept. Same commands,
+  modified copy. A wider shunt alone therefore does not end the cycles outside the listed Q codes, and we
+  stopped there.
 
 ## Results
 
@@ -114,6 +118,8 @@ the circuit with and without the shunts:
 | resp, Q at F = 55 | tt | 1.998 | 1.996 |
 | thd, LP THD at 100 mVpp, 100 kHz | tt | -76.4 dBc | -76.4 dBc |
 | noise, LP noise from 1 kHz to 10 MHz | tt | 372.6 uV rms | 372.5 uV rms |
+| noise, LP noise from 1 kHz to 10 MHz | ss_hot | 446.0 uV rms | 445.9 uV rms |
+| resp, f0 and Q at F = 55 | ss_hot | 0.7212 MHz, 2.360 | 0.7212 MHz, 2.359 |
 | cmloop, bus_pm | tt | 57.92 deg | 57.91 deg |
 | cmloop, bus_pm | ff_cold | 52.25 deg | 52.30 deg |
 | cmloop, bus_pm with pins unloaded | ff_cold | 51.66 deg | 51.53 deg |
@@ -174,8 +180,8 @@ With a 20 mV kick in place of 0.8 V (the kick deck of that run, edited and run o
 Q code 30 settles within about 2 us at F = 255 and ff_cold, so the cycles outside the listed span are
 large-signal as well. In the cycles at Q codes 30 and 255, several booster outputs of Gm2 to Gm5
 still fall to VSS while the shunts of those buses are fully on (diode at 0.69 V), so the excess ladder current
-there is larger than the roughly 16 uA that a shunt can take. Doubling the shunt (second attempt) or the
-source (third attempt) did not cure it.
+there is larger than the roughly 16 uA that a shunt can take. A wider shunt or a larger source (the second to
+fourth attempts) did not cure it, so the capacity is not the whole cause, and the rest is not understood yet.
 
 ## Run time
 
