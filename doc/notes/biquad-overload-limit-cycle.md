@@ -133,64 +133,56 @@ the leakage of the added devices and stays far below its 10 uA row.
 
 ## Q codes at F = 255, ff_cold
 
-The kick at F = 255 and ff_cold, with the Q word swept (`--at fcode=255 --at qcode=N`). "cycles" means the
-outputs still swing by hundreds of millivolts at the end of the 16 us record.
+The kick at F = 255 and ff_cold was run with the Q word set by `--at fcode=255 --at qcode=N`. We ran every Q
+code from 38 to 140, every code from 176 to 186, and a sample elsewhere (147 codes in all). A code "cycles" when
+the outputs still swing by hundreds of millivolts at the end of the 16 us record.
 
-| Q code | recovery (us) | late swing (mV) |
-|---|---|---|
-| 1 | cycles | 745 |
-| 16 | cycles | 657 |
-| 30 | cycles | 581 |
-| 34 | cycles | 511 |
-| 36 | 3.97 | 0.0004 |
-| 38 | cycles | 443 |
-| 39 | 3.69 | 0.0002 |
-| 40 | 6.40 | 0.0005 |
-| 41 | 4.18 | 0.0002 |
-| 42 | 4.49 | 0.0008 |
-| 43 | 3.27 | 0.0009 |
-| 44 | 3.91 | 0.0002 |
-| 46 | 2.73 | 0.0003 |
-| 50 | 2.81 | 0.0008 |
-| 60 | 1.84 | 0.0005 |
-| 62 | 2.68 | 0.0007 |
-| 80 | 1.76 | 0.0007 |
-| 110 | 1.93 | 0.0007 |
-| 128 | 1.32 | 0.0005 |
-| 150 | 1.28 | 0.0006 |
-| 170 | 1.34 | 0.00006 |
-| 180 | 1.47 | 0.0002 |
-| 190 | 1.63 | 0.0002 |
-| 200 | 1.28 | 0.0004 |
-| 210 | 1.31 | 0.0001 |
-| 213 | 1.36 | 0.0001 |
-| 220 | cycles | 505 |
-| 227 | 1.98 | 0.0003 |
-| 230 | 2.77 | 0.0003 |
-| 235 | cycles | 526 |
-| 240 | 2.49 | 0.0002 |
-| 245 | cycles | 533 |
-| 255 | cycles | 484 |
+| Q codes | Result |
+|---|---|
+| 1, 16, 30, 34, 38 | cycle (443 to 745 mV late swing) |
+| 36 | recovers, 3.97 us |
+| 39 to 41 | recover, 3.69 to 6.40 us |
+| 42 to 184, except 118 | every code run recovers, 1.17 to 4.80 us, late swing below 0.001 mV |
+| 118 | cycles (342 mV late swing) |
+| 185 | cycles (553 mV) |
+| 186 to 213, sampled | recover |
+| 220, 235, 245, 250, 255 | cycle (484 to 533 mV) |
+| 227, 230, 240 | recover |
 
-Every sampled code from 39 to 213 recovers, while recovery outside that span changes from code to code. The
-datasheet lists Q codes 42 to 210, which leaves a few codes of margin at each end, and the kick rows at F = 255
-and ff_cold hold both ends. The codes in between were sampled, not all run.
+Codes 118 and 185 are isolated. Both were run again with other kick widths (`--at twidth=W`). Q code 185
+recovered with 0.4 and 0.6 us, and Q code 118 cycled with 0.4 us but recovered with 0.6 us (6.27 us). The
+limit cycle therefore still exists beside the settled state at these codes, and whether a given kick ends in
+it depends on the kick. At the Q = 2 code the kick was also run with widths of 0.3, 0.4, 0.6, 0.7, 1 and 2 us at
+ff_cold and F = 255, and with 0.3, 0.7, 1 and 2 us at tt and F = 255 and at ff_cold and F = 167. Every one
+recovered, in 1.36 to 1.99 us. Q codes 42 and 180 recovered with widths of 0.3, 0.7 and 1 us as well (2.91 to
+5.17 us and 1.11 to 1.57 us).
+
+The kick rows at F = 255 and ff_cold hold Q codes 42 and 180, which leaves a few codes of margin to the
+cycling codes 38 and 185 below and above. Q code 118 lies inside that span, so a datasheet list of 42 to 180
+must leave it out, and its neighbours were run with the 0.5 us kick only.
 
 With a 20 mV kick in place of 0.8 V (the kick deck of that run, edited and run outside the sign-off flow),
-Q code 30 settles within about 2 us at F = 255 and ff_cold, so the cycles outside the listed span are
-large-signal as well. In the cycles at Q codes 30 and 255, several booster outputs of Gm2 to Gm5
-still fall to VSS while the shunts of those buses are fully on (diode at 0.69 V), so the excess ladder current
-there is larger than the roughly 16 uA that a shunt can take. A wider shunt or a larger source (the second to
-fourth attempts) did not cure it, so the capacity is not the whole cause, and the rest is not understood yet.
+Q code 30 settles within about 2 us at F = 255 and ff_cold, so the cycles are large-signal. In the cycles at Q
+codes 30 and 255, several booster outputs of Gm2 to Gm5 still fall to VSS while the shunts of those buses are
+fully on (diode at 0.69 V), so the excess ladder current there is larger than the roughly 16 uA that a shunt
+can take. A wider shunt or a larger source (the second to fourth attempts) did not cure it, so the capacity is
+not the whole cause, and the rest is not understood yet.
 
 ## Run time
 
-Each kick or wake run above took 10 to 50 s of CPU at every corner (user time of `signoff sim`, one thread),
-and a run that stays in a limit cycle up to 120 s, against 240 s.
+CPU time of one run (user time of `signoff sim`, one thread, one bench run):
+
+| Runs | CPU |
+|---|---|
+| kick and wake at F = 167 and 255, Q = 2 code, every corner | 10 to 30 s |
+| kick and wake at F = 6 with the longer records, every corner | 28 to 50 s |
+| kick over the Q word at F = 255, ff_cold | 11 to 118 s, the longest where the outputs cycle |
+
+Every run stays below 240 s.
 
 ## Status
 
 Recovery and wake at F = 167 and 255 with the Q = 2 code are within 8 us at every corner, with no late swing,
-on the schematic. The kick rows at F = 255 and ff_cold over the listed Q codes pass at both ends. Q codes
-below 39 and above 213 do not all recover at F = 255 and ff_cold, so the datasheet leaves them out. Nothing
-here was run on an extracted layout.
+on the schematic. The kick rows at F = 255 and ff_cold pass at Q codes 42 and 180. The limit cycle is not gone
+at ff_cold and F = 255: it remains below Q code 39, at several codes above 213, and at the isolated codes 118
+and 185, where it depends on the kick. Nothing here was run on an extracted layout or with mismatch.
