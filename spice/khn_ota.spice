@@ -97,15 +97,15 @@ xcbdb dbo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * When the ladder pushes more current into a bus than its cascode carries, the cascode
 * cuts off and its booster output falls to VSS. The 3 uA load then needs about 80 ns to
 * bring it back to the cascode's threshold, close to half a period at F = 255, and the
-* filter went into a limit cycle. Each booster output is therefore watched by a minimum
-* sense device. Below about 0.7 V it lets a 1 uA source into a diode, which is mirrored
-* onto the bus as a shunt to VSS (up to 20 uA in the kick bench) and back onto the
-* booster output as a pull-up (up to 7 uA), so the bus stays regulated through the
-* overload. At rest the booster outputs sit at 1.0 to 1.3 V, the diodes below 30 mV,
+* filter went into a limit cycle. Each booster output is therefore watched by a small
+* sense device, which hands a 1 uA source over to a diode as the booster output falls
+* from about 0.76 V to 0.59 V (tt). The diode is mirrored onto the bus as a shunt to VSS
+* and back onto the booster output as a pull-up, so the bus stays regulated through the
+* overload. At rest the booster outputs sit at 1.0 to 1.3 V, the diodes below 0.1 V,
 * and every shunt carries under 1 nA, so the block adds no noise or load.
 * output bus p
 xlsp dsp pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, as the booster reference
-xtsp dsp bo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, takes all of it above 0.7 V
+xtsp dsp bo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, long for an early and gradual hand-over
 xdsp dsp dsp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xshp busp dsp vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 ad=1.95 as=1.95 pd=14.1 ps=14.1 ; 16 times the diode
 xmp pmp dsp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42 ; twice the diode
@@ -113,7 +113,7 @@ xpmp pmp pmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.
 xpup bo pmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 times the PMOS diode, small drain on the booster output
 * output bus n
 xlsn dsn pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, as the booster reference
-xtsn dsn gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, takes all of it above 0.7 V
+xtsn dsn gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, long for an early and gradual hand-over
 xdsn dsn dsn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xshn busn dsn vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 ad=1.95 as=1.95 pd=14.1 ps=14.1 ; 16 times the diode
 xmn pmn dsn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42 ; twice the diode
@@ -121,7 +121,7 @@ xpmn pmn pmn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.
 xpun gn pmn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 times the PMOS diode, small drain on the booster output
 * dump bus a
 xlsda dsda pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, as the booster reference
-xtsda dsda gda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, takes all of it above 0.7 V
+xtsda dsda gda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, long for an early and gradual hand-over
 xdsda dsda dsda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xshda dumpa dsda vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 ad=1.95 as=1.95 pd=14.1 ps=14.1 ; 16 times the diode
 xmda pmda dsda vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42 ; twice the diode
@@ -129,7 +129,7 @@ xpmda pmda pmda vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd
 xpuda gda pmda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 times the PMOS diode, small drain on the booster output
 * dump bus b
 xlsdb dsdb pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, as the booster reference
-xtsdb dsdb dbo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, takes all of it above 0.7 V
+xtsdb dsdb dbo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, long for an early and gradual hand-over
 xdsdb dsdb dsdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xshdb dumpb dsdb vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 ad=1.95 as=1.95 pd=14.1 ps=14.1 ; 16 times the diode
 xmdb pmdb dsdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.42 ps=2.42 ; twice the diode
