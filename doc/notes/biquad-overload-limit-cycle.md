@@ -27,39 +27,37 @@ carries, the cascode cuts off, the bus rises, and its booster output falls to VS
 the 3 uA booster load must recharge about 300 fF of booster capacitance to the cascode's threshold, which
 takes about 80 ns, close to half a period at F = 255. The cascode therefore comes back late in every cycle,
 and the common-mode loop, which steers through the same buses, loses the output common mode at the same time.
-This reading rests on the booster outputs and buses seen in the cycles that remain at Q codes 30 and 255 (below)
-and on the fix ending the cycle at the Q = 2 code. The unfixed circuit was not traced node by node.
+This reading rests on the booster outputs and buses seen in the cycles that remained at Q codes 30 and 255 with
+the first attempt below, and on the fix ending the cycle at the Q = 2 code. The unfixed circuit was not traced node by node.
 
 A fold-node clamp (DR-12) and a coarse common-mode path on the load gates (DR-13) do not serve, for the reasons
 given in the architecture's section on overload and recovery.
 
 ## Fix
 
-Each bus gets a shunt to VSS that is switched on by its own booster output. A minimum sense device watches the
-booster output. While the booster output is above about 0.7 V, the sense device takes a 1 uA source mirrored
-from the booster bias, and the diode under it stays below 30 mV. Once the booster output falls, the current
-goes into the diode, which is mirrored onto the bus as a shunt (16 times the diode) and, through a PMOS mirror,
-back onto the booster output as a pull-up (16 times the diode). The shunt takes the excess ladder current and
-keeps the bus regulated, and the pull-up holds the booster output near the cascode's threshold, so the cascode
-turns on as soon as the overload ends.
+Each bus gets a shunt to VSS that is switched on by its own booster output. A small sense device (W = 0.42 um,
+L = 2 um) watches the booster output and takes a 1 uA source mirrored from the booster bias. As the booster
+output falls from about 0.76 V to 0.59 V (tt), the current moves into a diode under the sense device. The
+diode is mirrored onto the bus as a shunt (16 times the diode) and, through a PMOS mirror, back onto the
+booster output as a pull-up (16 times the diode). The shunt takes the excess ladder current and keeps the bus
+regulated, and the pull-up holds the booster output near the cascode's threshold, so the cascode turns on as
+soon as the overload ends. The hand-over points come from a DC sweep of the sense device and diode alone with an
+ideal 1 uA source (the current into the diode passes 1 % at 0.76 V and 90 % at 0.59 V at tt, and 0.78 V and
+0.56 V at ss_hot).
 
-At rest the booster outputs sit at 1.0 to 1.3 V over the corners and the diodes at 5 to 29 mV, highest at
-ss_hot. There a shunt of Gm4 carries 0.1 nA with 2 nS of transconductance (operating point of the kick bench at
-F = 255), against about 6 uA and 50 uS on the bus, so the shunts add no noise or load in normal operation.
-During the tt kick at F = 255 the largest shunt current in Gm2, Gm4 and Gm5 is 20 uA (Gm5) and the largest
-pull-up current 6.6 uA, and at ff_cold 10 uA and 3.4 uA. At ss_hot none of them passes 0.1 nA during the kick,
-because the filter recovers there without the shunts. These currents come from the same decks run with the
+At rest the booster outputs sit at 1.0 to 1.3 V over the corners and the diodes at 18 to 104 mV, highest at
+ss_hot. There a shunt of Gm4 carries 0.42 nA with 8.5 nS of transconductance (operating point of the kick bench
+at F = 255), against about 6 uA and 50 uS on the bus, so the shunts add no noise or load in normal operation.
+During the kick at F = 255 the largest shunt current in Gm2, Gm4 and Gm5 is 18 uA at tt and 11 uA at ff_cold,
+and the largest pull-up current 8.5 uA and 3.4 uA. These currents come from the same decks run with the
 device currents saved, outside the sign-off flow.
-
-The sizes were set for the earlier W = 180 um boosters. With W = 30 um the booster outputs at rest stay well
-above the 0.7 V trip at every corner, so the sizes were kept.
 
 Devices added to khn_ota, seven for each of the four buses, 28 for each transconductor and 140 in the macro:
 
 | Device (bus p; n, da and db alike) | Type | W / L (um) | Role |
 |---|---|---|---|
 | xlsp, xlsn, xlsda, xlsdb | pfet_01v8_lvt | 2 / 5 | 1 uA source from pbb |
-| xtsp, xtsn, xtsda, xtsdb | nfet_01v8 | 0.42 / 0.5 | sense, gate on the booster output |
+| xtsp, xtsn, xtsda, xtsdb | nfet_01v8 | 0.42 / 2 | sense, gate on the booster output |
 | xdsp, xdsn, xdsda, xdsdb | nfet_01v8 | 0.42 / 0.5 | diode |
 | xshp, xshn, xshda, xshdb | nfet_01v8 | 6.72 / 0.5 | shunt from the bus to VSS |
 | xmp, xmn, xmda, xmdb | nfet_01v8 | 0.84 / 0.5 | mirror into the PMOS diode |
@@ -71,21 +69,27 @@ dumpb. The layout must draw all 28 devices in each transconductor.
 
 ## Attempts
 
-- Shunts at 16 times the diode with a 1 uA source, as above. Kept. Figures under Results.
-- Shunts at 32 times the diode (W = 13.44 um), to take more excess current at the low Q codes. At ff_cold and
-  F = 255, Q code 38 recovered in 5.6 us and Q code 30 in 9.7 us, while Q codes 16 and 255 still cycled
-  (803 and 484 mV late swing), and tt at F = 255 and the Q = 2 code slowed from 1.66 to 2.11 us. Not kept,
-  because it did not widen the listed Q range enough to cover Q code 30 and doubled the shunt's drain on the bus.
-  From `signoff sim ... kick --corner C --at fcode=255 --at qcode=N --samples 0` on a modified copy of the
-  netlist.
-- Sources of 2 uA (W = 4 um) with the shunts at 16 times the diode, which doubles both the shunt and the
-  pull-up. At ff_cold and F = 255, Q code 30 still swung by 8.3 mV at the end of the record (12.6 us), Q codes
-  16 and 255 cycled (549 and 487 mV), and tt at F = 255 read 1.70 us. Not kept, because it did no better than
-  the first and adds 20 uA of supply current. Same commands, modified copy.
-- Shunts at 64 times the diode (W = 26.88 um) with the 1 uA source. At ff_cold and F = 255, Q codes 16, 30
-  and 255 cycled harder than with the first (921, 830 and 657 mV late swing). Not kept. Same commands,
-  modified copy. A wider shunt alone therefore does not end the cycles outside the listed Q codes, and we
-  stopped there.
+Each attempt was run with `signoff sim signoff/khn_biquad.toml kick --corner C --at fcode=F --at qcode=N
+--samples 0` on the schematic, the later ones on a modified copy of the netlist.
+
+- Sense devices at L = 0.5 um (the block as first sized for the W = 180 um boosters). The Q = 2 code recovered
+  at every corner (1.43 to 2.83 us at F = 167 and 255) and woke within 5.5 us. Over the Q word at F = 255 and
+  ff_cold, 147 codes run, it still cycled at Q codes 1, 16, 30, 34, 38, 118, 185, 220, 235, 245, 250 and 255. Codes
+  118 and 185 cycled or recovered depending on the kick width. Not kept, because the next attempts found a
+  wider span.
+- Shunts at 32 times the diode (W = 13.44 um), sense at L = 0.5 um. At ff_cold and F = 255, Q code 38 recovered
+  in 5.6 us and Q code 30 in 9.7 us, while Q codes 16 and 255 still cycled (803 and 484 mV late swing), and tt
+  at F = 255 and the Q = 2 code slowed from 1.66 to 2.11 us. Not kept.
+- Sources of 2 uA (W = 4 um), sense at L = 0.5 um, which doubles both the shunt and the pull-up. At ff_cold and
+  F = 255, Q code 30 still swung by 8.3 mV at the end of the record, Q codes 16 and 255 cycled (549 and
+  487 mV), and tt at F = 255 read 1.70 us. Not kept, because it did no better and adds 20 uA of supply current.
+- Shunts at 64 times the diode (W = 26.88 um), sense at L = 0.5 um. Q codes 16, 30 and 255 cycled harder than
+  with the first (921, 830 and 657 mV). Not kept. A wider shunt alone does not end the cycles.
+- Sense at L = 1 um. Q code 118 recovered only after 10.8 us, and Q codes 30 and 255 cycled (583 and 473 mV).
+  Not kept.
+- Sense at L = 2 um, which starts the hand-over about 50 mV earlier and spreads it over a wider range of the
+  booster output. Q codes 30, 38, 118, 185, 220 and 235 recovered at ff_cold and F = 255, and the figures below
+  held. Kept.
 
 ## Results
 
@@ -96,77 +100,64 @@ the last 4 us of the record.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| kick recovery, F = 167 (us) | 1.43 | 1.81 | 2.83 | 1.48 |
-| kick recovery, F = 255 (us) | 1.66 | 1.56 | 2.61 | 2.68 |
-| late swing, F = 167 (mV) | 0.0002 | 0.00004 | 0.0003 | 0.00002 |
-| late swing, F = 255 (mV) | 0.0003 | 0.00004 | 0.0003 | 0.0007 |
-| wake, F = 167 (us) | 4.44 | 3.86 | 5.45 | 4.92 |
-| wake, F = 255 (us) | 4.13 | 3.70 | 5.43 | 4.63 |
-| kick recovery, F = 6 (us) | 19.6 | 20.1 | 19.6 | 13.9 |
+| kick recovery, F = 167 (us) | 1.38 | 1.81 | 2.83 | 2.34 |
+| kick recovery, F = 255 (us) | 1.97 | 1.56 | 2.61 | 2.37 |
+| late swing, F = 167 (mV) | 0.0001 | 0.00004 | 0.0003 | 0.0006 |
+| late swing, F = 255 (mV) | 0.0002 | 0.00004 | 0.0002 | 0.0002 |
+| wake, F = 167 (us) | 4.44 | 3.85 | 5.45 | 4.92 |
+| wake, F = 255 (us) | 4.12 | 3.69 | 5.43 | 4.64 |
+| kick recovery, F = 6 (us) | 19.4 | 20.1 | 19.6 | 13.8 |
 | wake, F = 6 (us) | 25.2 | 37.7 | 32.1 | 17.5 |
 
 At F = 6 the record was lengthened (`--at trec=50u` for kick, `--at tstop=60u` for wake). These figures are
 for the datasheet and are held to no limit, because a healthy Q = 2 filter near 110 kHz needs about 27 us to
 settle to 1 % (DR-16).
 
+The kick with the Q = 2 code was also run with widths of 0.3, 0.7, 1 and 2 us (`--at twidth=W`) at ff_cold and
+F = 255, and with 0.3 and 1 us at tt and F = 255. Every one recovered, in 1.69 to 2.05 us.
+
 Normal operation, from the same `signoff sim` commands (F = 55 and Q code 62 where the bench takes codes) on
 the circuit with and without the shunts:
 
 | Bench and figure | Corner | without shunts | with shunts |
 |---|---|---|---|
-| resp, f0 at F = 55 | tt | 1.0107 MHz | 1.0108 MHz |
-| resp, Q at F = 55 | tt | 1.998 | 1.996 |
+| resp, f0 at F = 55 | tt | 1.0107 MHz | 1.0109 MHz |
+| resp, Q at F = 55 | tt | 1.998 | 1.993 |
+| resp, f0 and Q at F = 55 | ss_hot | 0.7212 MHz, 2.360 | 0.7212 MHz, 2.358 |
 | thd, LP THD at 100 mVpp, 100 kHz | tt | -76.4 dBc | -76.4 dBc |
-| noise, LP noise from 1 kHz to 10 MHz | tt | 372.6 uV rms | 372.5 uV rms |
-| noise, LP noise from 1 kHz to 10 MHz | ss_hot | 446.0 uV rms | 445.9 uV rms |
-| resp, f0 and Q at F = 55 | ss_hot | 0.7212 MHz, 2.360 | 0.7212 MHz, 2.359 |
-| cmloop, bus_pm | tt | 57.92 deg | 57.91 deg |
-| cmloop, bus_pm | ff_cold | 52.25 deg | 52.30 deg |
-| cmloop, bus_pm with pins unloaded | ff_cold | 51.66 deg | 51.53 deg |
-| cmloop, pm_hp | tt | 78.04 deg | 77.88 deg |
-| wake at F = 55 | ss_hot | 5.87 us | 5.84 us |
+| noise, LP noise from 1 kHz to 10 MHz | tt | 372.6 uV rms | 372.3 uV rms |
+| noise, LP noise from 1 kHz to 10 MHz | ss_hot | 446.0 uV rms | 445.8 uV rms |
+| cmloop, bus_pm | tt | 57.92 deg | 58.09 deg |
+| cmloop, bus_pm | ff_cold | 52.25 deg | 52.55 deg |
+| cmloop, bus_pm with pins unloaded | ff_cold | 51.66 deg | 51.58 deg |
+| cmloop, pm_hp | tt | 78.04 deg | 77.86 deg |
+| wake at F = 55 | ss_hot | 5.87 us | 5.83 us |
 | power | tt | 0.875 mW | 0.909 mW |
 | pd, power-down current | ff_cold at 125 C | 0.42 uA | 0.99 uA |
 
 The 34 uW of added power is the 1 uA sense current of each of the 20 buses. The power-down current rises by
-the leakage of the added devices and stays far below its 10 uA row.
+the leakage of the added devices and stays far below its 10 uA row. Q at the 1 MHz code falls by 0.25 % at tt.
 
 ## Q codes at F = 255, ff_cold
 
-The kick at F = 255 and ff_cold was run with the Q word set by `--at fcode=255 --at qcode=N`. We ran every Q
-code from 38 to 140, every code from 176 to 186, and a sample elsewhere (147 codes in all). A code "cycles" when
-the outputs still swing by hundreds of millivolts at the end of the 16 us record.
+The kick at F = 255 and ff_cold was run with the Q word set by `--at fcode=255 --at qcode=N` on the kept
+circuit, at 78 codes from 1 to 250 (every code from 36 to 59, and every 5 to 10 codes above).
 
-| Q codes | Result |
+| Q codes | Result with the 0.5 us kick |
 |---|---|
-| 1, 16, 30, 34, 38 | cycle (443 to 745 mV late swing) |
-| 36 | recovers, 3.97 us |
-| 39 to 41 | recover, 3.69 to 6.40 us |
-| 42 to 184, except 118 | every code run recovers, 1.17 to 4.80 us, late swing below 0.001 mV |
-| 118 | cycles (342 mV late swing) |
-| 185 | cycles (553 mV) |
-| 186 to 213, sampled | recover |
-| 220, 235, 245, 250, 255 | cycle (484 to 533 mV) |
-| 227, 230, 240 | recover |
+| 1, 16, 20, 24, 28, 32, 34 | cycle (about 480 to 710 mV late swing) |
+| 30 | recovers, 6.44 us |
+| 36 to 240, every code run | recover, the listed span 40 to 210 in 1.19 to 4.77 us |
+| 245, 250 | cycle (about 500 mV) |
 
-Codes 118 and 185 are isolated. Both were run again with other kick widths (`--at twidth=W`). Q code 185
-recovered with 0.4 and 0.6 us, and Q code 118 cycled with 0.4 us but recovered with 0.6 us (6.27 us). The
-limit cycle therefore still exists beside the settled state at these codes, and whether a given kick ends in
-it depends on the kick. At the Q = 2 code the kick was also run with widths of 0.3, 0.4, 0.6, 0.7, 1 and 2 us at
-ff_cold and F = 255, and with 0.3, 0.7, 1 and 2 us at tt and F = 255 and at ff_cold and F = 167. Every one
-recovered, in 1.36 to 1.99 us. Q codes 42 and 180 recovered with widths of 0.3, 0.7 and 1 us as well (2.91 to
-5.17 us and 1.11 to 1.57 us).
+With other kick widths (`--at twidth=W`), Q code 40 recovered with 0.3, 0.4, 0.7, 1 and 2 us (4.0 to 5.6 us),
+Q code 118 with 0.3 to 1 us, and Q codes 180, 200 and 210 with 1 and 2 us. Q code 230 cycled with a 1 us kick
+and Q code 220 with a 1 us kick, while both recovered with the others. The limit cycle therefore still exists
+beside the settled state near the top of the word, and whether a kick ends in it depends on the kick.
 
-The kick rows at F = 255 and ff_cold hold Q codes 42 and 180, which leaves a few codes of margin to the
-cycling codes 38 and 185 below and above. Q code 118 lies inside that span, so a datasheet list of 42 to 180
-must leave it out, and its neighbours were run with the 0.5 us kick only.
-
-With a 20 mV kick in place of 0.8 V (the kick deck of that run, edited and run outside the sign-off flow),
-Q code 30 settles within about 2 us at F = 255 and ff_cold, so the cycles are large-signal. In the cycles at Q
-codes 30 and 255, several booster outputs of Gm2 to Gm5 still fall to VSS while the shunts of those buses are
-fully on (diode at 0.69 V), so the excess ladder current there is larger than the roughly 16 uA that a shunt
-can take. A wider shunt or a larger source (the second to fourth attempts) did not cure it, so the capacity is
-not the whole cause, and the rest is not understood yet.
+The datasheet lists Q codes 40 to 210 at F = 255, and the kick rows at ff_cold hold both ends. The codes in
+between were sampled, not all run, and only with the 0.5 us kick unless named above. With the first attempt a
+20 mV kick at Q code 30 settled within about 2 us, so the remaining cycles are large-signal.
 
 ## Run time
 
@@ -174,15 +165,15 @@ CPU time of one run (user time of `signoff sim`, one thread, one bench run):
 
 | Runs | CPU |
 |---|---|
-| kick and wake at F = 167 and 255, Q = 2 code, every corner | 10 to 30 s |
-| kick and wake at F = 6 with the longer records, every corner | 28 to 50 s |
-| kick over the Q word at F = 255, ff_cold | 11 to 118 s, the longest where the outputs cycle |
+| kick and wake at F = 167 and 255, Q = 2 code, every corner | 9 to 23 s |
+| kick and wake at F = 6 with the longer records, every corner | 21 to 40 s |
+| kick over the Q word at F = 255, ff_cold | 12 to 118 s, the longest where the outputs cycle |
 
 Every run stays below 240 s.
 
 ## Status
 
 Recovery and wake at F = 167 and 255 with the Q = 2 code are within 8 us at every corner, with no late swing,
-on the schematic. The kick rows at F = 255 and ff_cold pass at Q codes 42 and 180. The limit cycle is not gone
-at ff_cold and F = 255: it remains below Q code 39, at several codes above 213, and at the isolated codes 118
-and 185, where it depends on the kick. Nothing here was run on an extracted layout or with mismatch.
+on the schematic. The kick rows at F = 255 and ff_cold pass at both ends of the listed Q codes. The limit cycle
+is not gone at ff_cold and F = 255: it remains below the listed Q codes and above them. Nothing here was run on
+an extracted layout or with mismatch.
