@@ -141,7 +141,7 @@ the leakage of the added devices and stays far below its 10 uA row. Q at the 1 M
 ## Q codes at F = 255, ff_cold
 
 The kick at F = 255 and ff_cold was run with the Q word set by `--at fcode=255 --at qcode=N` on the kept
-circuit, at 78 codes from 1 to 250 (every code from 36 to 59, and every 5 to 10 codes above).
+circuit, at 91 codes from 1 to 250 (every code from 36 to 59, and every 5 to 10 codes above).
 
 | Q codes | Result with the 0.5 us kick |
 |---|---|
