@@ -6,9 +6,10 @@ summing resistor and four 3 pF MIM capacitors make up the filter. The pole frequ
 through the two integrating transconductors, and the pole Q by the 8-bit word Q through the damping
 transconductor. The input and low-pass feedback transconductors are fixed at half scale.
 
-Every figure below comes from the schematic netlists simulated in ngspice with the kit's models, junction areas
-on every device and estimated wire loads. No layout has been extracted yet. The run that made each figure is
-named with it.
+The figures below come from ngspice with the kit's models and junction areas on every device. The
+transconductor khn_ota is simulated from its extracted layout (capacitance only), and the filter's summing
+resistor, MIMs and top-level wiring from the schematic with estimated wire loads. Figures from the schematic
+alone are marked as such. The run that made each figure is named with it.
 
 ## Pins
 
@@ -30,18 +31,40 @@ named with it.
 The pole frequency follows f0 = sqrt(G2·R/2)·(F/256)·G_u/(2π·C_n), where G_u is the full-scale
 transconductance of one transconductor and C_n the whole integrating node (about 3.35 pF with its loads). The
 pole Q follows Q = (128/N_Q)/sqrt(G2·R/2), changed by the integrators' excess phase and by the lead of the
-4.2 kOhm resistor in series with each MIM, which is why the Q = 2 code is 61 rather than 64. The gains are 0 dB for the
+6.0 kOhm resistor in series with each MIM, which is why the Q = 2 code is 62 rather than 64. The gains are 0 dB for the
 low-pass and high-pass outputs and Q for the band-pass peak.
 
 | Setting | Code | Note |
 |---|---|---|
-| f0 = 1 MHz | F = 55 | chosen at tt from the resp bench (1.002 MHz) |
-| Q = 2 | Q = 61 | chosen at tt from the resp bench at F = 55 (1.999) |
-| f0 = 110 kHz | F = 6 | 117 kHz at tt (resp bench) |
-| f0 = 3 MHz | F = 167 | 3.14 MHz at tt (resp bench) |
+| f0 = 1 MHz | F = 55 | chosen at tt from the resp bench (0.989 MHz, extracted) |
+| Q = 2 | Q = 62 | chosen at tt from the resp bench at F = 55 (1.99, extracted) |
+| f0 = 110 kHz | F = 6 | 114 kHz at tt (resp bench, extracted) |
+| f0 = 3 MHz | F = 167 | 3.20 MHz at tt (resp bench, extracted) |
 
-The Q codes that keep the filter stable at F = 255 have not been characterized yet. Q rises with F above
-3 MHz (2.75 at F = 247 with Q = 61 at tt), so codes in that range should be used with care until they are.
+## Overload and stable Q codes
+
+Each output bus of the transconductors carries a shunt that turns on only once its cascode has cut off, so
+the filter comes back from an overload instead of locking into a limit cycle. At F = 255 and ff_cold, the
+fastest case, the Q codes 40 to 210 recover from an 0.8 V differential kick of 0.5 us on a 100 mV DC input.
+Q codes up to 34 and from 245 up can stay in a limit cycle after such a kick at that code, and 220 and 230
+recover or not depending on the width of the kick. These codes were run one by one on the schematic
+(`signoff sim signoff/khn_biquad.toml kick --corner ff_cold --at fcode=255 --at qcode=N --samples 0`, 91 codes
+from 1 to 250), so the range is sampled rather than proven for every code. Use Q codes 40 to 210 at the top
+frequency codes.
+
+Recovery and wake from the Q = 2 code, on the schematic (same command at each corner):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| kick recovery to 1 %, F = 167 (us) | 1.38 | 1.81 | 2.83 | 2.34 |
+| kick recovery to 1 %, F = 255 (us) | 1.97 | 1.56 | 2.61 | 2.37 |
+| wake to 1 %, F = 167 (us) | 4.44 | 3.85 | 5.45 | 4.92 |
+| wake to 1 %, F = 255 (us) | 4.12 | 3.69 | 5.43 | 4.64 |
+| kick recovery to 1 %, F = 6 (us) | 19.4 | 20.1 | 19.6 | 13.8 |
+| wake to 1 %, F = 6 (us) | 25.2 | 37.7 | 32.1 | 17.5 |
+
+At F = 6 (110 kHz) a Q = 2 response needs about 27 us to settle to 1 %, so those two rows are given as
+measured. The sign-off run repeats the F = 167 and 255 rows on the extracted transconductor.
 
 Power-down shorts IREF to VSS, opens the VCM divider and clamps every bias gate. The outputs drift towards VDD
 while the macro is off. The wake-up time below is measured from the release of PD with a DC input until every
