@@ -64,6 +64,35 @@ set devices {
     xlbdb  plvt  6     5      2 {dbo pbb vdd vdd}
     xcbdb  mim   12    12     1 {dbo vss}
 
+    xlsp   plvt  2     5      1 {dsp pbb vdd vdd}
+    xtsp   n     0.42  2      1 {dsp bo vss vss}
+    xdsp   n     0.42  0.5    1 {dsp dsp vss vss}
+    xshp   n     6.72  0.5    1 {busp dsp vss vss}
+    xmp    n     0.84  0.5    1 {pmp dsp vss vss}
+    xpmp   p     0.5   0.5    1 {pmp pmp vdd vdd}
+    xpup   p     4     0.5    1 {bo pmp vdd vdd}
+    xlsn   plvt  2     5      1 {dsn pbb vdd vdd}
+    xtsn   n     0.42  2      1 {dsn gn vss vss}
+    xdsn   n     0.42  0.5    1 {dsn dsn vss vss}
+    xshn   n     6.72  0.5    1 {busn dsn vss vss}
+    xmn    n     0.84  0.5    1 {pmn dsn vss vss}
+    xpmn   p     0.5   0.5    1 {pmn pmn vdd vdd}
+    xpun   p     4     0.5    1 {gn pmn vdd vdd}
+    xlsda  plvt  2     5      1 {dsda pbb vdd vdd}
+    xtsda  n     0.42  2      1 {dsda gda vss vss}
+    xdsda  n     0.42  0.5    1 {dsda dsda vss vss}
+    xshda  n     6.72  0.5    1 {dumpa dsda vss vss}
+    xmda   n     0.84  0.5    1 {pmda dsda vss vss}
+    xpmda  p     0.5   0.5    1 {pmda pmda vdd vdd}
+    xpuda  p     4     0.5    1 {gda pmda vdd vdd}
+    xlsdb  plvt  2     5      1 {dsdb pbb vdd vdd}
+    xtsdb  n     0.42  2      1 {dsdb dbo vss vss}
+    xdsdb  n     0.42  0.5    1 {dsdb dsdb vss vss}
+    xshdb  n     6.72  0.5    1 {dumpb dsdb vss vss}
+    xmdb   n     0.84  0.5    1 {pmdb dsdb vss vss}
+    xpmdb  p     0.5   0.5    1 {pmdb pmdb vdd vdd}
+    xpudb  p     4     0.5    1 {dbo pmdb vdd vdd}
+
     xrlp   rhp   0.69  55.2   4 {vdd lp vss}
     xlp    plvt  20    2.5    2 {cp ib lp vdd}
     xclp   plvt  40    0.5    8 {outp vcp cp vdd}
@@ -130,7 +159,7 @@ set probes {dt1 dt2 busp busn dumpa dumpb f1 f2}
 # on the fold nodes raises the filter's Q.
 set rows {
     {xbn xcbn xcbda xbda xbdb xcbdb xcbp xbp}
-    {xqgn xqgda xcn xcda xipn xqnb xcdb xcp xqgdb xqbo}
+    {xshn xmn xdsn xtsn xqgn xqgda xcn xcda xtsda xdsda xmda xshda xipn xqnb xshdb xmdb xdsdb xtsdb xcdb xcp xqgdb xqbo xtsp xdsp xmp xshp}
     {xi7n xi6n xi5n xi4n xi3n xi2n xi1n xi0n}
     LADDER
     {xkn xkda xf1a xf1b xnd xnbf xf2b xf2a xkdb xkp}
@@ -138,7 +167,7 @@ set rows {
     {xm1a xm2a xm2b xm1b}
     {xta xln xt1a xt1b xpd xnf xt2b xt2a xlp xtb}
     {xsap xsan xsar1 xsar2 xlbn xlbda xcln xpbd xclp xlbdb xlbp xsbr2 xsbr1 xsbn xsbp}
-    {xi7p xi6p xi5p xi4p xi3p xi2p xi1p xi0p xipp xqib xqpbb}
+    {xlsn xpun xpmn xlsda xpuda xpmda xi7p xi6p xi5p xi4p xi3p xi2p xi1p xi0p xipp xqib xqpbb xpmdb xpudb xlsdb xpmp xpup xlsp}
 }
 
 # Units are listed left to right. The chain runs from the ladder inputs at the
