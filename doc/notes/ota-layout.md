@@ -9,7 +9,7 @@ Rows from the bottom up:
 | Row | Devices |
 |---|---|
 | 1 | boosters (W = 30 um in three fingers) beside their MIMs |
-| 2 | regulated cascodes, power-down clamps |
+| 2 | regulated cascodes, power-down clamps, overload sense devices, diodes, mirrors and shunts |
 | 3 | NMOS of the bit inverters |
 | 4 to 8 | both khn_cdn ladders, interleaved, with a dummy unit at each row end |
 | 9 | folding sinks, keep-alive sinks, NMOS reference |
@@ -17,11 +17,11 @@ Rows from the bottom up:
 | 11 | input pair, common centroid (xm1a xm2a xm2b xm1b) |
 | 12 | PMOS tails, loads and reference |
 | 13 | CMFB pairs, booster loads, PMOS cascodes |
-| 14 | PMOS of the bit inverters, power-down switches |
+| 14 | PMOS of the bit inverters, power-down switches, overload sources, PMOS diodes and pull-ups |
 
 The ladder chain starts at the centre of the top ladder row, where the inputs of both dividers are, and turns at each row end. The folding sinks are in the row just above, at the centre, and the input pair two rows higher, so the fold nodes stay short.
 
-The cell measures 133.3 x 177.7 um, which is 23,692 um2 against the 0.025 mm2 planned (area figure of the LVS in the khn_ota sign-off run below).
+The cell measures 133.3 x 184.4 um, which is 24,585 um2 against the 0.025 mm2 planned (area figure of the LVS in the khn_ota sign-off run below). Before the overload shunts it measured 133.3 x 177.7 um (23,692 um2).
 
 ## Adding a device
 
@@ -29,17 +29,17 @@ Every device is one line of the table under DEVICE SIZES (name, model, W, L, fin
 
 ## DRC and LVS
 
-`signoff run signoff/khn_ota.toml -j 2` passes every check on the layout with the W = 30 um boosters and the 45 um degeneration resistor:
+`signoff run signoff/khn_ota.toml -j 2` passes every check on the layout with the W = 30 um boosters, the 45 um degeneration resistor and the overload shunts:
 
 | Check | Result | Time |
 |---|---|---|
-| drc | no violation in the KLayout deck and in Magic's full rules | 9 s |
-| lvs | 157 devices and 24 ports match | 4 s |
-| pex | 2357 fF of wiring, capacitance only | 4 s |
-| spec | code_steps 0 at tt, ss_hot and ff_cold (codes bench on Magic's netlist) | 226 s |
-| faults | ladder_open caught by LVS, 99 nets in the layout against 97 in the schematic | 14 s |
+| drc | no violation in the KLayout deck and in Magic's full rules | 10 s |
+| lvs | 185 devices and 24 ports match | 4 s |
+| pex | 2683 fF of wiring, capacitance only | 4 s |
+| spec | code_steps 0 at tt, ss_hot and ff_cold (codes bench on Magic's netlist) | 380 s |
+| faults | ladder_open caught by LVS, 107 nets in the layout against 105 in the schematic | 11 s |
 
-The whole run took 4 min 1 s and 6 min 8 s of CPU. The planted fault (tests/faults/ladder_open.patch) opens the series unit of bit 6 in the ladder description, and its build makes only the GDS, because the extraction in `make all` would already stop on the mismatch.
+The whole run took 6 min 32 s and 8 min 34 s of CPU, with other jobs on the machine. Without the shunts it read 157 devices, 2357 fF and 99 against 97 nets, and took 4 min 1 s and 6 min 8 s of CPU. The planted fault (tests/faults/ladder_open.patch) opens the series unit of bit 6 in the ladder description, and its build makes only the GDS, because the extraction in `make all` would already stop on the mismatch.
 
 The hazards that the script handles were checked by undoing each handling in turn on an earlier version of the layout:
 
@@ -57,7 +57,7 @@ The configuration first listed khn_bias as a cell. A listed cell without a layou
 
 ## Simulated netlist
 
-Magic's netlist of khn_ota has 274 transistors (every finger is one) and 1870 wiring capacitors. On it, the resp bench at tt took 100 s of CPU for its three codes, and the sweep bench at tt did 47 of its 255 codes in 6 min 38 s of CPU before we stopped it. The filter benches therefore simulate build/layout/khn_ota.spice, which `make all` writes from the output of `signoff extract` with layout/reduce_netlist.tcl:
+Magic's netlist of khn_ota without the overload shunts had 274 transistors (every finger is one) and 1870 wiring capacitors, and the comparison below was made on it. On it, the resp bench at tt took 100 s of CPU for its three codes, and the sweep bench at tt did 47 of its 255 codes in 6 min 38 s of CPU before we stopped it. The filter benches therefore simulate build/layout/khn_ota.spice, which `make all` writes from the output of `signoff extract` with layout/reduce_netlist.tcl:
 
 - fingers with the same nets, model and L become one transistor with nf fingers and the summed W, ad, as, pd and ps
 - the ten shorted ladder dummies are dropped
@@ -65,7 +65,7 @@ Magic's netlist of khn_ota has 274 transistors (every finger is one) and 1870 wi
 - a capacitor between two such nets is dropped (635 fF, mostly vdd to vss)
 - a coupling under 0.5 fF between two other nets goes to vss at both ends
 
-This leaves 132 transistors and 354 capacitors, and every other net keeps its total capacitance. The resp bench at tt (`signoff sim signoff/khn_biquad.toml resp --corner tt --samples 0`, lead resistors at l = 12 um) compares the forms:
+This leaves 132 transistors and 354 capacitors, and every other net keeps its total capacitance. With the overload shunts, 292 transistors become 160 and 2147 capacitors become 418. The resp bench at tt (`signoff sim signoff/khn_biquad.toml resp --corner tt --samples 0`, lead resistors at l = 12 um) compares the forms:
 
 | Netlist | f0 at F = 55 | Q at F = 55 | Error | Q at F = 6 | Q at F = 167 | CPU, three codes |
 |---|---|---|---|---|---|---|
@@ -137,7 +137,7 @@ The first three attempts were made on an earlier schematic (boosters at W = 180 
 | thd | ss_hot | -58.2 dBc | -58.2 dBc |
 | cmloop, lowest margin (bus) | tt | | 55.9 degrees |
 
-Q at the code for 3 MHz still reads 2.52 at ss_hot, against 2.4, and stays open.
+Q at the code for 3 MHz still reads 2.52 at ss_hot, against 2.4, and stays open (2.65 once the overload shunts were drawn, see below).
 
 ### Frequency sweep
 
@@ -152,3 +152,41 @@ The sweep bench on the extracted transconductor with 6.3 kOhm lead resistors (`s
 | ff_cold | extracted | 35.62 kHz | 7.665 MHz | 19 | 177 to 253 | 406 s |
 
 The span holds at every corner. Every backward step lies above 3.3 MHz (code 209 at ss_cold), so the cause is the one in the note on f0 stepping down. Only the ss_hot run stayed within 240 s of CPU.
+
+## Overload shunts
+
+The 28 overload devices (seven on each of busp, busn, dumpa and dumpb) are placed in two rows, grouped by the bus they serve:
+
+| Row | Left half, from the edge | Right half, from the edge |
+|---|---|---|
+| 2 | xshn xmn xdsn xtsn, then after the cascodes xtsda xdsda xmda xshda | xshp xmp xdsp xtsp, then after the cascodes xtsdb xdsdb xmdb xshdb |
+| 14 | xlsn xpun xpmn xlsda xpuda xpmda | xlsp xpup xpmp xlsdb xpudb xpmdb |
+
+The sense devices, diodes, mirrors and shunts sit in the cascode row, right above the boosters, so the sense gate is one channel from the booster output and the shunt drain shares its track with the cascode on the same bus. The output-bus groups take the row ends and the dump-bus groups the centre, next to their own cascodes. Each pair (p and n, da and db) is a mirror image about the axis. The PMOS went first into the booster-load row (13), which grew to 194 um and the cell to 0.0352 mm2. With only the sources there it was still 157 um wide. The top row is short, so the sources, PMOS diodes and pull-ups were placed there, next to the bit inverters, and no row became wider than the folding-sink row (133.4 um). The cell grew only in height, by the added channel tracks.
+
+### Effect on the filter
+
+The resp bench on the extracted transconductor, with 6.3 kOhm lead resistors, before and after the shunts were drawn (`signoff sim signoff/khn_biquad.toml resp --corner tt --samples 0`, and the same with `--corner ss_hot,ss_cold,ff_cold -j 2`):
+
+| Corner | Shunts | f0 at F = 55 | Q at F = 55 | Error | Q at F = 6 | Q at F = 167 |
+|---|---|---|---|---|---|---|
+| tt | without | 0.9909 MHz | 1.95 | 0.32 dB | 1.92 | 1.75 |
+| tt | with | 0.9872 MHz | 1.95 | 0.51 dB | 1.91 | 1.83 |
+| ss_hot | without | 0.7068 MHz | 2.35 | 1.32 dB | 2.07 | 2.52 |
+| ss_hot | with | 0.7043 MHz | 2.36 | 1.46 dB | 2.06 | 2.65 |
+| ss_cold | without | 0.7783 MHz | 2.01 | 0.63 dB | 1.95 | 1.77 |
+| ss_cold | with | 0.7755 MHz | 2.02 | 0.79 dB | 1.94 | 1.84 |
+| ff_cold | without | 1.2663 MHz | 1.73 | 1.51 dB | 1.76 | 1.77 |
+| ff_cold | with | 1.2622 MHz | 1.72 | 1.52 dB | 1.75 | 1.84 |
+
+On the schematic the shunts moved f0 at F = 55 by 0.01 %, so the 0.3 to 0.4 % drop here comes from the drawn devices and their wiring. The booster outputs gained 7 to 18 fF of wiring and each bus the drain of its shunt. Q at F = 167 rises by 0.07 to 0.13, and at ss_hot it reads 2.65 against the 2.4 limit, where it was 2.52 before. The resp runs took 23 s of CPU at tt and 70 s for the other three corners.
+
+The kick bench at F = 255 and the Q = 2 code (`signoff sim signoff/khn_biquad.toml kick --corner tt --at fcode=255 --at qcode=62 --samples 0`):
+
+| Netlist | Recovery | Late swing | CPU, both runs of the command |
+|---|---|---|---|
+| extracted, without shunts | none in 16 us (none in 50 us with trec=50u) | 657 mV | 101 s |
+| extracted, with shunts | 3.02 us | 0.0008 mV | 56 s |
+| schematic, with shunts | 1.64 us | 0.0002 mV | 56 s |
+
+The run without shunts used a copy of the configuration under build/ that points at the schematic and the reduced netlist of the layout before the shunts. The schematic run used a copy without the layout keys. On the extracted transconductor the shunts end the limit cycle at tt, but recovery takes almost twice as long as on the schematic. Other corners, Q codes and the wake bench were not run on the extracted netlist with shunts.
