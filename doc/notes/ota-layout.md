@@ -191,4 +191,4 @@ The kick bench at F = 255 and the Q = 2 code (`signoff sim signoff/khn_biquad.to
 
 The run without shunts used a copy of the configuration under build/ that points at the schematic and the reduced netlist of the layout before the shunts. The schematic run used a copy without the layout keys. On the extracted transconductor the shunts end the limit cycle at tt, but recovery takes almost twice as long as on the schematic.
 
-At the other corners (the same command with `--corner ss_hot,ss_cold,ff_cold -j 2`, 446 s of CPU) the extracted transconductor with shunts recovers in 1.53 us at ss_hot and 2.44 us at ss_cold, but at ff_cold it still cycles, with 682 mV of late swing and no recovery in 16 us (578 mV at the end of the 50 us record). The schematic recovers there in 2.68 us (note on the overload limit cycle). The kick_top and kick_late_swing rows therefore miss on the extracted netlist and are listed as open. The cause has not been traced yet. The added Q of the extracted transconductor at high codes is the first suspect, since the cycles on the schematic also start where Q is highest. F = 167, the Q codes of the kick_q_range rows and the wake bench were not run on the extracted netlist.
+At the other corners (the same command with `--corner ss_hot,ss_cold,ff_cold -j 2`, 446 s of CPU) the extracted transconductor with shunts recovers in 1.53 us at ss_hot and 2.44 us at ss_cold, but at ff_cold it still cycles, with 682 mV of late swing and no recovery in 16 us (578 mV at the end of the 50 us record). The schematic recovers there in 2.37 us (note on the overload limit cycle, Results). The kick_top and kick_late_swing rows therefore miss on the extracted netlist and are listed as open. The cause has not been traced yet. The added Q of the extracted transconductor at high codes is the first suspect, since the cycles on the schematic also start where Q is highest. F = 167, the Q codes of the kick_q_range rows and the wake bench were not run on the extracted netlist.
