@@ -21,14 +21,14 @@ xgm5 bpp bpn lpp lpn slp sln bolp bglp dolp dglp vcm ib5 vcp pd f7 f6 f5 f4 f3 f
 xrsum hpp hpn vss sky130_fd_pr__res_high_po w=1 l=125
 
 * INTEGRATING CAPACITORS
-* 6.0 kOhm lead resistor in series with each MIM puts a zero near 9.2 MHz, a phase lead that grows with f0
+* 6.3 kOhm lead resistor in series with each MIM puts a zero near 8.7 MHz, a phase lead that grows with f0
 * as the integrators' excess phase does. Sized against the extracted transconductor, whose wiring on the
-* fold nodes adds lag that the schematic does not show. A longer lead takes the output-bus booster loops
-* of Gm4 and Gm5 at F = 255 below 45 degrees at ff_cold (36 degrees at 6.3 kOhm).
-xlbpp bpp cbpp vss sky130_fd_pr__res_high_po w=1 l=17
-xlbpn bpn cbpn vss sky130_fd_pr__res_high_po w=1 l=17
-xllpp lpp clpp vss sky130_fd_pr__res_high_po w=1 l=17
-xllpn lpn clpn vss sky130_fd_pr__res_high_po w=1 l=17
+* fold nodes adds lag that the schematic does not show. It costs the output-bus booster loops of Gm4 and
+* Gm5 at F = 255 their margin at ff_cold.
+xlbpp bpp cbpp vss sky130_fd_pr__res_high_po w=1 l=18
+xlbpn bpn cbpn vss sky130_fd_pr__res_high_po w=1 l=18
+xllpp lpp clpp vss sky130_fd_pr__res_high_po w=1 l=18
+xllpn lpn clpn vss sky130_fd_pr__res_high_po w=1 l=18
 xcbpp cbpp vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xcbpn cbpn vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xclpp clpp vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6

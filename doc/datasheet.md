@@ -31,13 +31,13 @@ alone are marked as such. The run that made each figure is named with it.
 The pole frequency follows f0 = sqrt(G2·R/2)·(F/256)·G_u/(2π·C_n), where G_u is the full-scale
 transconductance of one transconductor and C_n the whole integrating node (about 3.35 pF with its loads). The
 pole Q follows Q = (128/N_Q)/sqrt(G2·R/2), changed by the integrators' excess phase and by the lead of the
-6.0 kOhm resistor in series with each MIM, which is why the Q = 2 code is 62 rather than 64. The gains are 0 dB for the
+6.3 kOhm resistor in series with each MIM, which is why the Q = 2 code is 62 rather than 64. The gains are 0 dB for the
 low-pass and high-pass outputs and Q for the band-pass peak.
 
 | Setting | Code | Note |
 |---|---|---|
-| f0 = 1 MHz | F = 55 | chosen at tt from the resp bench (0.989 MHz, extracted) |
-| Q = 2 | Q = 62 | chosen at tt from the resp bench at F = 55 (1.99, extracted) |
+| f0 = 1 MHz | F = 55 | chosen at tt from the resp bench (0.987 MHz, extracted) |
+| Q = 2 | Q = 62 | chosen at tt from the resp bench at F = 55 (1.95, extracted) |
 | f0 = 110 kHz | F = 6 | 114 kHz at tt (resp bench, extracted) |
 | f0 = 3 MHz | F = 167 | 3.20 MHz at tt (resp bench, extracted) |
 
@@ -64,7 +64,16 @@ Recovery and wake from the Q = 2 code, on the schematic (same command at each co
 | wake to 1 %, F = 6 (us) | 25.2 | 37.7 | 32.1 | 17.5 |
 
 At F = 6 (110 kHz) a Q = 2 response needs about 27 us to settle to 1 %, so those two rows are given as
-measured. The sign-off run repeats the F = 167 and 255 rows on the extracted transconductor.
+measured.
+
+On the extracted transconductor the kick rows were run again (`signoff sim signoff/khn_biquad.toml kick
+--corner tt,ss_hot,ss_cold,ff_cold --samples 0`, and the same for wake). F = 167 recovers at every corner in
+1.3 to 2.7 us and wakes in 4.0 to 5.7 us, and F = 255 recovers and wakes at tt, ss_hot and ss_cold. At ff_cold
+and F = 255, however, the filter stays in a limit cycle after the kick and after wake-up (about 0.68 V
+peak-to-peak late in the record), at the Q codes 40, 62 and 210. Wake at F = 6 ends with the outputs away
+from their correct DC state at tt and ff_cold. Both are open, so the range of Q codes above holds for the
+schematic only, and the top frequency codes must not be used at the fast and cold corner until they are
+closed.
 
 Power-down shorts IREF to VSS, opens the VCM divider and clamps every bias gate. The outputs drift towards VDD
 while the macro is off. The wake-up time below is measured from the release of PD with a DC input until every
