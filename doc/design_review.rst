@@ -196,3 +196,29 @@ revised and read once more against the specification. Both readings gave the cas
      - hole in verification
      - A loop-break port on each kind of booster, one of each measured at F = 0 and 255, bus_pm the worst.
      - cmloop at every corner
+
+Status with the drawn transconductor
+------------------------------------
+
+The figures are from `signoff sim` runs of single benches at the four corners, on the extracted khn_ota with
+its overload shunts and 6.3 kOhm lead resistors, unless the schematic is named. The landing sign-off run
+repeats every row. What is still open is also on the open list.
+
+- R-13: each bus has a shunt to VSS gated by its booster output, which stays below 1 nA at rest. On the
+  schematic every kick and wake row at F = 167 and 255 is met at every corner (kick 1.4 to 2.8 us, wake 3.7
+  to 5.5 us), and Q codes 40 to 210 recover at F = 255 and ff_cold. On the extracted transconductor F = 167
+  is met at every corner, and F = 255 at tt, ss_hot and ss_cold, but at ff_cold the kick and wake at F = 255
+  end in a limit cycle (682 mV late swing), at Q codes 40, 62 and 210. Open.
+- R-14: the sweep no longer starts from a bus guess and skips the first plain Newton step, which took it from
+  537 to 205 s at ff_cold on the schematic. On the extracted transconductor it still takes 225 to 406 s,
+  against 240 s. Open. The CI time of the landing run is in the README.
+- R-15 and R-16: no fold-node clamp and no load-gate common-mode path were added. pole_1mhz and thd moved
+  by under 0.3 % and 0.1 dB with the shunts, and cm_pm_hp reads 76 degrees at ff_cold.
+- R-17: noise reads 446 uV at ss_hot against 400, open after sixteen attempts.
+- R-18: f0 at the 1 MHz code reads 0.987 MHz at tt and 0.704 MHz at ss_hot.
+- R-19: F = 6 is measured only. The kick there takes 17.6 to 20.9 us. Wake at F = 6 takes 36 and 39 us at
+  ss_cold and ss_hot and gives no figure at tt and ff_cold. Open.
+- R-20: the LP stopband over F is left for the datasheet.
+- R-21: cmloop breaks the output-bus and dump-bus boosters of Gm1, Gm4 and Gm5 at F = 0 and 255. bus_pm reads
+  35.1 degrees at ff_cold, from the Gm4 output bus at F = 255, where the lead resistors move the filter's
+  resonance onto the loop's crossover. Open.
