@@ -211,7 +211,7 @@ repeats every row. What is still open is also on the open list.
   end in a limit cycle (682 mV late swing), at Q codes 40, 62 and 210. Open.
 - R-14: the sweep no longer starts from a bus guess and skips the first plain Newton step, which took it from
   537 to 205 s at ff_cold on the schematic. On the extracted transconductor it still takes 225 to 406 s,
-  against 240 s. Open. The CI time of the landing run is in the README.
+  against 240 s. Open.
 - R-15 and R-16: no fold-node clamp and no load-gate common-mode path were added. pole_1mhz and thd moved
   by under 0.3 % and 0.1 dB with the shunts, and cm_pm_hp reads 76 degrees at ff_cold.
 - R-17: noise reads 446 uV at ss_hot against 400, open after sixteen attempts.
