@@ -16,6 +16,9 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
+save v(xb.pd) v(sp) v(sn) v(xb.vcm) v(xb.hpp) v(xb.hpn) v(xb.bpp) v(xb.bpn) v(xb.lpp) v(xb.lpn)
++ v(xb.tail1a) v(xb.tail1b) v(xb.tail2a) v(xb.tail2b) v(xb.tail3a) v(xb.tail3b)
++ v(xb.tail4a) v(xb.tail4b) v(xb.tail5a) v(xb.tail5b)
 run
 let pd = v(xb.pd)
 let vin = v(sp)-v(sn)

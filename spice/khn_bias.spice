@@ -1,6 +1,6 @@
 * khn_bias: IREF mirror, cascode gate voltages, VCM divider and power-down
 
-.subckt khn_bias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm vdd vss
+.subckt khn_bias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm hold holdb vdd vss
 
 * POWER-DOWN INVERTER
 * The PMOS is 0.5 um long to keep its off current out of the power-down budget at 125 C.
@@ -91,5 +91,18 @@ xrcm23 lower6 lower7 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrcm24 lower7 lower8 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrcm25 lower8 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcmclamp vcm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WAKE HOLD
+* hold stays high in power-down and for about 3.5 us after PD falls, while the output common modes come
+* down from VDD. A small sink discharges xchold from VDD, and the two inverters turn the ramp into hold.
+* Sink and capacitor track the CMFB slew (IREF over MIM), so the delay follows the settling it waits for.
+xholdpre ramp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge in power-down
+xcas7 ramp iref src7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmir7 src7 gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; an eighth of a mirror unit, about 0.6 uA
+xchold ramp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.9 pF
+xhinvp holdb ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhinvn holdb ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xhbufp hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhbufn hold holdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 .ends khn_bias

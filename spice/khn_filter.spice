@@ -2,7 +2,7 @@
 + shp shn sbp sbn slp sln bohp bghp bobp bgbp bolp bglp dohp dghp dobp dgbp dolp dglp
 
 * BIAS
-xbias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm vdd vss khn_bias
+xbias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm hold holdb vdd vss khn_bias
 
 * TRANSCONDUCTORS
 * Gm1 input to HP, code 128
@@ -33,6 +33,18 @@ xcbpp cbpp vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xcbpn cbpn vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xclpp clpp vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xclpn clpn vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+
+* WAKE HOLD
+* Each output pair is shorted while hold is high. The outputs come back from VDD at the CMFB slew rate,
+* and while they do the input pairs fed by them starve, so their garbage currents went into the integrators.
+* At F = 6 the filter then ended in a limit cycle of the overload shunts. Transmission gates, because the
+* outputs sit near VDD at the start.
+xhhpn hpp hold hpn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhhpp hpp holdb hpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhbpn bpp hold bpn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhbpp bpp holdb bpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhlpn lpp hold lpn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhlpp lpp holdb lpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
 * estimates before layout: routing from five cells to the resistor and the MIM array
