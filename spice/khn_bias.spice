@@ -107,7 +107,7 @@ xmir7e st4 gate st5 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 xmir7f st5 gate st6 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmir7g st6 gate st7 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmir7h st7 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xchold ramp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.8 pF, 0.3 V/us at tt
+xchold ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF
 xhinvp holdb ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhinvn holdb ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xhbufp hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -45,6 +45,15 @@ xhbpn bpp hold bpn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xhbpp bpp holdb bpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhlpn lpp hold lpn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhlpp lpp holdb lpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each output is clamped to one PMOS threshold above VSS while hold is high, near VCM, so the outputs no longer
+* drift to VDD in power-down and the common mode has little left to slew after release. Each device sits in
+* its own n-well tied to the output, so body effect does not lift the clamp.
+xkhpp vss holdb hpp hpp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkhpn vss holdb hpn hpn sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkbpp vss holdb bpp bpp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkbpn vss holdb bpn bpn sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xklpp vss holdb lpp lpp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xklpn vss holdb lpn lpn sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
 * estimates before layout: routing from five cells to the resistor and the MIM array
