@@ -1,6 +1,6 @@
 * khn_bias: IREF mirror, cascode gate voltages, VCM divider and power-down
 
-.subckt khn_bias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm hold holdb vdd vss
+.subckt khn_bias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm vdd vss
 
 * POWER-DOWN INVERTER
 * The PMOS is 0.5 um long to keep its off current out of the power-down budget at 125 C.
@@ -91,26 +91,5 @@ xrcm23 lower6 lower7 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrcm24 lower7 lower8 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrcm25 lower8 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcmclamp vcm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WAKE HOLD
-* hold is high in power-down and for about 2 us after PD falls (1.7 to 2.8 us over the corners). A sink
-* discharges xchold from VDD and two inverters turn the ramp into hold. The sink is eight mirror units in
-* series rather than one narrow device, which ran 60 % slow at ss_cold, so the delay follows IREF over MIM
-* as the CMFB slew does. The ramp ends at VSS, where the sink carries nothing.
-xholdpre ramp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge in power-down
-xcas7 ramp iref src7 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as the output cascodes
-xmir7a src7 gate st1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; an eighth of a unit's current
-xmir7b st1 gate st2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmir7c st2 gate st3 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmir7d st3 gate st4 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmir7e st4 gate st5 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmir7f st5 gate st6 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmir7g st6 gate st7 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmir7h st7 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xchold ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF
-xhinvp holdb ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the power-down inverter, about 0.7 V threshold
-xhinvn holdb ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xhbufp hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhbufn hold holdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 .ends khn_bias

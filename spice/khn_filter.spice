@@ -2,7 +2,7 @@
 + shp shn sbp sbn slp sln bohp bghp bobp bgbp bolp bglp dohp dghp dobp dgbp dolp dglp
 
 * BIAS
-xbias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm hold holdb vdd vss khn_bias
+xbias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm vdd vss khn_bias
 
 * TRANSCONDUCTORS
 * Gm1 input to HP, code 128
@@ -33,25 +33,6 @@ xcbpp cbpp vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xcbpn cbpn vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xclpp clpp vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xclpn clpn vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-
-* WAKE HOLD
-* While hold is high every output pair is shorted and every output is clamped near VCM. Left free, the outputs
-* drift to VDD in power-down, and on the slow way back the input pairs they feed starve and charge the
-* integrators, which at F = 6 ended in a limit cycle of the overload shunts. Transmission gates, because the
-* outputs may sit anywhere between the rails at release.
-xhhpn hpp hold hpn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short for low resistance, narrow for little junction on the outputs
-xhhpp hpp holdb hpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the NMOS for equal strength
-xhbpn bpp hold bpn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhbpp bpp holdb bpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhlpn lpp hold lpn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhlpp lpp holdb lpn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* clamps one PMOS threshold above VSS, each in its own n-well tied to the output so body effect does not lift it
-xkhpp vss holdb hpp hpp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes a load's 5 uA close to threshold
-xkhpn vss holdb hpn hpn sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkbpp vss holdb bpp bpp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkbpn vss holdb bpn bpn sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xklpp vss holdb lpp lpp sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xklpn vss holdb lpn lpn sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
 * estimates before layout: routing from five cells to the resistor and the MIM array
