@@ -71,9 +71,9 @@ On the extracted transconductor the kick rows were run again (`signoff sim signo
 1.3 to 2.7 us and wakes in 4.0 to 5.7 us, and F = 255 recovers and wakes at tt, ss_hot and ss_cold. At ff_cold
 and F = 255, however, the filter stays in a limit cycle after the kick and after wake-up (about 0.68 V
 peak-to-peak late in the record), at the Q codes 40, 62 and 210. Wake at F = 6 ends with the outputs away
-from their correct DC state at tt and ff_cold. Both are open, so the range of Q codes above holds for the
-schematic only, and the top frequency codes must not be used at the fast and cold corner until they are
-closed.
+from their correct DC state at tt and ff_cold, in a limit cycle of the overload shunts. Both are open, so the
+range of Q codes above holds for the schematic only, and the top frequency codes must not be used at the fast
+and cold corner until they are closed.
 
 Power-down shorts IREF to VSS, opens the VCM divider and clamps every bias gate. The outputs drift towards VDD
 while the macro is off. The wake-up time below is measured from the release of PD with a DC input until every
