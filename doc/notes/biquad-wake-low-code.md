@@ -83,13 +83,14 @@ of the deck. The hold release times come from the wake deck at F = 6 with the ho
 With the same commands, attempt 3 kept power at tt at 0.917 mW, raised the power-down current at ff_cold and
 125 C from 1.01 to 1.22 uA, left the code sweep of one transconductor at tt at no backward step and 0.72 LSB,
 and read at tt a common-mode offset of 0.23 mV and an HP common-mode margin of 78.9 degrees (74.2 degrees with
-the pins unloaded). CPU is the user time of one `signoff sim` run on one thread. The ff_cold entry at F = 255 without the hold is the
-one on the open list.
+the pins unloaded). CPU is the user time of one `signoff sim` run on one thread. The ff_cold entry at F = 255
+without the hold is the one on the open list.
 
 The limit cycle at F = 255 is the overload cycle of the notes on the overload limit cycle and on the
 transconductor layout. Released from the hold, the filter sees the full 100 mV input as a step. A 100 mV step
 from the settled state at F = 255 and tt (the scratch step deck) already swings for 5.5 us, with the LP
-common mode up to 175 mV off VCM, before it settles to 1 mV, so the hold only moves the wake onto that margin.
+common mode up to 175 mV off VCM, before it settles to 1 mV. The hold turns the wake into such a step, which
+the filter at this code only barely survives.
 
 ## Status
 
