@@ -7,9 +7,9 @@ vsn sn 0 dc {vicm} ac 0.5 180
 vpd pds 0 0
 xb sp sn pds vdd khn_bench
 
-* Each code's operating point is solved from scratch, because ngspice starts every analysis from its junction
-* guesses. The ladder devices all sit at zero Vds, where plain Newton steps swing the ladder nodes by kilovolts,
-* so the direct attempt fails at three corners out of four and only costs time. Go straight to gmin stepping.
+* ngspice starts every analysis from its junction guesses, and the ladder devices all sit at zero Vds, where
+* plain Newton steps swing the ladder nodes by kilovolts. The first operating point therefore goes straight to
+* gmin stepping, and every code after it starts from nodesets (see below).
 .options noopiter
 
 .control
@@ -19,6 +19,19 @@ set wr_singlescale
 
 op
 wrdata op.dat xb.vcm xb.hpp xb.hpn xb.bpp xb.bpn xb.lpp xb.lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
+
+* WARM START
+* Nodesets can only be given when a netlist is read, so the expanded netlist is written out and read again with
+* the first operating point as nodesets. The code bits and the ladder nodes are left out, because they change
+* with the code. The listing drops the temperature, which is put back, and the measurement checks that the
+* reloaded netlist gives the first operating point again.
+wrnodev guess.txt
+listing r > expanded.sp
+shell sh -c "echo .temp $temp > nodeset.inc; grep -v -E 'xcdn[ab][._][nm]([0-7]|t)\)|[.(](bn|f)[0-7]s?\)' guess.txt | sed -n -e 's/^.ic /.nodeset /p' >> nodeset.inc"
+shell sh -c "sed -e 1rnodeset.inc -e /^.control/,/^.endc/d -e /^.options.noopiter/d expanded.sp > warm.sp"
+source warm.sp
+op
+wrdata warm_op.dat xb.vcm xb.hpp xb.hpn xb.bpp xb.bpn xb.lpp xb.lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
 
 * each code from f0/2.5 to 2.5 f0 of its nominal 18 kHz per step, 15 points a decade, and 100 kHz more
 * at the top for the low codes, where the bus impedance makes every set bit read heavy

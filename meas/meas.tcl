@@ -433,8 +433,24 @@ proc meas::bench_resp {directory} {
         bp_f_mhz [expr {[dict get $bp peak_f] / 1e6}]]
 }
 
+# The sweep reads its own expanded netlist again for a warm start. The
+# operating point after that must be the first one, to within 1 mV, or the
+# codes were run on another circuit (temperature or mismatch lost).
+proc meas::check_reload {directory} {
+    set first [read_table [file join $directory op.dat]]
+    set again [read_table [file join $directory warm_op.dat]]
+    foreach name [lrange [dict get $first names] 1 end] {
+        set before [lindex [column $first $name] 0]
+        set after [lindex [column $again $name] 0]
+        if {abs($after - $before) > 1e-3} {
+            fail [format "warm_op.dat: %s is %.4f V after the reload, %.4f V before" $name $after $before]
+        }
+    }
+}
+
 proc meas::bench_sweep {directory} {
     check_op_file $directory
+    check_reload $directory
 
     set codes {}
     foreach path [glob -nocomplain -directory $directory sweep_*.dat] {

@@ -2,6 +2,7 @@
 
 proc write_sweep {folder first poles} {
     write_op $folder
+    file copy -force [file join $folder op.dat] [file join $folder warm_op.dat]
     set code $first
     foreach f0 $poles {
         set rows {}
@@ -105,4 +106,23 @@ test pole_near_start {
     expect_error "*too far from DC*" {meas::pole_frequency_near $freqs $phases}
     lassign [near_sweep 1e6 0.4e6 0.9e6 15] freqs phases
     expect_error "*never falls*" {meas::pole_frequency_near $freqs $phases}
+}
+
+test sweep_reload_must_match {
+    foreach {shift fails} {0.0005 0 -0.0005 0 0.002 1 -0.002 1} {
+        set folder [scratch_folder]
+        write_sweep $folder 1 {100e3 200e3 400e3}
+        edit_column [file join $folder warm_op.dat] lpn [list apply {{shift row value} {expr {$value + $shift}}} $shift]
+        if {$fails} {
+            expect_post_fails sweep $folder "*warm_op.dat: lpn is*after the reload*"
+        } else {
+            set figures [post_figures sweep $folder]
+            expect_relative "fp_max_mhz, lpn moved by $shift V" [dict get $figures fp_max_mhz] 0.4 0.005
+        }
+    }
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3}
+    file delete [file join $folder warm_op.dat]
+    expect_post_fails sweep $folder "*warm_op.dat: missing*"
 }

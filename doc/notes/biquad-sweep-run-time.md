@@ -53,3 +53,36 @@ one thread and five to seven other simulations on the machine.
 
 The sweep therefore stays near 210 s at tt on a quiet machine, and more when the machine is loaded. Each
 landing's sign-off log gives the CPU time of every bench run.
+
+## Warm start without the ladder nodes
+
+The warm start above failed because its nodesets held the ladder nodes and code bits of the first code. The
+bench now writes the nodesets from its first operating point without the ladder's internal nodes (n0 to n6, m0
+to m7, mt of each divider) and without the code bits, reads its own expanded netlist again with them, and solves
+every code from there. The listing that ngspice writes has no temperature line, so the bench puts `.temp` back,
+and the sweep measurement fails when the operating point after the reload differs from the first one by more
+than 1 mV on any saved node (at ss_hot they agree to 0.2 nV).
+
+Every code then converges from the nodesets in about nine Newton iterations, and gmin stepping runs once, for
+the first operating point. Runs of `signoff sim signoff/khn_biquad.toml sweep --corner C --samples 0` on the
+extracted khn_ota, with four to six other simulations on the machine (user CPU of the whole command):
+
+| Corner | Before | Warm start | Figures with the warm start (f0 lowest, highest, backward codes) |
+|---|---|---|---|
+| tt | 622 s | 228 s | 23.72 kHz, 5.825 MHz, 5 |
+| ss_hot | | 231 s | 15.64 kHz, 4.013 MHz, 0 |
+| ss_cold | | 410 s | 18.25 kHz, 4.459 MHz, 4 |
+| ff_cold | | 294 s | 35.49 kHz, 7.596 MHz, 20 |
+
+The figures equal those of the bench without the warm start, run the same way at tt, and those of the
+clean-clone sign-off run of cd73dd3 at all four corners. At ff_cold, codes 201 to 240 took 1.06 s each, of
+which 0.92 s is the loading of 834 transistors for nine iterations (102 ms a load), so the code count and the
+models set the time now, and ss_cold and ff_cold stay above 240 s.
+
+Two options were tried on the same deck, run by ngspice directly without the init file that signoff gives it:
+
+- KLU in place of the sparse solver cut the cold sweep of codes 120 to 135 from 56 s to 40 s. With the
+  nodesets, ngspice warns that KLU cannot create the matrix entries they need, and the analysis aborts, so KLU
+  is not used.
+- `bypass=1` on codes 201 to 240 at ff_cold took 57,623 iterations and 285 s instead of 369 and 50 s, and moved
+  the phase by up to 200 degrees, so it is not used either.
