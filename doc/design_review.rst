@@ -209,15 +209,17 @@ repeats every row. What is still open is also on the open list.
   to 5.5 us), and Q codes 40 to 210 recover at F = 255 and ff_cold. On the extracted transconductor F = 167
   is met at every corner, and F = 255 at tt, ss_hot and ss_cold, but at ff_cold the kick and wake at F = 255
   end in a limit cycle (682 mV late swing), at Q codes 40, 62 and 210. Open.
-- R-14: the sweep no longer starts from a bus guess and skips the first plain Newton step, which took it from
-  537 to 205 s at ff_cold on the schematic. On the extracted transconductor it still takes 225 to 406 s,
-  against 240 s. Open.
+- R-14: the sweep solves its first operating point by gmin stepping and every code after it from nodesets of
+  that point, leaving out the ladder nodes and code bits. On the extracted transconductor it took 228 s at tt,
+  231 s at ss_hot, 294 s at ff_cold and 410 s at ss_cold with other simulations on the machine (622 s at tt
+  before), against 240 s. Open.
 - R-15 and R-16: no fold-node clamp and no load-gate common-mode path were added. pole_1mhz and thd moved
   by under 0.3 % and 0.1 dB with the shunts, and cm_pm_hp reads 76 degrees at ff_cold.
 - R-17: noise reads 446 uV at ss_hot against 400, open after sixteen attempts.
 - R-18: f0 at the 1 MHz code reads 0.987 MHz at tt and 0.704 MHz at ss_hot.
 - R-19: F = 6 is measured only. The kick there takes 17.6 to 20.9 us. Wake at F = 6 takes 36 and 39 us at
-  ss_cold and ss_hot and gives no figure at tt and ff_cold. Open.
+  ss_cold and ss_hot and gives no figure at tt and ff_cold, where a dump-bus overload shunt is left in a
+  7.5 MHz limit cycle while the outputs come back from VDD. Three wake holds were tried and not kept. Open.
 - R-20: the LP stopband over F is left for the datasheet.
 - R-21: cmloop breaks the output-bus and dump-bus boosters of Gm1, Gm4 and Gm5 at F = 0 and 255. bus_pm reads
   35.1 degrees at ff_cold, from the Gm4 output bus at F = 255, where the lead resistors move the filter's
