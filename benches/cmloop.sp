@@ -5,23 +5,17 @@ vdd vdd 0 {vdd}
 vsp sp 0 dc {vicm}
 vsn sn 0 dc {vicm}
 vpd pds 0 0
-xb sp sn pds vdd hpp hpn bpp bpn lpp lpn shp shn sbp sbn slp sln bout1 gout1 bout4 gout4 bout5 gout5
+xb sp sn pds vdd hpp hpn bpp bpn lpp lpn hcm hsen bcm bsen lcm lsen bout1 gout1 bout4 gout4 bout5 gout5
 + bdump1 gdump1 bdump4 gdump4 bdump5 gdump5 khn_bench_open
 
 * TIAN PROBES
-* common-mode loops: both sense paths of a node broken together and driven alike
-vthpp hpp shp dc 0 ac 0
-vthpn hpn shn dc 0 ac 0
-ithpp 0 shp dc 0 ac 0
-ithpn 0 shn dc 0 ac 0
-vtbpp bpp sbp dc 0 ac 0
-vtbpn bpn sbn dc 0 ac 0
-itbpp 0 sbp dc 0 ac 0
-itbpn 0 sbn dc 0 ac 0
-vtlpp lpp slp dc 0 ac 0
-vtlpn lpn sln dc 0 ac 0
-itlpp 0 slp dc 0 ac 0
-itlpn 0 sln dc 0 ac 0
+* common-mode loops: each broken between its detector and the sense pairs
+vthm hcm hsen dc 0 ac 0
+ithm 0 hsen dc 0 ac 0
+vtbm bcm bsen dc 0 ac 0
+itbm 0 bsen dc 0 ac 0
+vtlm lcm lsen dc 0 ac 0
+itlm 0 lsen dc 0 ac 0
 
 * Bus boosters of Gm1, Gm4 and Gm5, each broken between its output and the
 * cascode gate. The busn and dumpa boosters mirror busp and dumpb, so one of
@@ -52,20 +46,15 @@ set supply = $&supply
 * COMMON-MODE LOOPS
 * at the bench code, one pair of runs per node: voltage injection, then current injection
 foreach node h b l
-  set probe = {$node}pp
-  set sense = s{$node}p
-  set sources = ( vt{$node}pp vt{$node}pn it{$node}pp it{$node}pn )
-  alter @$sources[1][acmag] = 1
-  alter @$sources[2][acmag] = 1
+  set probe = {$node}m
+  set sense = {$node}sen
+  alter @vt{$probe}[acmag] = 1
   ac dec 20 1k 1g
   set voltage_run = $curplot
-  alter @$sources[1][acmag] = 0
-  alter @$sources[2][acmag] = 0
-  alter @$sources[3][acmag] = 1
-  alter @$sources[4][acmag] = 1
+  alter @vt{$probe}[acmag] = 0
+  alter @it{$probe}[acmag] = 1
   ac dec 20 1k 1g
-  alter @$sources[3][acmag] = 0
-  alter @$sources[4][acmag] = 0
+  alter @it{$probe}[acmag] = 0
 
   let v1_re = real({$voltage_run}.v($sense))
   let v1_im = imag({$voltage_run}.v($sense))

@@ -7,8 +7,8 @@ riref iref 0 10meg
 vpd pd 0 0
 
 * BIAS
-* The four unused copies sink straight from VDD.
-xbias iref pd ib1 vdd vdd vdd vdd vcp vcm vdd 0 khn_bias
+* The unused sinks draw straight from VDD.
+xbias iref pd ib1 vdd vdd vdd vdd vcp vcm vdd vdd vdd vdd 0 khn_bias
 
 * INPUT
 * A small differential step of both signs is applied per code, so the offset cancels.

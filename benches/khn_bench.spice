@@ -81,9 +81,9 @@ btail5b tail5b 0 v=v(vdd)-v(xdut.xfilter.xgm5.dt2)
 
 * FILTER WITH ITS LOOPS OPEN
 * the common-mode sense and bus booster loops end on ports, for loop-gain probes
-.subckt khn_bench_open sp sn pds vdd hpp hpn bpp bpn lpp lpn shp shn sbp sbn slp sln bohp bghp bobp bgbp bolp bglp
+.subckt khn_bench_open sp sn pds vdd hpp hpn bpp bpn lpp lpn hcm hsen bcm bsen lcm lsen bohp bghp bobp bgbp bolp bglp
 + dohp dghp dobp dgbp dolp dglp
-xdut inp inn hpp hpn bpp bpn lpp lpn f7 f6 f5 f4 f3 f2 f1 f0 q7 q6 q5 q4 q3 q2 q1 q0 pd iref vcm vdd 0 shp shn sbp sbn slp sln bohp bghp bobp bgbp bolp bglp
+xdut inp inn hpp hpn bpp bpn lpp lpn f7 f6 f5 f4 f3 f2 f1 f0 q7 q6 q5 q4 q3 q2 q1 q0 pd iref vcm vdd 0 hcm hsen bcm bsen lcm lsen bohp bghp bobp bgbp bolp bglp
 + dohp dghp dobp dgbp dolp dglp khn_filter
 xdrive sp sn pds inp inn pd iref f7 f6 f5 f4 f3 f2 f1 f0 q7 q6 q5 q4 q3 q2 q1 q0 hpp hpn bpp bpn lpp lpn khn_drive
 * drops across the tail degeneration resistors

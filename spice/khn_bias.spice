@@ -1,6 +1,6 @@
 * khn_bias: IREF mirror, cascode gate voltages, VCM divider and power-down
 
-.subckt khn_bias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm vdd vss
+.subckt khn_bias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm idet1 idet2 idet3 vdd vss
 
 * POWER-DOWN INVERTER
 * The PMOS is 0.5 um long to keep its off current out of the power-down budget at 125 C.
@@ -48,6 +48,15 @@ xcas5a ib5 iref src5 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 xcas5b ib5 iref src5 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmir5a src5 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmir5b src5 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* DETECTOR SINKS
+* one unit each, for the common-mode detectors of the band-pass and low-pass nodes and their reference
+xcas7 idet1 iref src7 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmir7 src7 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcas8 idet2 iref src8 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmir8 src8 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcas9 idet3 iref src9 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmir9 src9 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS CASCODE GATE
 * One unit sinks IREF/2 through xrvcp (61 um, about 58 kOhm) from an lvt diode, so vcp sits 0.9 V

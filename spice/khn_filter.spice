@@ -1,24 +1,36 @@
 .subckt khn_filter inp inn hpp hpn bpp bpn lpp lpn f7 f6 f5 f4 f3 f2 f1 f0 q7 q6 q5 q4 q3 q2 q1 q0 pd iref vcm vdd vss
-+ shp shn sbp sbn slp sln bohp bghp bobp bgbp bolp bglp dohp dghp dobp dgbp dolp dglp
++ hcm hsen bcm bsen lcm lsen bohp bghp bobp bgbp bolp bglp dohp dghp dobp dgbp dolp dglp
 
 * BIAS
-xbias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm vdd vss khn_bias
+xbias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm bcm lcm vcmd vdd vss khn_bias
 
 * TRANSCONDUCTORS
 * Gm1 input to HP, code 128
-xgm1 inp inn hpp hpn shp shn bohp bghp dohp dghp vcm ib1 vcp pd vdd vss vss vss vss vss vss vss vdd vss khn_ota
+xgm1 inp inn hpp hpn hsen hsen bohp bghp dohp dghp vcm ib1 vcp pd vdd vss vss vss vss vss vss vss vdd vss khn_ota
 * Gm2 LP feedback to HP, code 128, inputs crossed for negative feedback
-xgm2 lpn lpp hpp hpn shp shn bo2 bo2 do2 do2 vcm ib2 vcp pd vdd vss vss vss vss vss vss vss vdd vss khn_ota
+xgm2 lpn lpp hpp hpn hsen hsen bo2 bo2 do2 do2 vcm ib2 vcp pd vdd vss vss vss vss vss vss vss vdd vss khn_ota
 * Gm3 BP damping to HP, Q word, inputs crossed
-xgm3 bpn bpp hpp hpn shp shn bo3 bo3 do3 do3 vcm ib3 vcp pd q7 q6 q5 q4 q3 q2 q1 q0 vdd vss khn_ota
+xgm3 bpn bpp hpp hpn hsen hsen bo3 bo3 do3 do3 vcm ib3 vcp pd q7 q6 q5 q4 q3 q2 q1 q0 vdd vss khn_ota
 * Gm4 HP to BP integrator, F word
-xgm4 hpp hpn bpp bpn sbp sbn bobp bgbp dobp dgbp vcm ib4 vcp pd f7 f6 f5 f4 f3 f2 f1 f0 vdd vss khn_ota
+xgm4 hpp hpn bpp bpn bsen bsen bobp bgbp dobp dgbp vcmd ib4 vcp pd f7 f6 f5 f4 f3 f2 f1 f0 vdd vss khn_ota
 * Gm5 BP to LP integrator, F word
-xgm5 bpp bpn lpp lpn slp sln bolp bglp dolp dglp vcm ib5 vcp pd f7 f6 f5 f4 f3 f2 f1 f0 vdd vss khn_ota
+xgm5 bpp bpn lpp lpn lsen lsen bolp bglp dolp dglp vcmd ib5 vcp pd f7 f6 f5 f4 f3 f2 f1 f0 vdd vss khn_ota
 
 * SUMMING RESISTOR
-* R = 2/G2 at code 128, so G2*R/2 = 1; same poly width as the degeneration resistors so the two track
-xrsum hpp hpn vss sky130_fd_pr__res_high_po w=1 l=125
+* R = 2/G2 at code 128, so G2*R/2 = 1; same poly width as the degeneration resistors so the two track.
+* Its midpoint is the common-mode detector of the high-pass node.
+xrsuma hpp hcm vss sky130_fd_pr__res_high_po w=1 l=62.5
+xrsumb hcm hpn vss sky130_fd_pr__res_high_po w=1 l=62.5
+
+* COMMON-MODE DETECTORS
+* Every sense pair sees the mean of its two outputs, not the outputs themselves. A mismatched
+* pair splits a differential output into its two buses unevenly, which acts as an output
+* conductance of either sign, up to about 0.6 uS in the mismatch samples, against the
+* integrators' 10 uS at the 1 MHz code. The band-pass and low-pass references come through
+* a detector of their own, so its level shift cancels.
+xdetbp bpp bpn bcm vdd vss khn_cmdet
+xdetlp lpp lpn lcm vdd vss khn_cmdet
+xdetref vcm vcm vcmd vdd vss khn_cmdet
 
 * INTEGRATING CAPACITORS
 * 6.3 kOhm lead resistor in series with each MIM puts a zero near 8.7 MHz, a phase lead that grows with f0
@@ -44,4 +56,8 @@ cwlpp lpp vss 30f
 cwlpn lpn vss 30f
 cwvcm vcm vss 50f
 cwvcp vcp vss 50f
+cwhcm hcm vss 10f
+cwbcm bcm vss 10f
+cwlcm lcm vss 10f
+cwvcmd vcmd vss 20f
 .ends khn_filter
