@@ -41,10 +41,18 @@ xlbpp bpp cbpp vss sky130_fd_pr__res_high_po w=1 l=18
 xlbpn bpn cbpn vss sky130_fd_pr__res_high_po w=1 l=18
 xllpp lpp clpp vss sky130_fd_pr__res_high_po w=1 l=18
 xllpn lpn clpn vss sky130_fd_pr__res_high_po w=1 l=18
-xcbpp cbpp vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-xcbpn cbpn vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-xclpp clpp vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-xclpn clpn vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xcbpp cbpp vss sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
+xcbpn cbpn vss sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
+xclpp clpp vss sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
+xclpn clpn vss sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
+
+* About 30 fF straight on each band-pass and low-pass output, ahead of the lead. The output-bus
+* boosters of Gm4 and Gm5 see the filter's resonance through the cascode drain at F = 255, and
+* the sense gates that the detectors took off these nodes had held that loop's margin at ff_cold.
+xcsbpp bpp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcsbpn bpn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcslpp lpp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcslpn lpn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 
 * WIRE LOADS
 * estimates before layout: routing from five cells to the resistor and the MIM array
