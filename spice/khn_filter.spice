@@ -41,14 +41,15 @@ xlbpp bpp cbpp vss sky130_fd_pr__res_high_po w=1 l=18
 xlbpn bpn cbpn vss sky130_fd_pr__res_high_po w=1 l=18
 xllpp lpp clpp vss sky130_fd_pr__res_high_po w=1 l=18
 xllpn lpn clpn vss sky130_fd_pr__res_high_po w=1 l=18
-xcbpp cbpp vss sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
-xcbpn cbpn vss sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
-xclpp clpp vss sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
-xclpn clpn vss sky130_fd_pr__cap_mim_m3_1 w=38.4 l=38.4
+xcbpp cbpp vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+xcbpn cbpn vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+xclpp clpp vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+xclpn clpn vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 
-* About 30 fF straight on each band-pass and low-pass output, ahead of the lead. The output-bus
-* boosters of Gm4 and Gm5 see the filter's resonance through the cascode drain at F = 255, and
-* the sense gates that the detectors took off these nodes had held that loop's margin at ff_cold.
+* About 30 fF straight on each band-pass and low-pass output. With the detectors the output-bus
+* boosters of Gm4 and Gm5 lost about 3 degrees at F = 255 and ff_cold, where they see the filter's
+* resonance through the cascode drain, and these capacitors lower that resonance's Q. The
+* integrating MIMs are 0.1 um smaller to keep f0.
 xcsbpp bpp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xcsbpn bpn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xcslpp lpp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
