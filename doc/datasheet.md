@@ -4,7 +4,10 @@ dribiquad is a fully differential Kerwin-Huelsman-Newcomb gm-C biquad for SKY130
 and high-pass outputs at once. Five identical digitally controlled transconductors, one floating res_high_po
 summing resistor and four 3 pF MIM capacitors make up the filter. The pole frequency is set by the 8-bit word F
 through the two integrating transconductors, and the pole Q by the 8-bit word Q through the damping
-transconductor. The input and low-pass feedback transconductors are fixed at half scale.
+transconductor. The input and low-pass feedback transconductors are fixed at half scale. Each
+transconductor's common-mode loop senses the mean of its output pair, taken at the midpoint of the summing
+resistor for the high-pass node and from a pair of native source followers for the band-pass and low-pass
+nodes, so that mismatch in the sense pairs no longer acts on the differential signal.
 
 The figures below come from ngspice with the kit's models and junction areas on every device. The
 transconductor khn_ota is simulated from its extracted layout (capacitance only), and the filter's summing
@@ -36,10 +39,10 @@ low-pass and high-pass outputs and Q for the band-pass peak.
 
 | Setting | Code | Note |
 |---|---|---|
-| f0 = 1 MHz | F = 55 | chosen at tt from the resp bench (0.987 MHz, extracted) |
+| f0 = 1 MHz | F = 55 | chosen at tt from the resp bench (0.985 MHz, extracted) |
 | Q = 2 | Q = 62 | chosen at tt from the resp bench at F = 55 (1.95, extracted) |
 | f0 = 110 kHz | F = 6 | 114 kHz at tt (resp bench, extracted) |
-| f0 = 3 MHz | F = 167 | 3.20 MHz at tt (resp bench, extracted) |
+| f0 = 3 MHz | F = 167 | 3.21 MHz at tt (resp bench, extracted) |
 
 ## Overload and stable Q codes
 
@@ -110,8 +113,11 @@ the open list.
 | backward f0 steps over F | 0 | 4 (missed) | 3 (missed) | 5 (missed) | 20 (missed) |
 
 Over ten fixed-seed mismatch samples at tt, Q at F = 55 ranges from 1.77 to 2.20 and THD from -72.0 to
--52.7 dBc. The f0 sweep fails in every mismatch sample at F = 1, whose low-pass phase has not fallen by
-90 degrees at the end of that code's frequency sweep, so the backward-step count over mismatch is not measured.
+-52.7 dBc. With the extracted transconductor and the common-mode detectors, Q at F = 55 ranges from 1.92 to
+1.99 over the same samples (`signoff sim signoff/khn_biquad.toml resp --corner tt --samples 10`), against
+1.81 to 2.50 before the detectors, and THD from -69.2 to -45.4 dBc (thd bench, same options). The f0 sweep
+fails in every mismatch sample at F = 1, whose low-pass phase has not fallen by 90 degrees at the end of that
+code's frequency sweep, so the backward-step count over mismatch is not measured.
 
 The wake-up time is 4.8 us at tt and 6.6 us at worst (ss_hot), from the release of PD with a 100 mV DC input
 at F = 55 and Q = 61 until every output stays within 1 % of the settled low-pass output.

@@ -108,6 +108,15 @@ steeply with the lead and even with the Q code, and the unloaded output-bus loop
 30 degrees, so this loop is weak. A cascode with less drain feedthrough, or a booster crossing well away from
 the filter's pole at F = 255, are the candidates, and neither has been tried.
 
+## The common-mode detectors
+
+With the detectors ahead of the sense pairs (see the note on Q over mismatch), the same cmloop run at ff_cold
+read 32.4 degrees at the Gm4 output-bus loop at F = 255, and the filter's Q there rose from 10.2 to 10.8.
+A 30 fF MIM straight on each band-pass and low-pass output, with the integrating MIMs at 38.5 um, brings it
+to 35.7 degrees (Gm5 output bus) and 13.6 with the pins unloaded, with Q at F = 255 down to 9.8. Between
+variants the margin moved by up to 5 degrees for a few tenths of a percent of f0, so it stays as fragile as
+before.
+
 ## Open
 
 The bus impedance is 131 Ohm at DC but 410 Ohm at 1 MHz and about 1.9 kOhm at 5 MHz at tt (2.5 kOhm at ss_cold), against 200 Ohm up to 5 MHz, with the boosters at W = 180 um. It was not measured again at W = 30 um. DC division is unaffected (no backward step at any corner run), but the divided current gains phase error at high frequency.
