@@ -65,7 +65,7 @@ listed in signoff/pending, which `make check` prints.
 
 | Path | Contents |
 |---|---|
-| spice/ | the circuits: khn_cdn, khn_ota, khn_bias (leaf blocks), khn_filter and khn_biquad (top level) |
+| spice/ | the circuits: khn_cdn, khn_ota, khn_bias, khn_cmdet (leaf blocks), khn_filter and khn_biquad (top level) |
 | layout/ | the Magic Tcl script that draws khn_ota, and the script that reduces its extracted netlist |
 | benches/ | one ngspice deck per bench and the fixture that drives and loads the macro |
 | meas/ | the Tcl measurements that turn each bench's data into figures |
