@@ -120,4 +120,10 @@ supply. Q at the 3 MHz code at ss_hot, an open row, rose by 0.017.
 
 THD got 3 to 10 dB worse in most runs, and the worst sample (10) moved from -48.1 to -45.4 dBc, still 5 dB
 inside the limit. We have not traced it. The followers with joined sources detect the common mode with an
-even-order error, which is the likely path. The kick and wake benches were not run again.
+even-order error, which is the likely path.
+
+The kick bench (`signoff sim signoff/khn_biquad.toml kick --corner tt` and `--corner ff_cold`) recovers at
+F = 167 in 1.92 us at tt (1.33 before) and 1.94 us at ff_cold. At F = 255 and tt it recovers in 3.04 us at
+Q code 62 (3.02 before) and 4.66 us at 40 (6.38 before). Q code 210 at tt stays in a limit cycle before and
+after (577 and 580 mV late swing), as do Q codes 40, 62 and 210 at ff_cold (606, 560 and 579 mV, against 608,
+682 and 546 before). The wake bench was not run again.
