@@ -197,6 +197,34 @@ revised and read once more against the specification. Both readings gave the cas
      - A loop-break port on each kind of booster, one of each measured at F = 0 and 255, bus_pm the worst.
      - cmloop at every corner
 
+Change to the architecture
+--------------------------
+
+Common-mode detectors were put ahead of the CMFB sense pairs, because mismatch of the sense pairs inside
+khn_ota otherwise acts as an output conductance of either sign and moved Q at the Q = 2 code from 1.81 to
+2.50 over the mismatch samples (design note on Q over mismatch). Before it was built, the change was read
+against the specification's rows for the common-mode loops, linearity, power, power-down, wake and noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Change and what it can break
+     - Severity
+     - Decision
+     - Test or run
+   * - R-22
+     - Each sense pair of Gm1 to Gm3 takes the midpoint of the HP summing resistor, and each of Gm4 and Gm5
+       takes a khn_cmdet (two native followers with joined sources, a 5 uA sink from khn_bias) on its own
+       input node, against a third detector on VCM. The followers add a pole to every BP and LP common-mode
+       loop, follow the larger input under a large differential swing, and draw 15 uA more.
+     - threatens cm_pm_bp, cm_pm_lp, thd, power, wake
+     - Built. The detectors are off in power-down with the rest of khn_bias. With the extracted khn_ota,
+       cm_pm_hp, cm_pm_bp and cm_pm_lp read 75.3, 91.1 and 91.1 degrees at ff_cold, THD -56.8 dBc at ss_hot
+       (-45.4 dBc over the mismatch samples at tt), power 0.943 mW at tt, and wake 6.48 us at ss_cold.
+     - cmloop, thd, thd_mismatch, power, pd_current, wake and q2_mismatch at every corner
+
 Status with the drawn transconductor
 ------------------------------------
 
