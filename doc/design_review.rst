@@ -202,8 +202,9 @@ Change to the architecture
 
 Common-mode detectors were put ahead of the CMFB sense pairs, because mismatch of the sense pairs inside
 khn_ota otherwise acts as an output conductance of either sign and moved Q at the Q = 2 code from 1.81 to
-2.50 over the mismatch samples (design note on Q over mismatch). Before it was built, the change was read
-against the specification's rows for the common-mode loops, linearity, power, power-down, wake and noise.
+2.50 over the mismatch samples (design note on Q over mismatch). The change was read against the
+specification's rows for the common-mode loops, linearity, power, power-down, wake and noise, and those rows
+were run on it with `signoff sim` on the extracted khn_ota.
 
 .. list-table::
    :header-rows: 1
