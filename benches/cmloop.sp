@@ -40,6 +40,12 @@ set wr_singlescale
 
 op
 wrdata op.dat xb.vcm hpp hpn bpp bpn lpp lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
+
+* WARM START
+* each analysis below solves its operating point again, from nodesets of this one
+source benches/warm_start.sp
+op
+wrdata warm_op.dat xb.vcm hpp hpn bpp bpn lpp lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
 let supply = v(vdd)
 set supply = $&supply
 

@@ -21,15 +21,8 @@ op
 wrdata op.dat xb.vcm xb.hpp xb.hpn xb.bpp xb.bpn xb.lpp xb.lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
 
 * WARM START
-* Nodesets can only be given when a netlist is read, so the expanded netlist is written out and read again with
-* the first operating point as nodesets. The code bits and the ladder nodes are left out, because they change
-* with the code. The listing drops the temperature, which is put back, and the measurement checks that the
-* reloaded netlist gives the first operating point again.
-wrnodev guess.txt
-listing r > expanded.sp
-shell sh -c "echo .temp $temp > nodeset.inc; grep -v -E 'xcdn[ab][._][nm]([0-7]|t)\)|[.(](bn|f)[0-7]s?\)' guess.txt | sed -n -e 's/^.ic /.nodeset /p' >> nodeset.inc"
-shell sh -c "sed -e 1rnodeset.inc -e /^.control/,/^.endc/d -e /^.options.noopiter/d expanded.sp > warm.sp"
-source warm.sp
+* every code starts from nodesets of the first operating point
+source benches/warm_start.sp
 op
 wrdata warm_op.dat xb.vcm xb.hpp xb.hpn xb.bpp xb.bpn xb.lpp xb.lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
 

@@ -433,9 +433,10 @@ proc meas::bench_resp {directory} {
         bp_f_mhz [expr {[dict get $bp peak_f] / 1e6}]]
 }
 
-# The sweep reads its own expanded netlist again for a warm start. The
-# operating point after that must be the first one, to within 1 mV, or the
-# codes were run on another circuit (temperature or mismatch lost).
+# The sweep and cmloop benches read their own expanded netlist again for a
+# warm start. The operating point after that must be the first one, to
+# within 1 mV, or the bench ran on another circuit (temperature or mismatch
+# lost).
 proc meas::check_reload {directory} {
     set first [read_table [file join $directory op.dat]]
     set again [read_table [file join $directory warm_op.dat]]
@@ -723,6 +724,7 @@ proc meas::loop_margin {path} {
 # so it needs all twelve. Each code has its own operating point, checked
 # like the one at the bench code.
 proc meas::bench_cmloop {directory} {
+    check_reload $directory
     set op [read_table [file join $directory op.dat]]
     set figures [list cm_offset_mv [cm_offset $op]]
     set failures {}

@@ -406,3 +406,17 @@ test tian_probe_in_ngspice {
     expect_close expected $expected 52.5 0.5
     expect_close margin [meas::loop_margin $path] $expected 1.0
 }
+
+test cmloop_reload_must_match {
+    foreach shift {0.002 -0.002} {
+        set folder [scratch_folder]
+        write_loops $folder
+        edit_column [file join $folder warm_op.dat] bpp [list apply {{shift row value} {expr {$value + $shift}}} $shift]
+        expect_post_fails cmloop $folder "*warm_op.dat: bpp is*after the reload*"
+    }
+
+    set folder [scratch_folder]
+    write_loops $folder
+    file delete [file join $folder warm_op.dat]
+    expect_post_fails cmloop $folder "*warm_op.dat: missing*"
+}

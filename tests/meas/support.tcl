@@ -89,10 +89,14 @@ proc op_values {{overrides {}}} {
     return [dict merge $values $overrides]
 }
 
+# The operating point, and the same point as the warm-started benches write
+# it again after reading their netlist back
 proc write_op {folder {overrides {}}} {
     set values [op_values $overrides]
-    write_rows [file join $folder op.dat] [list frequency {*}[dict keys $values]] \
-        [list [list 1e3 {*}[dict values $values]]]
+    foreach name {op.dat warm_op.dat} {
+        write_rows [file join $folder $name] [list frequency {*}[dict keys $values]] \
+            [list [list 1e3 {*}[dict values $values]]]
+    }
 }
 
 # Rewrites column name of a data file through a command prefix that takes

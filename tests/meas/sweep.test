@@ -2,7 +2,6 @@
 
 proc write_sweep {folder first poles} {
     write_op $folder
-    file copy -force [file join $folder op.dat] [file join $folder warm_op.dat]
     set code $first
     foreach f0 $poles {
         set rows {}

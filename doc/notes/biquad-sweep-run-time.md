@@ -86,3 +86,8 @@ Two options were tried on the same deck, run by ngspice directly without the ini
   is not used.
 - `bypass=1` on codes 201 to 240 at ff_cold took 57,623 iterations and 285 s instead of 369 and 50 s, and moved
   the phase by up to 200 degrees, so it is not used either.
+
+The same warm start, kept in one ngspice script that both decks source, now serves the cmloop bench, which
+solves a fresh operating point for each of its 30 AC runs. At ff_cold its two runs (loaded and unloaded pins)
+took 102 s of user CPU together against 345 s before, with every margin within 0.004 degrees of the run without
+it (`signoff sim signoff/khn_biquad.toml cmloop --corner ff_cold --samples 0 -j 1`, extracted khn_ota).
