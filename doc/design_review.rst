@@ -208,7 +208,11 @@ repeats every row. What is still open is also on the open list.
   schematic every kick and wake row at F = 167 and 255 is met at every corner (kick 1.4 to 2.8 us, wake 3.7
   to 5.5 us), and Q codes 40 to 210 recover at F = 255 and ff_cold. On the extracted transconductor F = 167
   is met at every corner, and F = 255 at tt, ss_hot and ss_cold, but at ff_cold the kick and wake at F = 255
-  end in a limit cycle (682 mV late swing), at Q codes 40, 62 and 210. Open.
+  ended in a limit cycle (682 mV late swing), at Q codes 40, 62 and 210, because the wiring capacitance of the
+  buses and booster outputs raised Q at F = 255 there from 2.1 to 10.2. A resistor of about 200 kOhm in series
+  with each output-bus booster MIM ends the cycle: every kick and wake row at F = 167 and 255 is met at every
+  corner on the extracted transconductor (kick 1.0 to 6.2 us, the longest at ff_cold, F = 255 and Q code 62;
+  wake 3.8 to 5.5 us), after one run each.
 - R-14: the sweep no longer starts from a bus guess and skips the first plain Newton step, which took it from
   537 to 205 s at ff_cold on the schematic. On the extracted transconductor it still takes 225 to 406 s,
   against 240 s. Open.

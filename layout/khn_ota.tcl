@@ -51,22 +51,20 @@ set devices {
     xbp    nlvt  30    0.5   3  {bo busp vss vss}
     xlbp   plvt  6     5      2 {bo pbb vdd vdd}
     xcbp   mim   12    12     1 {mbo vss}
-    xrzp   rhp   0.35  147    10 {bo mbo vss}
+    xrzp   rhp   0.35  196    14 {bo mbo vss}
     xcn    n     10    0.5    2 {outn gn busn vss}
     xbn    nlvt  30    0.5   3  {gn busn vss vss}
     xlbn   plvt  6     5      2 {gn pbb vdd vdd}
     xcbn   mim   12    12     1 {mgn vss}
-    xrzn   rhp   0.35  147    10 {gn mgn vss}
+    xrzn   rhp   0.35  196    14 {gn mgn vss}
     xcda   n     10    0.5    2 {vdd gda dumpa vss}
     xbda   nlvt  30    0.5   3  {gda dumpa vss vss}
     xlbda  plvt  6     5      2 {gda pbb vdd vdd}
-    xcbda  mim   12    12     1 {mgda vss}
-    xrzda  rhp   0.35  147    10 {gda mgda vss}
+    xcbda  mim   12    12     1 {gda vss}
     xcdb   n     10    0.5    2 {vdd dbg dumpb vss}
     xbdb   nlvt  30    0.5   3  {dbo dumpb vss vss}
     xlbdb  plvt  6     5      2 {dbo pbb vdd vdd}
-    xcbdb  mim   12    12     1 {mdbo vss}
-    xrzdb  rhp   0.35  147    10 {dbo mdbo vss}
+    xcbdb  mim   12    12     1 {dbo vss}
 
     xlsp   plvt  2     5      1 {dsp pbb vdd vdd}
     xtsp   n     0.42  2      1 {dsp bo vss vss}
@@ -162,7 +160,7 @@ set probes {dt1 dt2 busp busn dumpa dumpb f1 f2}
 # folding sinks and input pair are kept in neighbouring rows, because wiring
 # on the fold nodes raises the filter's Q.
 set rows {
-    {xbn xrzn xcbn xcbda xrzda xbda xbdb xrzdb xcbdb xcbp xrzp xbp}
+    {xbn xrzn xcbn xcbda xbda xbdb xcbdb xcbp xrzp xbp}
     {xshn xmn xdsn xtsn xqgn xqgda xcn xcda xtsda xdsda xmda xshda xipn xqnb xshdb xmdb xdsdb xtsdb xcdb xcp xqgdb xqbo xtsp xdsp xmp xshp}
     {xi7n xi6n xi5n xi4n xi3n xi2n xi1n xi0n}
     LADDER

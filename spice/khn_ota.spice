@@ -73,33 +73,32 @@ xrkdb skdb vss vss sky130_fd_pr__res_high_po w=0.43 l=7.6
 * wider booster left the sinks near the edge of saturation, raised the excess phase and
 * with it Q when hot. The narrow gate also loads the bus less, which keeps the booster
 * loops above 52 degrees with the ladder's capacitance on either bus.
-* Each MIM is reached through 150 kOhm, which puts a zero near 3.5 MHz into the booster
-* loop and lets the booster output move ahead of its MIM after an overload. With the MIM
-* on the booster output itself, the extracted transconductor at ff_cold gave Q near 10 at
-* F = 255 and a limit cycle after a kick, because the cascode and the shunt came back late.
+* The output-bus MIMs are reached through 200 kOhm, which puts a zero near 2.7 MHz into
+* those booster loops and lets the booster output move ahead of its MIM after an overload.
+* With the MIM on the booster output itself, the extracted transconductor at ff_cold gave
+* Q near 10 at F = 255 and a limit cycle after a kick. The dump-bus MIMs stay direct,
+* because a resistor there lowers the high-pass passband gain and does not help recovery.
 xcp outp bg busp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
 xbp bo busp vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; Vgs near 0.42 V at 3 uA
 xlbp bo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA, low gm/Id and light drain
 xcbp mbo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 300 fF
-xrzp bo mbo vss sky130_fd_pr__res_high_po w=0.35 l=147 ; 150 kOhm at tt
+xrzp bo mbo vss sky130_fd_pr__res_high_po w=0.35 l=196 ; 200 kOhm at tt
 
 xcn outn gn busn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
 xbn gn busn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xlbn gn pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
 xcbn mgn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrzn gn mgn vss sky130_fd_pr__res_high_po w=0.35 l=147
+xrzn gn mgn vss sky130_fd_pr__res_high_po w=0.35 l=196
 
 xcda vdd gda dumpa vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
 xbda gda dumpa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xlbda gda pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
-xcbda mgda vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrzda gda mgda vss sky130_fd_pr__res_high_po w=0.35 l=147
+xcbda gda vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 xcdb vdd dbg dumpb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
 xbdb dbo dumpb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xlbdb dbo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
-xcbdb mdbo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrzdb dbo mdbo vss sky130_fd_pr__res_high_po w=0.35 l=147
+xcbdb dbo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * OVERLOAD SHUNTS
 * When the ladder pushes more current into a bus than its cascode carries, the cascode

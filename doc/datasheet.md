@@ -69,11 +69,13 @@ measured.
 On the extracted transconductor the kick rows were run again (`signoff sim signoff/khn_biquad.toml kick
 --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, and the same for wake). F = 167 recovers at every corner in
 1.3 to 2.7 us and wakes in 4.0 to 5.7 us, and F = 255 recovers and wakes at tt, ss_hot and ss_cold. At ff_cold
-and F = 255, however, the filter stays in a limit cycle after the kick and after wake-up (about 0.68 V
-peak-to-peak late in the record), at the Q codes 40, 62 and 210. Wake at F = 6 ends with the outputs away
-from their correct DC state at tt and ff_cold. Both are open, so the range of Q codes above holds for the
-schematic only, and the top frequency codes must not be used at the fast and cold corner until they are
-closed.
+and F = 255 the filter stayed in a limit cycle after the kick and after wake-up, because the wiring on the buses
+and booster outputs raised Q there to 10.2 (2.1 on the schematic). With a resistor in series with each
+output-bus booster MIM (same commands with `--at fcode=F --at qcode=N`), every kick and wake at F = 167 and 255
+recovers at every corner, at ff_cold and F = 255 in 6.24 us with the Q = 2 code and in 2.13 and 1.04 us with Q
+codes 40 and 210. Wake at F = 6 ended with the outputs away from their correct DC state at tt and ff_cold
+before the resistors, and was not run again. It is open. The range of Q codes above holds for the schematic,
+and the extracted netlist was run at Q codes 40, 62 and 210 only.
 
 Power-down shorts IREF to VSS, opens the VCM divider and clamps every bias gate. The outputs drift towards VDD
 while the macro is off. The wake-up time below is measured from the release of PD with a DC input until every

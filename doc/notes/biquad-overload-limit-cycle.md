@@ -171,9 +171,182 @@ CPU time of one run (user time of `signoff sim`, one thread, one bench run):
 
 Every run stays below 240 s.
 
+## Extracted transconductor
+
+With the layout of khn_ota simulated from its extraction, the kick at ff_cold, F = 255 and the Q = 2 code
+ended in a limit cycle (682 mV late swing, no recovery in 16 us), and so did Q codes 40 and 210 and the wake
+bench at the same point. The schematic recovers there in 2.4 us. Every other corner and F = 167 recovered.
+
+### Trace
+
+We saved the booster outputs, buses, fold nodes and shunt diodes of all five transconductors in a copy of the
+deck that `signoff sim signoff/khn_biquad.toml kick --corner ff_cold --at fcode=255 --at qcode=62 --samples 0`
+writes, and ran it with `ngspice -b` on the reduced extracted netlist and on the schematic.
+
+- In the cycle (period about 0.36 us) the booster outputs of Gm3 (all four buses), Gm2 (busn and dumpa), and
+  Gm4 and Gm5 (both output buses) fall to VSS in every period. Their buses swing between 0.02 and 0.65 V against
+  0.44 V at rest, and the fold nodes between 0.05 and 1.0 V. Gm1 stays regulated.
+- Each shunt diode reaches 0.69 V, where the shunt takes 12.9 uA and the pull-up gives only 3.6 uA at ff_cold
+  (DC check of the block alone with the booster output at 0.1 V, 17.9 and 6.3 uA at tt), so the pull-up cannot
+  hold the booster output against the booster while the bus is high.
+- When the ladder current reverses, the booster output is still near VSS and climbs at about 12 mV/ns. The
+  shunt stays on for another 60 to 80 ns and drags its bus to 0.09 V and the fold node to 0.07 V. The cascode
+  then turns on with a large Vgs and recharges the bus from the output node, which kicks the filter again.
+- On the schematic the same shunt of Gm4 fires once for about 50 ns, and every output settles within 1.2 us of
+  the end of the kick.
+
+The wiring capacitance of the reduced netlist was then removed from one group of nets at a time, in the same
+scratch copy. Recovery is the last time any output is more than 2 mV from its final value, counted from the
+end of the kick, and the swing is the largest peak-to-peak swing of a single-ended output in the last 4 us.
+
+| Capacitance removed | fF | Result |
+|---|---|---|
+| none | 0 | cycles, 469 mV |
+| all wiring | 2078 | recovers, 1.31 us |
+| fold nodes f1, f2 | 140 | cycles, 636 mV |
+| buses busp, busn, dumpa, dumpb | 513 | recovers, 3.65 us |
+| output buses only | 260 | recovers, 8.05 us |
+| dump buses only | 257 | recovers, 8.22 us |
+| buses to the supplies only | 242 | recovers, 4.59 us |
+| couplings of the buses only | 270 | recovers, 2.99 us |
+| couplings between buses only | 39 | cycles, 465 mV |
+| couplings of the buses to the ladder only | 87 | cycles, 561 mV |
+| every bus capacitor scaled to 0.8 / 0.6 | 103 / 205 | cycles, 637 mV / recovers, 11.3 us |
+| booster outputs | 239 | recovers, 9.06 us |
+| shunt diodes and PMOS mirrors | 240 | cycles, 395 mV |
+| outputs outp, outn | 92 | cycles, 580 mV |
+
+No single coupling matters. The total capacitance on the buses does, and that on the booster outputs to a
+lesser degree. The resp bench at the same point (`signoff sim signoff/khn_biquad.toml resp --corner ff_cold
+--at fcode=255 --at qcode=62 --samples 0`, with `--schematic` for the schematic) shows why:
+
+| Netlist | f0 (MHz) | Q | BP peak (dB) |
+|---|---|---|---|
+| schematic | 7.71 | 2.10 | 8.5 |
+| extracted | 7.80 | 10.2 | 23.4 |
+| extracted, no bus wiring | 7.21 | 2.72 | 13.3 |
+| extracted, no booster-output wiring | 7.52 | 4.35 | 17.0 |
+| extracted, no wiring | 7.79 | 2.42 | 7.9 |
+
+### Cause
+
+The bus wiring slows the output-bus booster loops, which at F = 255 carry the whole ladder and see the
+filter's resonance through the cascode drain. At ff_cold that loop had 35.1 degrees of margin (13.0 with the
+pins unloaded), the divided current lagged near the filter's pole, and Q at F = 255 rose from 2.1 to 10.2.
+A kick then drives the booster outputs to VSS, and the late release of the shunts described above feeds the
+ringing instead of ending it. This is the large-signal form of the excess phase in DR-6, on the drawn
+transconductor.
+
+### Attempts
+
+Each was run on the scratch copy above, with the reduced extracted netlist edited, unless a command is named.
+Q at F = 255 is from the resp deck at ff_cold run the same way.
+
+1. Overload shunt sizes. Pull-ups at W = 16 (four times), shunts at 8 or 32 times the diode, both the wider
+   shunt and pull-up, and sense devices at L = 4 and 8 um. Every one still cycled at ff_cold (479, 653, 843, 675,
+   489 and 531 mV). Not kept, because the shunt cannot make up for a booster loop that is too slow.
+2. Faster boosters. MIMs of 9 and 10 um on all four boosters recovered, but slowly (10.0 and 8.6 us, kick bench
+   figures), and Q at F = 55 rose to 2.01 and 1.99 at tt and 2.40 and 2.39 at ss_hot. MIMs of 8 or 9 um on the
+   output-bus boosters alone, with or without 10 um on the dump-bus boosters, brought Q at F = 255 to 1.7 to 2.4
+   and still cycled (417 to 635 mV). Booster loads of 4.5 and 6 uA cycled (517 and 423 mV) and lowered f0 at
+   F = 55 by 1.1 and 1.9 % at tt. Not kept.
+3. A resistor in series with each booster MIM, which adds a zero to the booster loop and lets the booster output
+   move ahead of its MIM after an overload. As ideal resistors, 15, 30, 60 and 100 kOhm gave Q at F = 255 of
+   6.25, 4.70, 3.39 and 2.67, and the kick cycled, recovered in 9.49 us, 3.10 us and 2.85 us.
+   - Drawn as res_high_po at 60 kOhm (w = 0.35 um, l = 59 um), `signoff sim signoff/khn_biquad.toml kick --corner C
+     --at fcode=255 --at qcode=N --at trec=16u --samples 0` recovered at ff_cold in 3.41 us (Q code 62) and 1.28 us
+     (210), but cycled at Q code 40 (572 mV) and at tt with Q code 62 (364 mV). Q at F = 255 read 3.72 at ff_cold
+     and 3.98 at tt.
+   - Lengths of 98, 147 and 196 um, set in that extracted netlist, gave Q at F = 255 of 2.90, 2.43 and 2.19 at
+     ff_cold and 3.38, 2.98 and 2.76 at tt, and all three recovered at tt (Q code 62, 1.59 to 1.91 us) and at
+     ff_cold (Q code 40, 2.06 to 2.72 us).
+   - Drawn at l = 98 um (100 kOhm), the same `signoff sim` command cycled again at tt with Q code 62 (347 mV), now
+     in the output-bus boosters of Gm4 and Gm5 alone, and the scratch copy cycled at ff_cold with Q code 40
+     (578 mV). With l = 147 and 196 um set in that netlist, tt with Q code 62 recovered in 1.99 and 1.57 us, and
+     l = 147 um recovered at ff_cold in 4.59 us (Q code 40) and 2.23 us (62).
+   - Drawn at l = 147 um (150 kOhm at tt, ten segments, cell 133.3 x 189.3 um), with the same commands as the
+     results below, every kick and wake case recovered (kick 1.11 to 7.03 us, the longest at ff_cold with Q code
+     40, wake 3.84 to 5.62 us) and bus_pm at ff_cold rose to 54.1 degrees. DRC and LVS passed. But the response
+     error at F = 55 rose from 0.51 to 1.16 dB at tt, from 0.79 to 1.29 dB at ss_cold and from 1.46 to 1.77 dB at
+     ss_hot, because the high-pass gain at 10 times f0 falls as the resistor grows (tt, on the extracted
+     netlist: 0.85, 1.03, 1.12 and 1.17 dB with 30, 60, 100 and 150 kOhm). Not kept, because it misses
+     function_typ at tt.
+
+### Fix
+
+The resistor is kept on the output-bus boosters only. With the 150 kOhm cell of attempt 3, a resistor on the
+output-bus MIMs alone (the dump-bus resistors set to 0.35 um in the netlist) gave a response error of 0.92 dB
+at tt and recovered at tt with Q code 62 (2.08 us) and at ff_cold with Q codes 40, 62 and 210 (3.02, 6.65 and
+1.05 us). On the dump-bus MIMs alone it gave 0.82 dB but cycled at both points (432 and 570 mV). Output-bus
+resistors of 196 and 245 um brought ff_cold with Q code 62 to 4.25 and 4.39 us at 0.90 and 0.89 dB.
+
+Each output-bus booster MIM (xcbp, xcbn) is now reached through a res_high_po of w = 0.35 um and l = 196 um
+(xrzp, xrzn, about 200 kOhm at tt, 172 kOhm at ff_cold and 234 kOhm at ss_hot), which puts a zero near 2.7 MHz
+into the output-bus booster loops. The dump-bus boosters are unchanged, and so are the shunts. Both resistors
+sit in the booster row between their booster and MIM, bent into 14 segments, and the cell measures
+133.3 x 187.9 um.
+
+### Results
+
+Extracted netlist of the drawn cell, `signoff sim signoff/khn_biquad.toml kick --corner C --at fcode=F --at
+qcode=N --at trec=16u --samples 0` (trec=16u keeps the row at F = 6 from adding a second, 50 us run) and the
+same for wake with `--at tstop=21u`. CPU is the user time of each command, which runs the bench once.
+
+| Bench, F, Q code | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| kick recovery, 167, 62 (us) | 1.23 | 1.73 | 2.71 | 1.44 |
+| kick recovery, 255, 62 (us) | 1.50 | 1.54 | 2.47 | 6.24 |
+| late swing, 167, 62 (mV) | 0.0005 | 0.00001 | 0.0001 | 0.0006 |
+| late swing, 255, 62 (mV) | 0.0004 | 0.00001 | 0.0001 | 0.003 |
+| kick recovery, 255, 40 and 210 (us) | | | | 2.13 and 1.04 |
+| late swing, 255, 40 and 210 (mV) | | | | 0.001 and 0.0004 |
+| wake, 167, 62 (us) | 4.46 | 3.96 | 5.51 | 4.88 |
+| wake, 255, 62 (us) | 4.16 | 3.81 | 5.47 | 4.58 |
+| CPU of each kick and wake run (s) | 21 to 25 | 17 to 25 | 20 to 25 | 20 to 33 |
+
+Every kick and wake row at F = 167 and 255 is met at every corner, and the kick_q_range rows at both Q codes.
+The kick at ff_cold, F = 255 and the Q = 2 code takes 6.24 us, so it has less than 2 us to spare, and the
+outcome near this point changed with the wiring of each drawn version in attempt 3.
+
+Normal operation on the same netlist, `signoff sim signoff/khn_biquad.toml resp --corner C --at fcode=55
+--at qcode=62 --samples 0` and `signoff sim signoff/khn_biquad.toml cmloop --corner ff_cold --samples 0`. The
+figures without the resistors come from the same commands on the drawn cell before them (ss_cold and ff_cold
+from the note on the transconductor layout), and the noise from the noise deck at ss_hot run on both netlists.
+
+| Figure | Corner | without the resistors | with them |
+|---|---|---|---|
+| f0 at F = 55 (MHz) | tt | 0.9872 | 0.9840 |
+| Q at F = 55 | tt | 1.95 | 1.96 |
+| response error at F = 55 (dB) | tt | 0.51 | 0.91 |
+| f0 at F = 55 (MHz) | ss_hot | 0.7043 | 0.7033 |
+| Q at F = 55 | ss_hot | 2.36 | 2.37 |
+| response error at F = 55 (dB) | ss_hot | 1.46 | 1.68 |
+| f0 at F = 55 (MHz) | ss_cold | 0.7755 | 0.7735 |
+| Q at F = 55 | ss_cold | 2.02 | 2.03 |
+| response error at F = 55 (dB) | ss_cold | 0.79 | 1.13 |
+| f0 at F = 55 (MHz) | ff_cold | 1.2622 | 1.2541 |
+| Q at F = 55 | ff_cold | 1.72 | 1.74 |
+| response error at F = 55 (dB) | ff_cold | 1.52 | 1.55 |
+| bus_pm (deg) | ff_cold | 35.1 | 50.6 |
+| bus_pm with the pins unloaded (deg) | ff_cold | 13.0 | 50.7 |
+| LP noise, 1 kHz to 10 MHz (uV rms) | ss_hot | 446.2 | 444.7 |
+| Q at F = 167 | ss_hot | 2.65 | 2.58 |
+
+f0 at the 1 MHz code falls by 0.3 % at tt and Q rises by 0.01. The response error, set by the high-pass gain at
+10 times f0, rises by 0.4 dB at tt and stays within function_typ (1 dB) and function (2 dB). The output-bus booster
+loops at F = 255 rise from 35.1 to 59.5 degrees (Gm5) and 62.8 (Gm4), and bus_pm now comes from the dump-bus loop
+of Gm5 at F = 0, which did not change. The resp runs took 14 to 16 s of CPU each, and the cmloop command 438 s
+for its two runs (the loaded and unloaded pins), about 220 s each. Q at F = 167 and the noise come from the
+resp and noise decks at ss_hot of the earlier runs, rerun on the new netlist.
+
 ## Status
 
-Recovery and wake at F = 167 and 255 with the Q = 2 code are within 8 us at every corner, with no late swing,
-on the schematic. The kick rows at F = 255 and ff_cold pass at both ends of the listed Q codes. The limit cycle
-is not gone at ff_cold and F = 255: it remains below the listed Q codes and above them. Nothing here was run on
-an extracted layout or with mismatch.
+On the schematic, recovery and wake at F = 167 and 255 with the Q = 2 code are within 8 us at every corner,
+and the limit cycle at ff_cold and F = 255 remains below and above the listed Q codes (Q codes at F = 255,
+ff_cold, above).
+
+On the extracted transconductor with the output-bus MIM resistors, every kick and wake row at F = 167 and 255
+is met at every corner, and the kick at ff_cold and F = 255 at Q codes 40 and 210, after one run of each
+(results above). The Q word was not swept again on the extracted netlist, the kick width was not varied, and
+nothing here was run with mismatch. The recovery at ff_cold with the Q = 2 code (6.24 us) is the closest to its
+limit.

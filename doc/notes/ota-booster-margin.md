@@ -108,6 +108,25 @@ steeply with the lead and even with the Q code, and the unloaded output-bus loop
 30 degrees, so this loop is weak. A cascode with less drain feedthrough, or a booster crossing well away from
 the filter's pole at F = 255, are the candidates, and neither has been tried.
 
+## Output-bus MIM resistors
+
+To end the limit cycle after an overload at ff_cold and F = 255 (note on the overload limit cycle), each
+output-bus booster MIM is now reached through about 200 kOhm of res_high_po. The zero near 2.7 MHz takes the
+filter's resonance off the output-bus loop's crossover. On the extracted transconductor, `signoff sim
+signoff/khn_biquad.toml cmloop --corner ff_cold --samples 0` reads:
+
+| Loop at ff_cold | before | with the resistors |
+|---|---|---|
+| Gm4 output bus, F = 255 | 35.2 | 62.8 |
+| Gm5 output bus, F = 255 | 35.1 | 59.5 |
+| Gm4 output bus, F = 0 | 70.7 | 51.0 |
+| Gm5 dump bus, F = 0 | 50.7 | 50.6 |
+| bus_pm | 35.1 | 50.6 |
+| bus_pm with the pins unloaded | 13.0 | 50.7 |
+
+The output-bus loops at F = 0, where the ladder hangs on the dump bus, lose margin but stay above the dump-bus
+loops. The other corners were not run with the resistors.
+
 ## Open
 
 The bus impedance is 131 Ohm at DC but 410 Ohm at 1 MHz and about 1.9 kOhm at 5 MHz at tt (2.5 kOhm at ss_cold), against 200 Ohm up to 5 MHz, with the boosters at W = 180 um. It was not measured again at W = 30 um. DC division is unaffected (no backward step at any corner run), but the divided current gains phase error at high frequency.

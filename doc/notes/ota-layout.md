@@ -8,7 +8,7 @@ Rows from the bottom up:
 
 | Row | Devices |
 |---|---|
-| 1 | boosters (W = 30 um in three fingers) beside their MIMs |
+| 1 | boosters (W = 30 um in three fingers) beside their MIMs, and the output-bus MIM resistors |
 | 2 | regulated cascodes, power-down clamps, overload sense devices, diodes, mirrors and shunts |
 | 3 | NMOS of the bit inverters |
 | 4 to 8 | both khn_cdn ladders, interleaved, with a dummy unit at each row end |
@@ -21,7 +21,7 @@ Rows from the bottom up:
 
 The ladder chain starts at the centre of the top ladder row, where the inputs of both dividers are, and turns at each row end. The folding sinks are in the row just above, at the centre, and the input pair two rows higher, so the fold nodes stay short.
 
-The cell measures 133.3 x 184.4 um, which is 24,585 um2 against the 0.025 mm2 planned (area figure of the LVS in the khn_ota sign-off run below). Before the overload shunts it measured 133.3 x 177.7 um (23,692 um2).
+The cell measures 133.3 x 187.9 um, which is 25,044 um2 against the 0.025 mm2 planned, 0.2 % over (area figure of the khn_ota sign-off run below). Before the output-bus MIM resistors it measured 133.3 x 184.4 um (24,585 um2), and before the overload shunts 133.3 x 177.7 um (23,692 um2).
 
 ## Adding a device
 
@@ -29,17 +29,17 @@ Every device is one line of the table under DEVICE SIZES (name, model, W, L, fin
 
 ## DRC and LVS
 
-`signoff run signoff/khn_ota.toml -j 2` passes every check on the layout with the W = 30 um boosters, the 45 um degeneration resistor and the overload shunts:
+`signoff run signoff/khn_ota.toml -j 2` passes every check on the layout with the W = 30 um boosters, the 45 um degeneration resistor, the overload shunts and the output-bus MIM resistors:
 
 | Check | Result | Time |
 |---|---|---|
-| drc | no violation in the KLayout deck and in Magic's full rules | 10 s |
-| lvs | 185 devices and 24 ports match | 4 s |
-| pex | 2683 fF of wiring, capacitance only | 4 s |
-| spec | code_steps 0 at tt, ss_hot and ff_cold (codes bench on Magic's netlist) | 380 s |
-| faults | ladder_open caught by LVS, 107 nets in the layout against 105 in the schematic | 11 s |
+| drc | no violation in the KLayout deck and in Magic's full rules | 13 s |
+| lvs | 187 devices and 24 ports match | 5 s |
+| pex | 2701 fF of wiring, capacitance only | 5 s |
+| spec | code_steps 0 at tt, ss_hot and ff_cold (codes bench on Magic's netlist) | 324 s |
+| faults | ladder_open caught by LVS, 109 nets in the layout against 107 in the schematic | 12 s |
 
-The whole run took 6 min 32 s and 8 min 34 s of CPU, with other jobs on the machine. Without the shunts it read 157 devices, 2357 fF and 99 against 97 nets, and took 4 min 1 s and 6 min 8 s of CPU. The planted fault (tests/faults/ladder_open.patch) opens the series unit of bit 6 in the ladder description, and its build makes only the GDS, because the extraction in `make all` would already stop on the mismatch.
+The whole run took 5 min 36 s and 7 min 49 s of CPU, with other jobs on the machine. Before the MIM resistors it read 185 devices, 2683 fF and 107 against 105 nets, and took 6 min 32 s and 8 min 34 s of CPU. Without the shunts it read 157 devices, 2357 fF and 99 against 97 nets, and took 4 min 1 s and 6 min 8 s of CPU. The planted fault (tests/faults/ladder_open.patch) opens the series unit of bit 6 in the ladder description, and its build makes only the GDS, because the extraction in `make all` would already stop on the mismatch.
 
 The hazards that the script handles were checked by undoing each handling in turn on an earlier version of the layout:
 
@@ -191,4 +191,9 @@ The kick bench at F = 255 and the Q = 2 code (`signoff sim signoff/khn_biquad.to
 
 The run without shunts used a copy of the configuration under build/ that points at the schematic and the reduced netlist of the layout before the shunts. The schematic run used a copy without the layout keys. On the extracted transconductor the shunts end the limit cycle at tt, but recovery takes almost twice as long as on the schematic.
 
-At the other corners (the same command with `--corner ss_hot,ss_cold,ff_cold -j 2`, 446 s of CPU) the extracted transconductor with shunts recovers in 1.53 us at ss_hot and 2.44 us at ss_cold, but at ff_cold it still cycles, with 682 mV of late swing and no recovery in 16 us (578 mV at the end of the 50 us record). The schematic recovers there in 2.37 us (note on the overload limit cycle, Results). The kick_top and kick_late_swing rows therefore miss on the extracted netlist and are listed as open. The cause has not been traced yet. The added Q of the extracted transconductor at high codes is the first suspect, since the cycles on the schematic also start where Q is highest. F = 167, the Q codes of the kick_q_range rows and the wake bench were not run on the extracted netlist.
+At the other corners (the same command with `--corner ss_hot,ss_cold,ff_cold -j 2`, 446 s of CPU) the extracted transconductor with shunts recovers in 1.53 us at ss_hot and 2.44 us at ss_cold, but at ff_cold it still cycles, with 682 mV of late swing and no recovery in 16 us (578 mV at the end of the 50 us record). The schematic recovers there in 2.37 us (note on the overload limit cycle, Results). The kick_top and kick_late_swing rows therefore miss on the extracted netlist and are listed as open. The cause, traced later, is the wiring capacitance on the buses and booster outputs, which raises Q at F = 255 and ff_cold from 2.1 to 10.2. The note on the overload limit cycle gives the trace and the attempts to end the cycle.
+
+## Output-bus MIM resistors
+
+The MIMs of the output-bus boosters (xcbp, xcbn) are reached through res_high_po resistors of w = 0.35 um and l = 196 um (xrzp, xrzn), which end the limit cycle after an overload (note on the overload limit cycle). Each is bent into 14 segments and placed in the booster row between its booster and its MIM (row 1, left to right: xbn xrzn xcbn xcbda xbda, mirrored on the right). Ten segments of 147 um on all four boosters made the cell 133.3 x 189.3 um, and twelve made the booster row wider than the others (137.3 x 186.8 um), so the segments are kept short enough for the row height and few enough for its width. The booster outputs bo and gn now carry 16 and 24 fF of wiring to VSS, against 39 fF before, and the MIM side of each resistor 18 fF.
+
