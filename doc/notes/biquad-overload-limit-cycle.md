@@ -335,7 +335,8 @@ from the note on the transconductor layout), and the noise from the noise deck a
 f0 at the 1 MHz code falls by 0.3 % at tt and Q rises by 0.01. The response error, set by the high-pass gain at
 10 times f0, rises by 0.4 dB at tt and stays within function_typ (1 dB) and function (2 dB). The output-bus booster
 loops at F = 255 rise from 35.1 to 59.5 degrees (Gm5) and 62.8 (Gm4), and bus_pm now comes from the dump-bus loop
-of Gm5 at F = 0, which did not change. The resp runs took 14 to 16 s of CPU each, and the cmloop command 438 s
+of Gm5 at F = 0, which did not change. At tt, ss_hot and ss_cold bus_pm reads 51.1, 51.1 and 54.0 degrees
+(note on booster margin), so the row is met at every corner. The resp runs took 14 to 16 s of CPU each, and the cmloop command 438 s
 for its two runs (the loaded and unloaded pins), about 220 s each. Q at F = 167 and the noise come from the
 resp and noise decks at ss_hot of the earlier runs, rerun on the new netlist.
 

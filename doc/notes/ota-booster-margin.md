@@ -124,8 +124,11 @@ signoff/khn_biquad.toml cmloop --corner ff_cold --samples 0` reads:
 | bus_pm | 35.1 | 50.6 |
 | bus_pm with the pins unloaded | 13.0 | 50.7 |
 
-The output-bus loops at F = 0, where the ladder hangs on the dump bus, lose margin but stay above the dump-bus
-loops. The other corners were not run with the resistors.
+The output-bus loops at F = 0, where the ladder hangs on the dump bus, lose margin but stay near the dump-bus
+loops. The same command at the other corners (`--corner tt,ss_hot,ss_cold -j 2`, 576 s of CPU for six runs)
+reads bus_pm 51.1 degrees at tt, 51.1 at ss_hot and 54.0 at ss_cold, each from the Gm4 or Gm5 output-bus loop
+at F = 0, and 51.1, 51.1 and 53.9 with the pins unloaded. bus_pm is met at every corner on the extracted
+transconductor.
 
 ## Open
 
