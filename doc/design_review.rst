@@ -225,4 +225,5 @@ repeats every row. What is still open is also on the open list.
 - R-20: the LP stopband over F is left for the datasheet.
 - R-21: cmloop breaks the output-bus and dump-bus boosters of Gm1, Gm4 and Gm5 at F = 0 and 255. bus_pm reads
   35.1 degrees at ff_cold, from the Gm4 output bus at F = 255, where the lead resistors move the filter's
-  resonance onto the loop's crossover. Open.
+  resonance onto the loop's crossover. With the output-bus MIM resistors it reads 50.6 to 54.0 degrees over the
+  four corners on the extracted transconductor, from the output-bus loops at F = 0 and the Gm5 dump bus. Met.

@@ -103,7 +103,8 @@ cmloop --corner ff_cold --samples 0` and `signoff sim signoff/khn_biquad.toml re
 With the overload shunts drawn, the extracted transconductor moved again. At l = 17 the cmloop bench at
 ff_cold read 39.9 degrees, resp at ss_hot read Q 2.42 at F = 55 and 2.96 at F = 167, and the kick at F = 255
 took 10.7 us at tt. At l = 18 the same runs read 35.1 degrees, Q 2.36 and 2.65, and 3.0 us. We keep l = 18,
-which meets q2 and the kick at tt, and bus_pm at ff_cold stays open at 35.1 degrees. The margin changes
+which meets q2 and the kick at tt, and bus_pm at ff_cold stayed open at 35.1 degrees until the output-bus MIM
+resistors below. The margin changes
 steeply with the lead and even with the Q code, and the unloaded output-bus loop at F = 255 is below
 30 degrees, so this loop is weak. A cascode with less drain feedthrough, or a booster crossing well away from
 the filter's pole at F = 255, are the candidates, and neither has been tried.
