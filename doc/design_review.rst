@@ -237,7 +237,11 @@ repeats every row. What is still open is also on the open list.
   schematic every kick and wake row at F = 167 and 255 is met at every corner (kick 1.4 to 2.8 us, wake 3.7
   to 5.5 us), and Q codes 40 to 210 recover at F = 255 and ff_cold. On the extracted transconductor F = 167
   is met at every corner, and F = 255 at tt, ss_hot and ss_cold, but at ff_cold the kick and wake at F = 255
-  end in a limit cycle (682 mV late swing), at Q codes 40, 62 and 210. Open.
+  ended in a limit cycle (682 mV late swing), at Q codes 40, 62 and 210, because the wiring capacitance of the
+  buses and booster outputs raised Q at F = 255 there from 2.1 to 10.2. A resistor of about 200 kOhm in series
+  with each output-bus booster MIM ends the cycle: every kick and wake row at F = 167 and 255 is met at every
+  corner on the extracted transconductor (kick 1.0 to 6.2 us, the longest at ff_cold, F = 255 and Q code 62;
+  wake 3.8 to 5.5 us), after one run each.
 - R-14: the sweep solves its first operating point by gmin stepping and every code after it from nodesets of
   that point, leaving out the ladder nodes and code bits. On the extracted transconductor it took 228 s at tt,
   231 s at ss_hot, 294 s at ff_cold and 410 s at ss_cold with other simulations on the machine (622 s at tt
@@ -252,4 +256,5 @@ repeats every row. What is still open is also on the open list.
 - R-20: the LP stopband over F is left for the datasheet.
 - R-21: cmloop breaks the output-bus and dump-bus boosters of Gm1, Gm4 and Gm5 at F = 0 and 255. bus_pm reads
   35.1 degrees at ff_cold, from the Gm4 output bus at F = 255, where the lead resistors move the filter's
-  resonance onto the loop's crossover. Open.
+  resonance onto the loop's crossover. With the output-bus MIM resistors it reads 50.6 to 54.0 degrees over the
+  four corners on the extracted transconductor, from the output-bus loops at F = 0 and the Gm5 dump bus. Met.

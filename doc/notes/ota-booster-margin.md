@@ -103,7 +103,8 @@ cmloop --corner ff_cold --samples 0` and `signoff sim signoff/khn_biquad.toml re
 With the overload shunts drawn, the extracted transconductor moved again. At l = 17 the cmloop bench at
 ff_cold read 39.9 degrees, resp at ss_hot read Q 2.42 at F = 55 and 2.96 at F = 167, and the kick at F = 255
 took 10.7 us at tt. At l = 18 the same runs read 35.1 degrees, Q 2.36 and 2.65, and 3.0 us. We keep l = 18,
-which meets q2 and the kick at tt, and bus_pm at ff_cold stays open at 35.1 degrees. The margin changes
+which meets q2 and the kick at tt, and bus_pm at ff_cold stayed open at 35.1 degrees until the output-bus MIM
+resistors below. The margin changes
 steeply with the lead and even with the Q code, and the unloaded output-bus loop at F = 255 is below
 30 degrees, so this loop is weak. A cascode with less drain feedthrough, or a booster crossing well away from
 the filter's pole at F = 255, are the candidates, and neither has been tried.
@@ -116,6 +117,28 @@ A 30 fF MIM straight on each band-pass and low-pass output, with the integrating
 to 35.7 degrees (Gm5 output bus) and 13.6 with the pins unloaded, with Q at F = 255 down to 9.8. Between
 variants the margin moved by up to 5 degrees for a few tenths of a percent of f0, so it stays as fragile as
 before.
+
+## Output-bus MIM resistors
+
+To end the limit cycle after an overload at ff_cold and F = 255 (note on the overload limit cycle), each
+output-bus booster MIM is now reached through about 200 kOhm of res_high_po. The zero near 2.7 MHz takes the
+filter's resonance off the output-bus loop's crossover. On the extracted transconductor, `signoff sim
+signoff/khn_biquad.toml cmloop --corner ff_cold --samples 0` reads:
+
+| Loop at ff_cold | before | with the resistors |
+|---|---|---|
+| Gm4 output bus, F = 255 | 35.2 | 62.8 |
+| Gm5 output bus, F = 255 | 35.1 | 59.5 |
+| Gm4 output bus, F = 0 | 70.7 | 51.0 |
+| Gm5 dump bus, F = 0 | 50.7 | 50.6 |
+| bus_pm | 35.1 | 50.6 |
+| bus_pm with the pins unloaded | 13.0 | 50.7 |
+
+The output-bus loops at F = 0, where the ladder hangs on the dump bus, lose margin but stay near the dump-bus
+loops. The same command at the other corners (`--corner tt,ss_hot,ss_cold -j 2`, 576 s of CPU for six runs)
+reads bus_pm 51.1 degrees at tt, 51.1 at ss_hot and 54.0 at ss_cold, each from the Gm4 or Gm5 output-bus loop
+at F = 0, and 51.1, 51.1 and 53.9 with the pins unloaded. bus_pm is met at every corner on the extracted
+transconductor.
 
 ## Open
 
