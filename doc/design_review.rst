@@ -229,32 +229,35 @@ were run on it with `signoff sim` on the extracted khn_ota.
 Status with the drawn transconductor
 ------------------------------------
 
-The figures are from `signoff sim` runs of single benches at the four corners, on the extracted khn_ota with
-its overload shunts and 6.3 kOhm lead resistors, unless the schematic is named. The landing sign-off run
-repeats every row. What is still open is also on the open list.
+The figures are from the clean-clone CI run of 270efaf, on the extracted khn_ota with its overload shunts,
+output-bus MIM resistors and 6.3 kOhm lead resistors, and with the common-mode detectors of R-22, unless the
+schematic or a single `signoff sim` run is named. What is still open is also on the open list.
 
 - R-13: each bus has a shunt to VSS gated by its booster output, which stays below 1 nA at rest. On the
-  schematic every kick and wake row at F = 167 and 255 is met at every corner (kick 1.4 to 2.8 us, wake 3.7
-  to 5.5 us), and Q codes 40 to 210 recover at F = 255 and ff_cold. On the extracted transconductor F = 167
-  is met at every corner, and F = 255 at tt, ss_hot and ss_cold, but at ff_cold the kick and wake at F = 255
-  ended in a limit cycle (682 mV late swing), at Q codes 40, 62 and 210, because the wiring capacitance of the
-  buses and booster outputs raised Q at F = 255 there from 2.1 to 10.2. A resistor of about 200 kOhm in series
-  with each output-bus booster MIM ends the cycle: every kick and wake row at F = 167 and 255 is met at every
-  corner on the extracted transconductor (kick 1.0 to 6.2 us, the longest at ff_cold, F = 255 and Q code 62;
-  wake 3.8 to 5.5 us), after one run each.
+  schematic every kick and wake row at F = 167 and 255 was met at every corner. On the extracted
+  transconductor the kick and wake at ff_cold and F = 255 first ended in a limit cycle (682 mV late swing) at
+  Q codes 40, 62 and 210, because the wiring capacitance of the buses and booster outputs raised Q at F = 255
+  there from 2.1 to 10.2. A resistor of about 200 kOhm in series with each output-bus booster MIM ends the
+  cycle. Every kick and wake row at F = 167 and 255 is met at every corner (kick 1.7 to 2.5 us with the Q = 2
+  code, 6.4 us with Q code 40 at ff_cold; wake 4.2 to 5.9 us), with under 0.003 mV of late swing. Met.
 - R-14: the sweep solves its first operating point by gmin stepping and every code after it from nodesets of
-  that point, leaving out the ladder nodes and code bits. On the extracted transconductor it took 228 s at tt,
-  231 s at ss_hot, 294 s at ff_cold and 410 s at ss_cold with other simulations on the machine (622 s at tt
-  before), against 240 s. Open.
+  that point, leaving out the ladder nodes and code bits. In single `signoff sim` runs it took 228 s of CPU at
+  tt, 231 s at ss_hot, 294 s at ff_cold and 410 s at ss_cold (622 s at tt before), against 240 s. In the CI
+  run each sweep took 309 to 458 s of wall time with eight runs on eight cores, and the whole CI run 31
+  minutes. Open.
 - R-15 and R-16: no fold-node clamp and no load-gate common-mode path were added. pole_1mhz and thd moved
-  by under 0.3 % and 0.1 dB with the shunts, and cm_pm_hp reads 76 degrees at ff_cold.
-- R-17: noise reads 446 uV at ss_hot against 400, open after sixteen attempts.
-- R-18: f0 at the 1 MHz code reads 0.987 MHz at tt and 0.704 MHz at ss_hot.
-- R-19: F = 6 is measured only. The kick there takes 17.6 to 20.9 us. Wake at F = 6 takes 36 and 39 us at
-  ss_cold and ss_hot and gives no figure at tt and ff_cold, where a dump-bus overload shunt is left in a
-  7.5 MHz limit cycle while the outputs come back from VDD. Three wake holds were tried and not kept. Open.
+  by under 0.3 % and 0.1 dB with the shunts, and cm_pm_hp reads 80 to 82 degrees.
+- R-17: noise reads 442 uV at ss_hot against 400, open after sixteen attempts.
+- R-18: f0 at the 1 MHz code reads 0.982 MHz at tt and 0.702 MHz at ss_hot. The tt figure is 0.2 % above its
+  lower limit, short of the centring near 1.007 MHz that the review asked for.
+- R-19: F = 6 is measured only. The kick there takes 14.0 to 21.3 us. Wake at F = 6 takes 41.0 and 25.9 us at
+  ss_hot and ss_cold and gives no figure at tt and ff_cold. Before the MIM resistors and the detectors, that
+  end state was traced to a dump-bus overload shunt left in a 7.5 MHz limit cycle while the outputs come back
+  from VDD, and three wake holds were tried and not kept. Open.
 - R-20: the LP stopband over F is left for the datasheet.
-- R-21: cmloop breaks the output-bus and dump-bus boosters of Gm1, Gm4 and Gm5 at F = 0 and 255. bus_pm reads
+- R-21: cmloop breaks the output-bus and dump-bus boosters of Gm1, Gm4 and Gm5 at F = 0 and 255. bus_pm read
   35.1 degrees at ff_cold, from the Gm4 output bus at F = 255, where the lead resistors move the filter's
-  resonance onto the loop's crossover. With the output-bus MIM resistors it reads 50.6 to 54.0 degrees over the
-  four corners on the extracted transconductor, from the output-bus loops at F = 0 and the Gm5 dump bus. Met.
+  resonance onto the loop's crossover. With the output-bus MIM resistors it reads 50.7 to 54.0 degrees over the
+  four corners. Met.
+- R-22: Q at the Q = 2 code reads 1.95 to 2.00 over the ten mismatch samples, and thd_mismatch -44.9 dBc at
+  worst. Met.

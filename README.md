@@ -18,26 +18,34 @@ linear in its code while the input pair keeps a fixed bias and its distortion do
 
 ## Results
 
-Figures from one `signoff run signoff/khn_biquad.toml` of this revision, simulated on the schematic netlists
-(kit models, junction areas and estimated wire loads, no extracted layout). The worst corner is over tt,
-ss_hot, ss_cold and ff_cold. The sweeps at ss_hot and ff_cold come from `signoff sim` of the sweep bench, as
-the datasheet explains.
+Figures from the clean-clone CI run of 270efaf (`.ci/run`, which runs `make check`), in which
+`signoff run signoff/khn_biquad.toml` ended SIGNOFF OPEN with every miss on the open list, and
+`signoff run signoff/khn_ota.toml` ended SIGNOFF PASS. khn_ota is simulated from its extracted layout
+(capacitance only), and the bias, the detectors and the filter's passives from their schematics. The worst
+corner is over tt, ss_hot, ss_cold and ff_cold. The whole CI run took 31 minutes (1867 s) on 8 cores.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| f0 at the 1 MHz code (F = 55) | 0.98 to 1.02 MHz at tt, ±35 % | 1.002 MHz | 0.683 MHz (ss_hot) | met |
-| Q at the Q = 2 code (Q = 61) | 1.6 to 2.4 | 2.00 | 2.55 (ss_hot) | missed at ss_hot |
-| LP, HP and BP peak gain error | 1 dB at tt, 2 dB | 0.58 dB | 1.85 dB (ss_hot) | met |
-| LP THD, 100 mVpp at 100 kHz | -40 dBc (stretch -46) | -77.6 dBc | -51.3 dBc (ss_hot) | met |
-| LP output noise, 1 kHz to 10 MHz | 400 uV rms | 383 uV | 479 uV (ss_hot) | missed at ss_hot |
-| common-mode loop margin | 45 deg | 65.3 deg | 47.1 deg (HP, pins unloaded, ss_hot) | met |
-| bus booster loop margin | 45 deg | 59.1 deg | 57.2 deg (ff_cold) | met |
-| wake-up time | 8 us | 4.8 us | 6.6 us (ss_hot) | met |
-| power | 1.2 mW at tt | 0.874 mW | | met |
-| power-down current | 10 uA at ff, 125 C | | 0.42 uA | met |
-| f0 span over F | 110 kHz to 3 MHz | 24.7 kHz to 5.37 MHz | 15.6 kHz to 3.56 MHz (ss_hot) | met |
-| backward f0 steps over F | 0 | 4 | 20 (ff_cold) | missed |
+| f0 at the 1 MHz code (F = 55) | 0.98 to 1.02 MHz at tt, ±35 % | 0.982 MHz | 0.702 MHz (ss_hot) | met |
+| Q at the Q = 2 code (Q = 62) | 1.6 to 2.4 | 1.96 | 2.36 (ss_hot) | met |
+| Q over ten mismatch samples at tt | 1.6 to 2.4 | 1.95 to 2.00 | | met |
+| Q at the 3 MHz code (F = 167) | 1.6 to 2.4 | 1.80 | 2.60 (ss_hot) | missed at ss_hot |
+| LP, HP and BP peak gain error | 1 dB at tt, 2 dB | 0.76 dB | 1.54 dB (ss_hot) | met |
+| LP THD, 100 mVpp at 100 kHz | -40 dBc (stretch -46) | -70.9 dBc | -56.8 dBc (ss_hot), -44.9 dBc (mismatch) | met |
+| LP output noise, 1 kHz to 10 MHz | 400 uV rms | 364 uV | 442 uV (ss_hot) | missed at ss_hot |
+| common-mode loop margin | 45 deg | 78.4 deg | 77.3 deg (HP, pins unloaded, ff_cold) | met |
+| bus booster loop margin | 45 deg | 51.1 deg | 50.7 deg (ff_cold) | met |
+| wake-up time (F = 55, 167, 255) | 8 us | 5.1 us | 6.3 us (F = 55, ss_cold) | met |
+| overload recovery (F = 167, 255) | 8 us | 2.2 us | 6.4 us (F = 255, Q code 40, ff_cold) | met |
+| power | 1.2 mW at tt | 0.943 mW | | met |
+| power-down current | 10 uA at ff, 125 C | | 1.01 uA | met |
+| f0 span over F | 110 kHz to 3 MHz | 23.7 kHz to 5.31 MHz | 35.5 kHz (ff_cold) and 3.65 MHz (ss_hot) | met |
+| backward f0 steps over F | 0 | 10 | 26 (ff_cold) | missed |
+| smallest DC step of one transconductor | 0.6 LSB | 0.72 LSB | 0.53 LSB (ff_cold) | missed |
 | model f0 against transistors | 5 % | | | not built |
+
+The rows missed here, the sweep bench's run time and the parts not built yet are on the open list,
+signoff/pending, with their best figures.
 
 The macro's pins, the design and the figures at every corner are in the datasheet, under doc/.
 

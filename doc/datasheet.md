@@ -39,10 +39,10 @@ low-pass and high-pass outputs and Q for the band-pass peak.
 
 | Setting | Code | Note |
 |---|---|---|
-| f0 = 1 MHz | F = 55 | chosen at tt from the resp bench (0.985 MHz, extracted) |
-| Q = 2 | Q = 62 | chosen at tt from the resp bench at F = 55 (1.95, extracted) |
-| f0 = 110 kHz | F = 6 | 114 kHz at tt (resp bench, extracted) |
-| f0 = 3 MHz | F = 167 | 3.21 MHz at tt (resp bench, extracted) |
+| f0 = 1 MHz | F = 55 | chosen at tt from the resp bench (0.982 MHz in the CI run of 270efaf) |
+| Q = 2 | Q = 62 | chosen at tt from the resp bench at F = 55 (1.96 in the same run) |
+| f0 = 110 kHz | F = 6 | 114 kHz at tt (resp bench, same run) |
+| f0 = 3 MHz | F = 167 | 3.14 MHz at tt (resp bench, same run) |
 
 ## Overload and stable Q codes
 
@@ -55,7 +55,8 @@ recover or not depending on the width of the kick. These codes were run one by o
 from 1 to 250), so the range is sampled rather than proven for every code. Use Q codes 40 to 210 at the top
 frequency codes.
 
-Recovery and wake from the Q = 2 code, on the schematic (same command at each corner):
+Recovery and wake from the Q = 2 code, on the schematic before the output-bus MIM resistors and the
+common-mode detectors (same command at each corner):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -69,60 +70,51 @@ Recovery and wake from the Q = 2 code, on the schematic (same command at each co
 At F = 6 (110 kHz) a Q = 2 response needs about 27 us to settle to 1 %, so those two rows are given as
 measured.
 
-On the extracted transconductor the kick rows were run again (`signoff sim signoff/khn_biquad.toml kick
---corner tt,ss_hot,ss_cold,ff_cold --samples 0`, and the same for wake). F = 167 recovers at every corner in
-1.3 to 2.7 us and wakes in 4.0 to 5.7 us, and F = 255 recovers and wakes at tt, ss_hot and ss_cold. At ff_cold
-and F = 255 the filter stayed in a limit cycle after the kick and after wake-up, because the wiring on the buses
-and booster outputs raised Q there to 10.2 (2.1 on the schematic). With a resistor in series with each
-output-bus booster MIM (same commands with `--at fcode=F --at qcode=N`), every kick and wake at F = 167 and 255
-recovers at every corner, at ff_cold and F = 255 in 6.24 us with the Q = 2 code and in 2.13 and 1.04 us with Q
-codes 40 and 210. Wake at F = 6 ended with the outputs away from their correct DC state at tt and ff_cold
-before the resistors, and was not run again. It is open. The range of Q codes above holds for the schematic,
-and the extracted netlist was run at Q codes 40, 62 and 210 only.
-
-Power-down shorts IREF to VSS, opens the VCM divider and clamps every bias gate. The outputs drift towards VDD
-while the macro is off. The wake-up time below is measured from the release of PD with a DC input until every
-output stays within 1 % of the settled low-pass output.
+On the extracted transconductor, F = 255 at ff_cold first stayed in a limit cycle after the kick and after
+wake-up, because the wiring on the buses and booster outputs raised Q there to 10.2 (2.1 on the schematic). A
+resistor in series with each output-bus booster MIM ends it. In the CI run of 270efaf every kick and wake at
+F = 167 and 255 with the Q = 2 code recovers at every corner (Results below), and at ff_cold and F = 255 the
+kick recovers with Q codes 40 and 210. The Q codes between them were run one by one only on the schematic before
+the resistors and the common-mode detectors, so the listed range now rests on its two ends. Wake at F = 6 still ends away from its correct
+DC state at tt and ff_cold, and is open.
 
 ## Results
 
-The figures below come from one `signoff run signoff/khn_biquad.toml` of this revision on the schematic
-netlists (kit models, no extraction). The f0 sweeps at ss_hot and ff_cold took longer than that run's
-30-minute limit per simulation, so their two entries come from `signoff sim` of the sweep bench at those
-corners with the 90-minute limit that the configuration now sets. Missed limits are marked and are on
+The figures below come from the clean-clone CI run of 270efaf, whose `signoff run
+signoff/khn_biquad.toml` simulated khn_ota from its extracted layout (capacitance only) and the bias, the
+common-mode detectors and the filter's passives from their schematics. Missed limits are marked and are on
 the open list.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| f0 at F = 55 (MHz) | 0.98 to 1.02 at tt, 0.663 to 1.323 | 1.002 | 0.683 | 0.803 | 1.266 |
-| Q at F = 55, Q = 61 | 1.6 to 2.4 | 2.00 | 2.55 (missed) | 1.99 | 1.76 |
-| Q at F = 6 (110 kHz) | 1.6 to 2.4 | 1.90 | 2.09 | 1.93 | 1.74 |
-| Q at F = 167 (3 MHz) | 1.6 to 2.4 | 2.21 | 4.11 (missed) | 1.94 | 2.23 |
-| gain error, LP, HP and BP peak (dB) | 1 at tt, 2 | 0.58 | 1.85 | 0.28 | 1.38 |
-| LP THD, 100 mVpp at 100 kHz (dBc) | -40 (stretch -46) | -77.6 | -51.3 | -69.4 | -77.8 |
-| LP noise, 1 kHz to 10 MHz (uV rms) | 400 | 383 | 479 (missed) | 317 | 379 |
-| CM loop margin, HP node (deg) | 45 | 65.3 | 62.1 | 67.9 | 64.9 |
-| CM loop margin, HP node, pins unloaded (deg) | 45 | 48.6 | 47.1 | 57.0 | 49.4 |
-| CM loop margin, BP and LP nodes (deg) | 45 | 91.3 | 92.2 | 91.5 | 90.5 |
-| bus booster loop margin (deg) | 45 | 59.1 | 60.5 | 60.4 | 57.2 |
-| output CM distance from VCM (mV) | 50 | 1.1 | 16.2 | 11.5 | 10.1 |
-| wake-up time from PD release (us) | 8 | 4.79 | 6.62 | 6.01 | 5.24 |
-| supply power in operation (mW) | 1.2 at tt | 0.874 | | | |
-| supply current in power-down (uA) | 10 at ff, 125 C | | | | 0.417 at 125 C |
+| f0 at F = 55 (MHz) | 0.98 to 1.02 at tt, 0.663 to 1.323 | 0.982 | 0.702 | 0.772 | 1.252 |
+| Q at F = 55, Q = 62 | 1.6 to 2.4 | 1.96 | 2.36 | 2.03 | 1.74 |
+| Q at F = 6 (110 kHz) | 1.6 to 2.4 | 1.90 | 2.05 | 1.93 | 1.74 |
+| Q at F = 167 (3 MHz) | 1.6 to 2.4 | 1.80 | 2.60 (missed) | 1.82 | 1.74 |
+| gain error, LP, HP and BP peak (dB) | 1 at tt, 2 | 0.76 | 1.54 | 0.99 | 1.52 |
+| LP THD, 100 mVpp at 100 kHz (dBc) | -40 (stretch -46) | -70.9 | -56.8 | -60.6 | -72.7 |
+| LP noise, 1 kHz to 10 MHz (uV rms) | 400 | 364 | 442 (missed) | 308 | 350 |
+| CM loop margin, HP node (deg) | 45 | 81.5 | 81.5 | 81.9 | 80.0 |
+| CM loop margin, HP node, pins unloaded (deg) | 45 | 78.4 | 77.9 | 78.7 | 77.3 |
+| bus booster loop margin, worst of six loops at F = 0 and 255 (deg) | 45 | 51.1 | 51.1 | 54.0 | 50.7 |
+| output CM distance from VCM (mV) | 50 | 0.5 | 6.6 | 6.3 | 6.5 |
+| wake-up time from PD release, F = 55 (us) | 8 | 5.09 | 6.19 | 6.30 | 5.50 |
+| wake-up time, F = 167 / 255 (us) | 8 | 4.84 / 4.54 | 4.38 / 4.24 | 5.93 / 5.56 | 5.22 / 4.92 |
+| kick recovery, F = 167 / 255 (us) | 8 | 1.96 / 2.20 | 2.27 / 2.28 | 1.74 / 1.83 | 1.89 / 2.49 |
+| kick recovery, F = 6 (us) | measured | 19.0 | 21.3 | 16.9 | 14.0 |
+| wake-up time, F = 6 (us) | measured | no figure | 41.0 | 25.9 | no figure |
+| supply power in operation (mW) | 1.2 at tt | 0.943 | | | |
+| supply current in power-down (uA) | 10 at ff, 125 C | | | | 1.01 at 125 C |
 | backward DC steps, one transconductor | 0 | 0 | 0 | 0 | 0 |
-| smallest DC step, one transconductor (LSB) | 0.6 | 0.70 | 0.80 | 0.77 | 0.53 (missed) |
-| lowest and highest f0 over F (kHz, MHz) | 110, 3 | 24.7, 5.37 | 15.6, 3.56 | 18.6, 4.24 | 35.9, 6.68 |
-| backward f0 steps over F | 0 | 4 (missed) | 3 (missed) | 5 (missed) | 20 (missed) |
+| smallest DC step, one transconductor (LSB) | 0.6 | 0.72 | 0.81 | 0.74 | 0.53 (missed) |
+| lowest and highest f0 over F (kHz, MHz) | 110, 3 | 23.7, 5.31 | 15.6, 3.65 | 18.2, 4.12 | 35.5, 6.47 |
+| backward f0 steps over F | 0 | 10 (missed) | 0 | 10 (missed) | 26 (missed) |
 
-Over ten fixed-seed mismatch samples at tt, Q at F = 55 ranges from 1.77 to 2.20 and THD from -72.0 to
--52.7 dBc. With the extracted transconductor and the common-mode detectors, Q at F = 55 ranges from 1.92 to
-1.99 over the same samples (`signoff sim signoff/khn_biquad.toml resp --corner tt --samples 10`), against
-1.81 to 2.50 before the detectors, and THD from -69.2 to -45.4 dBc (thd bench, same options). The f0 sweep
-fails in every mismatch sample at F = 1, whose low-pass phase has not fallen by 90 degrees at the end of that
-code's frequency sweep, so the backward-step count over mismatch is not measured.
-
-The wake-up time is 4.8 us at tt and 6.6 us at worst (ss_hot), from the release of PD with a 100 mV DC input
-at F = 55 and Q = 61 until every output stays within 1 % of the settled low-pass output.
+At ff_cold and F = 255 the kick recovers in 6.36 us with Q code 40 and 1.87 us with Q code 210, with under
+0.003 mV of late swing. Over ten fixed-seed mismatch samples at tt, Q at F = 55 ranges from 1.95 to 2.00 and
+THD from -70.0 to -44.9 dBc. The f0 sweep stops at F = 1 or F = 4 in eight of the ten mismatch samples, whose
+low-pass phase has not fallen by 90 degrees within that code's frequency sweep, and the other two step down
+at 10 and 13 codes. Wake at F = 6 ends away from VCM at tt and ff_cold (open).
 
 ## Plots
 

@@ -89,3 +89,7 @@ Another 3 uA on each booster would take power to about 1.15 mW at tt.
 
 Neither current was kept. Both leave backward codes at ss_cold and ff_cold, and both would need Rs and the Q
 code trimmed again.
+
+With the output-bus MIM resistors and the common-mode detectors, the clean-clone CI run of 270efaf counts 10,
+0, 10 and 26 backward codes at tt, ss_hot, ss_cold and ff_cold, against 5, 0, 4 and 20 before. That change
+was made for the overload limit cycle and for Q over mismatch, and was not tuned for this row.

@@ -351,3 +351,8 @@ is met at every corner, and the kick at ff_cold and F = 255 at Q codes 40 and 21
 (results above). The Q word was not swept again on the extracted netlist, the kick width was not varied, and
 nothing here was run with mismatch. The recovery at ff_cold with the Q = 2 code (6.24 us) is the closest to its
 limit.
+
+In the clean-clone CI run of 270efaf, with the common-mode detectors added to the filter as well, every kick
+and wake row at F = 167 and 255 is met at every corner: the kick with the Q = 2 code recovers in 1.7 to 2.5 us
+(2.49 us at ff_cold and F = 255), with Q codes 40 and 210 at ff_cold in 6.36 and 1.87 us, and wake takes 4.2 to
+5.9 us.

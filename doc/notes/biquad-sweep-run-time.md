@@ -35,7 +35,7 @@ six to seven other simulations on the machine:
 | no guess, `noopiter` | 205 s |
 
 The sweep at tt with the new deck gives the same figures as before (fp_min 24.69 kHz, fp_max 5.375 MHz, four
-backward codes). The CPU time of every bench in CI is in the sign-off log of each landing.
+backward codes).
 
 ## Later attempts
 
@@ -51,8 +51,8 @@ one thread and five to seven other simulations on the machine.
   128 of 255, and the whole sweep took 213 s against 210 s for the bench as it stands. The nodesets hold near
   the first code only, since every code moves the ladder nodes and switch states, so the bench was not changed.
 
-The sweep therefore stays near 210 s at tt on a quiet machine, and more when the machine is loaded. Each
-landing's sign-off log gives the CPU time of every bench run.
+The sweep therefore stays near 210 s at tt on a quiet machine, and more when the machine is loaded. The
+sign-off log gives no CPU time for a single bench run.
 
 ## Warm start without the ladder nodes
 
@@ -91,3 +91,7 @@ The same warm start, kept in one ngspice script that both decks source, now serv
 solves a fresh operating point for each of its 30 AC runs. At ff_cold its two runs (loaded and unloaded pins)
 took 102 s of user CPU together against 345 s before, with every margin within 0.004 degrees of the run without
 it (`signoff sim signoff/khn_biquad.toml cmloop --corner ff_cold --samples 0 -j 1`, extracted khn_ota).
+
+In the clean-clone CI run of 270efaf, with the output-bus MIM resistors and the common-mode detectors, each of
+the 14 sweep runs took 309 to 458 s of wall time with eight runs on eight cores, and the whole CI run took 31
+minutes. The backward codes there were 10, 0, 10 and 26 at tt, ss_hot, ss_cold and ff_cold.
