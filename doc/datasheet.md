@@ -119,8 +119,8 @@ at 10 and 13 codes. Wake at F = 6 ends away from VCM at tt and ff_cold (open).
 ## Plots
 
 Both plots were made by `make plots` from tt runs of the resp and sweep benches at revision 3ca31e6, on the
-schematic and before the transconductor was drawn, when the Q = 2 code was still 70. They have not been made
-again since, so their curves differ from the figures above.
+schematic and before the transconductor was drawn, at the Q code 70 that their captions give. They have not
+been made again since, so their curves differ from the figures above.
 
 ![Low-pass, band-pass and high-pass response at F = 55, Q = 70, tt](img/response_tt.png)
 
