@@ -38,14 +38,18 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
+* operating-point checks
+set op_nodes = ( xb.vcm hpp hpn bpp bpn lpp lpn
++ xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b )
+
 op
-wrdata op.dat xb.vcm hpp hpn bpp bpn lpp lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
+wrdata op.dat $op_nodes
 
 * WARM START
 * each analysis below solves its operating point again, from nodesets of this one
 source benches/warm_start.sp
 op
-wrdata warm_op.dat xb.vcm hpp hpn bpp bpn lpp lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
+wrdata warm_op.dat $op_nodes
 let supply = v(vdd)
 set supply = $&supply
 
@@ -82,7 +86,7 @@ foreach code 0 255
   end
   alter @v.xb.xdrive.vfcode[dc] = $code
   op
-  wrdata op_f{$code}.dat xb.vcm hpp hpn bpp bpn lpp lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
+  wrdata op_f{$code}.dat $op_nodes
 
   foreach gm 1 4 5
     foreach bus out dump

@@ -17,14 +17,18 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
+* operating-point checks
+set op_nodes = ( xb.vcm xb.hpp xb.hpn xb.bpp xb.bpn xb.lpp xb.lpn
++ xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b )
+
 op
-wrdata op.dat xb.vcm xb.hpp xb.hpn xb.bpp xb.bpn xb.lpp xb.lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
+wrdata op.dat $op_nodes
 
 * WARM START
 * every code starts from nodesets of the first operating point
 source benches/warm_start.sp
 op
-wrdata warm_op.dat xb.vcm xb.hpp xb.hpn xb.bpp xb.bpn xb.lpp xb.lpn xb.tail1a xb.tail1b xb.tail2a xb.tail2b xb.tail3a xb.tail3b xb.tail4a xb.tail4b xb.tail5a xb.tail5b
+wrdata warm_op.dat $op_nodes
 
 * each code from f0/2.5 to 2.5 f0 of its nominal 18 kHz per step, 15 points a decade, and 100 kHz more
 * at the top for the low codes, where the bus impedance makes every set bit read heavy

@@ -6,7 +6,16 @@
 * again after this, and its measurement checks that the reloaded netlist gives the same one.
 wrnodev guess.txt
 listing r > expanded.sp
-shell sh -c "echo .temp $temp > nodeset.inc; grep -v -E 'xcdn[ab][._][nm]([0-7]|t)\)|[.(](bn|f)[0-7]s?\)' guess.txt | sed -n -e 's/^.ic /.nodeset /p' >> nodeset.inc"
+
+* nodes left out
+* ngspice strips backslashes from a shell line, so a literal parenthesis is written as [)]. The count of each
+* group goes to warm_left.dat, because a renamed node would only slow every code down and nothing else would
+* show it.
+shell sh -c "echo 'xcdn[ab][._][nm]([0-7]|t)[)]' > ladder.pat; echo '[.(](bn|f)[0-7]s?[)]' > bits.pat"
+shell sh -c "echo ' ladder_nodes code_bits' > warm_left.dat; (grep -c -E -f ladder.pat guess.txt; grep -c -E -f bits.pat guess.txt) | paste -s -d ' ' | sed -e 's/^/ /' >> warm_left.dat"
+
+* reload
+shell sh -c "echo .temp $temp > nodeset.inc; grep -v -E -f ladder.pat -f bits.pat guess.txt | sed -n -e 's/^.ic /.nodeset /p' >> nodeset.inc"
 shell sh -c "sed -e 1rnodeset.inc -e /^.control/,/^.endc/d -e /^.options.noopiter/d expanded.sp > warm.sp"
 source warm.sp
 .endc

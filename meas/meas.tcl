@@ -17,6 +17,8 @@ namespace eval meas {
     variable kick_minimum 0.4         ;# V, differential kick above the DC input
     variable late_window 4e-6         ;# s, closing part of the kick record
     variable codes 256
+    variable warm_ladder_nodes 160    ;# n0 to n6, m0 to m7 and mt of ten dividers
+    variable warm_code_bits 66        ;# see check_warm_start
     variable notes {}                 ;# lines for the bench log
 
     variable number_pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -436,9 +438,9 @@ proc meas::bench_resp {directory} {
 # The sweep and cmloop benches read their own expanded netlist again for a
 # warm start. The operating point after that must be the first one, to
 # within 1 mV, or the bench ran on another circuit (temperature or mismatch
-# lost).
-proc meas::check_reload {directory} {
-    set first [read_table [file join $directory op.dat]]
+# lost). First is the table of op.dat.
+proc meas::check_reload {directory first} {
+    check_warm_start $directory
     set again [read_table [file join $directory warm_op.dat]]
     foreach name [lrange [dict get $first names] 1 end] {
         set before [lindex [column $first $name] 0]
@@ -449,9 +451,32 @@ proc meas::check_reload {directory} {
     }
 }
 
+# The warm start leaves the ladder nodes and the code bits out of its
+# nodesets by name pattern. A renamed node would still converge, only
+# slowly, so each count must be exactly the expected one. The code-bit
+# pattern takes bn0 to bn7 of each transconductor (40), the word F at the
+# fixture and its driver (16), and also the fold nodes f1 and f2 of each
+# transconductor (10).
+proc meas::check_warm_start {directory} {
+    variable warm_ladder_nodes
+    variable warm_code_bits
+
+    set table [read_table [file join $directory warm_left.dat]]
+    foreach {column expected what} [list \
+            ladder_nodes $warm_ladder_nodes "ladder nodes" \
+            code_bits $warm_code_bits "code bits"] {
+        set count [lindex [column $table $column] 0]
+        if {$count != $expected} {
+            fail [format "warm_left.dat: the warm start left out %g %s, %d expected (a node renamed?)" \
+                $count $what $expected]
+        }
+    }
+}
+
 proc meas::bench_sweep {directory} {
-    check_op_file $directory
-    check_reload $directory
+    set op [read_table [file join $directory op.dat]]
+    check_operating_point $op
+    check_reload $directory $op
 
     set codes {}
     foreach path [glob -nocomplain -directory $directory sweep_*.dat] {
@@ -724,8 +749,8 @@ proc meas::loop_margin {path} {
 # so it needs all twelve. Each code has its own operating point, checked
 # like the one at the bench code.
 proc meas::bench_cmloop {directory} {
-    check_reload $directory
     set op [read_table [file join $directory op.dat]]
+    check_reload $directory $op
     set figures [list cm_offset_mv [cm_offset $op]]
     set failures {}
     if {[catch {check_operating_point $op} reason]} {

@@ -420,3 +420,20 @@ test cmloop_reload_must_match {
     file delete [file join $folder warm_op.dat]
     expect_post_fails cmloop $folder "*warm_op.dat: missing*"
 }
+
+test cmloop_warm_start_counts {
+    set folder [scratch_folder]
+    write_loops $folder
+    write_warm_left $folder 0 66
+    expect_post_fails cmloop $folder "*left out 0 ladder nodes, 160 expected*"
+
+    set folder [scratch_folder]
+    write_loops $folder
+    write_warm_left $folder 160 0
+    expect_post_fails cmloop $folder "*left out 0 code bits, 66 expected*"
+
+    set folder [scratch_folder]
+    write_loops $folder
+    file delete [file join $folder warm_left.dat]
+    expect_post_fails cmloop $folder "*warm_left.dat: missing*"
+}

@@ -90,13 +90,20 @@ proc op_values {{overrides {}}} {
 }
 
 # The operating point, and the same point as the warm-started benches write
-# it again after reading their netlist back
+# it again after reading their netlist back, with the count of nodes that
+# the warm start left out
 proc write_op {folder {overrides {}}} {
     set values [op_values $overrides]
     foreach name {op.dat warm_op.dat} {
         write_rows [file join $folder $name] [list frequency {*}[dict keys $values]] \
             [list [list 1e3 {*}[dict values $values]]]
     }
+    write_warm_left $folder
+}
+
+# Written as the warm-start script writes it, with grep's counts
+proc write_warm_left {folder {ladder 160} {bits 66}} {
+    write_text [file join $folder warm_left.dat] " ladder_nodes code_bits\n $ladder $bits\n"
 }
 
 # Rewrites column name of a data file through a command prefix that takes

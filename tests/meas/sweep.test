@@ -125,3 +125,50 @@ test sweep_reload_must_match {
     file delete [file join $folder warm_op.dat]
     expect_post_fails sweep $folder "*warm_op.dat: missing*"
 }
+
+# Every wrong count fails, whichever group is off and in either direction
+test sweep_warm_start_counts {
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3}
+    set figures [post_figures sweep $folder]
+    expect_relative fp_max_mhz [dict get $figures fp_max_mhz] 0.4 0.005
+
+    foreach {ladder bits pattern} {
+        0 66 "*left out 0 ladder nodes, 160 expected*"
+        144 66 "*left out 144 ladder nodes, 160 expected*"
+        176 66 "*left out 176 ladder nodes, 160 expected*"
+        160 0 "*left out 0 code bits, 66 expected*"
+        160 56 "*left out 56 code bits, 66 expected*"
+        160 82 "*left out 82 code bits, 66 expected*"
+    } {
+        set folder [scratch_folder]
+        write_sweep $folder 1 {100e3 200e3 400e3}
+        write_warm_left $folder $ladder $bits
+        expect_post_fails sweep $folder $pattern
+    }
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3}
+    file delete [file join $folder warm_left.dat]
+    expect_post_fails sweep $folder "*warm_left.dat: missing*"
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3}
+    write_text [file join $folder warm_left.dat] ""
+    expect_post_fails sweep $folder "*warm_left.dat: empty*"
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3}
+    write_text [file join $folder warm_left.dat] " ladder_nodes\n 160\n"
+    expect_post_fails sweep $folder "*warm_left.dat: no column code_bits*"
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3}
+    write_text [file join $folder warm_left.dat] " ladder_nodes code_bits\n 160\n"
+    expect_post_fails sweep $folder "*warm_left.dat: line 2 has 1 fields*"
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3}
+    write_text [file join $folder warm_left.dat] " ladder_nodes code_bits\n"
+    expect_post_fails sweep $folder "*warm_left.dat: no data rows*"
+}

@@ -95,3 +95,18 @@ it (`signoff sim signoff/khn_biquad.toml cmloop --corner ff_cold --samples 0 -j 
 In the clean-clone CI run of 270efaf, with the output-bus MIM resistors and the common-mode detectors, each of
 the 14 sweep runs took 309 to 458 s of wall time with eight runs on eight cores, and the whole CI run took 31
 minutes. The backward codes there were 10, 0, 10 and 26 at tt, ss_hot, ss_cold and ff_cold.
+
+## Count of the nodes left out
+
+The warm start picks the ladder nodes and the code bits out of its nodesets by name. A renamed node would stay
+in the nodesets at its voltage for the first code, and the benches would still give the right figures, only
+more slowly. The script now writes how many nodes of each group it left out, and the sweep and cmloop
+measurements fail unless there are exactly 160 ladder nodes (16 in each of the ten dividers) and 66 code bits.
+The code-bit pattern also takes the fold nodes f1 and f2 of every transconductor, 10 of the 66, as it did
+before.
+
+Both benches were run at tt before and after this change, on the extracted khn_ota with two simulations on the
+machine (`signoff sim signoff/khn_biquad.toml sweep --corner tt --samples 0 -j 1`, and the same for cmloop).
+The nodesets and every data file they wrote are the same byte for byte, and so are the figures (fp_min
+23.698 kHz, fp_max 5.3132 MHz, 10 backward codes, bus_pm 51.12 degrees). User CPU was 256 s for the sweep
+against 267 s before, and 94 s for both cmloop runs against 103 s.
