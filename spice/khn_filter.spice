@@ -49,7 +49,8 @@ xclpn clpn vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 * About 30 fF straight on each band-pass and low-pass output. With the detectors the output-bus
 * boosters of Gm4 and Gm5 lost about 3 degrees at F = 255 and ff_cold, where they see the filter's
 * resonance through the cascode drain, and these capacitors lower that resonance's Q. The
-* integrating MIMs are 0.1 um smaller to keep f0.
+* integrating MIMs are 0.1 um smaller to keep f0. The output-bus MIM resistors have since taken
+* over on bus_pm, but taking these capacitors out cost gain error, Q at F = 167 or overload recovery.
 xcsbpp bpp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xcsbpn bpn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xcslpp lpp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9

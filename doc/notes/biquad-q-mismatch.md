@@ -127,3 +127,45 @@ F = 167 in 1.92 us at tt (1.33 before) and 1.94 us at ff_cold. At F = 255 and tt
 Q code 62 (3.02 before) and 4.66 us at 40 (6.38 before). Q code 210 at tt stays in a limit cycle before and
 after (577 and 580 mV late swing), as do Q codes 40, 62 and 210 at ff_cold (606, 560 and 579 mV, against 608,
 682 and 546 before). The wake bench was not run again.
+
+## Trial without the 30 fF MIMs
+
+The 30 fF MIMs on the band-pass and low-pass outputs came in for bus_pm, before the 200 kOhm resistors in front
+of the output-bus booster MIMs took the filter's resonance off those loops (note on the booster loop margin).
+We tried the filter without them in two variants, one with the integrating MIMs left at 38.5 um and one with
+them back at 38.6 um, their size before the small MIMs. Neither is kept.
+
+Each figure is from `signoff sim signoff/khn_biquad.toml BENCH --corner C --samples 0 -j 1`, with cmloop at tt
+and ff_cold, resp at tt, ss_hot and ff_cold (its runs include F = 167), noise at ss_hot and kick at ff_cold,
+on the extracted khn_ota. The first column is the same runs on the circuit as it stands, which give the
+figures of the clean-clone sign-off run of 270efaf.
+
+| Figure | with the MIMs | without, 38.5 um | without, 38.6 um |
+|---|---|---|---|
+| f0 at F = 55, tt, ss_hot, ff_cold (MHz) | 0.982, 0.702, 1.252 | 0.992, 0.709, 1.265 | 0.988, 0.706, 1.259 |
+| Q at F = 55, tt, ss_hot, ff_cold | 1.962, 2.363, 1.740 | 1.954, 2.355, 1.732 | 1.950, 2.347, 1.731 |
+| Q at F = 167, tt, ss_hot, ff_cold | 1.804, 2.600, 1.744 | 1.776, 2.562, 1.718 | 1.763, 2.529, 1.711 |
+| peak gain error at F = 55, tt, ss_hot, ff_cold (dB) | 0.764, 1.537, 1.518 | 0.781, 1.567, 1.559 | 0.773, 1.552, 1.567 |
+| LP noise at ss_hot (uV rms) | 441.8 | 443.5 | 441.9 |
+| bus_pm at tt, pins loaded and unloaded (deg) | 51.12, 51.08 | 51.11, 51.06 | 51.11, 51.06 |
+| bus_pm at ff_cold, pins loaded and unloaded (deg) | 50.65, 50.65 | 50.65, 50.65 | 50.65, 50.65 |
+| HP common-mode margin, pins unloaded, tt and ff_cold (deg) | 78.39, 77.33 | 78.39, 77.33 | 78.39, 77.33 |
+| kick recovery at ff_cold, Q code 62, F = 167 and 255 (us) | 1.89, 2.49 | 1.87, 2.43 | 1.90, 3.40 |
+| kick recovery at ff_cold, F = 255, Q codes 40 and 210 (us) | 6.36, 1.87 | 12.99, 1.86 | 3.65, 1.87 |
+
+The band-pass and low-pass common-mode margins moved by 0.06 degrees or less. bus_pm at ff_cold comes from
+the dump-bus loop of Gm5 at F = 0 in every variant, and the output-bus loops at F = 255 that the small MIMs were
+added for read 62.8 and 59.5 degrees with them and 62.9 and 59.6 without. The MIMs no longer hold up bus_pm.
+
+With the integrating MIMs unchanged, f0 rises by 1 %, and at F = 255 and Q code 40 the kick at ff_cold has not
+settled at the end of the record (13.2 mV of late swing), so kick_q_range and its late-swing row fail. Noise at
+ss_hot also rises by 1.7 uV. With the integrating MIMs at 38.6 um, the same kick recovers in 3.65 us and Q at
+the 3 MHz code at ss_hot falls from 2.60 to 2.53, still above 2.4. That variant loses elsewhere. The peak gain
+error at ff_cold rises from 1.52 to 1.57 dB, above the 1.54 dB worst case of the sign-off run, Q at F = 167
+falls toward its lower limit at tt and ff_cold, and the kick at F = 255 and Q code 62 at ff_cold takes 3.40 us
+against 2.49. The recovery at Q code 40 went from 6.4 to 13.0 to 3.7 us over these three circuits, which differ
+by about 1 % of the node capacitance, so it is as fragile as the booster loops were before the resistors and
+cannot be counted as a gain. The MIMs stay.
+
+Neither variant was run at ss_cold, nor with the sweep, thd, wake, power or codes benches, nor over the
+mismatch samples.
