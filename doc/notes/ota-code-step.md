@@ -73,18 +73,19 @@ ff_cold --samples 0`. On the unchanged design the same cmloop command reads bus_
    loops of Gm4 and Gm5 at F = 0 fall to 25.5 degrees. Their Tian loop gain has the same magnitude as before
    up to the 63 MHz crossover, but its phase lags by 16 degrees at 40 MHz, 24 at 63 MHz and 33 at 100 MHz.
    We read the lag as a pole near 140 MHz at the booster drain, set by the cascode's gm at the 2 uA booster
-   current (weak inversion, so it hardly changes with W) and by the booster's own drain capacitance. Cascodes of W = 4 um and 2 um read 27.2 and 27.5 degrees. Not kept.
+   current (weak inversion, so it hardly changes with W) and by the booster's own drain capacitance.
+   Cascodes of W = 4 um and 2 um read 27.2 and 27.5 degrees. Not kept.
 3. Attempt 2 with cascodes of W = 4 um, and the four bus cascodes (xcp, xcn, xcda, xcdb) widened from 10 to
    40 um, which raises their gm and lowers the booster crossover through the larger gate. bus_pm reads 36.2
    degrees at ff_cold (36.1 with the pins unloaded) and 35.6 at tt, with cm_offset 7.8 and 1.2 mV. Not kept.
 
 A codes run took 157 to 196 s of CPU (2 min 39 s to 3 min 18 s of wall time) and a cmloop run 105 to 113 s
-of CPU in two processes (58 to 77 s of wall time). The first attempt was also held back by the cell area, since every
-attempt passes the 0.025 mm2 planned for the transconductor.
+of CPU in two processes (58 to 77 s of wall time). Every attempt also grows the cell past the 0.025 mm2
+planned for the transconductor.
 
 ## Status
 
 Open, and the design is unchanged. The cause is settled. A cascoded booster closes the row with a wide margin,
-but its extra pole must move above about 300 MHz, or the output-bus loops must cross lower, before it can
-be kept. More booster current raises that pole but also the bus level and the power, and a lower crossover
+but its extra pole must move well above the 63 MHz crossover, or the output-bus loops must cross lower,
+before it can be kept. More booster current raises that pole but also the bus level and the power, and a lower crossover
 needs the booster compensation reworked together with the overload shunts.
