@@ -356,3 +356,104 @@ In the clean-clone CI run of 270efaf, with the common-mode detectors added to th
 and wake row at F = 167 and 255 is met at every corner: the kick with the Q = 2 code recovers in 1.7 to 2.5 us
 (2.49 us at ff_cold and F = 255), with Q codes 40 and 210 at ff_cold in 6.36 and 1.87 us, and wake takes 4.2 to
 5.9 us.
+
+## Recovery at Q code 40, F = 255 and ff_cold
+
+### Failure
+
+The kick at ff_cold, F = 255 and Q code 40 recovers in 6.36 us with the committed degeneration resistor (xrs,
+l = 45 um), but the figure moves in no order when the length is changed. An earlier scan of the length gave
+3.91 to 16.0 us, with a limit cycle at 43.8 and 44.4 um. The length moves G_u and f0 by about 0.84 % per 1 %.
+
+We repeated the scan on a scratch copy with the length set in both the schematic and the reduced extracted
+netlist, `signoff sim signoff/khn_biquad.toml kick --corner ff_cold --samples 0 --at fcode=255 --at qcode=40
+--at trec=16u -j 1` (30 to 50 s of CPU each). Extracted khn_ota, schematic khn_bias and khn_cmdet:
+
+| xrs L (um) | 43.7 | 43.8 | 44.0 | 44.2 | 44.4 | 44.6 | 44.8 | 45 |
+|---|---|---|---|---|---|---|---|---|
+| recovery (us) | 4.51 | 2.91 | 6.69 | 3.78 | 6.71 | 4.76 | 4.02 | 6.36 |
+| late swing (mV) | 0.002 | 0.001 | 0.003 | 0.001 | 0.003 | 0.002 | 0.002 | 0.003 |
+
+None of these cycles to the end of the record, and from 43.7 to 44.8 um none matches the earlier scan. A run repeated
+with the same command gives the same figure to four digits. The same deck run with `ngspice -b` and a longer
+save list, with the HSPICE compatibility mode set as in the sign-off runs, recovers in 9.42 us at 44.4 um
+instead of 6.71 us. Anything that perturbs the solver, such as the saved vectors or a 0.2 um step of one
+resistor, therefore moves the end of the cycle by microseconds. The single figure of the kick_q_range row is
+one sample of this spread.
+
+### Trace
+
+We saved the buses, booster outputs, fold nodes, shunt diodes, tails and common-mode nodes of all five
+transconductors, together with hcm, bcm, lcm and vcmd, in a copy of the deck that the command above writes at
+44.4 um, and compared it with the same copy at 44.2 um. Figures are for the window 3 to 8 us after the start of
+the record (0.5 to 5.5 us after the kick) at 44.4 um.
+
+- Right after the kick both lengths follow the same path. At 44.2 um the swing decays within 2 us of the kick,
+  and at 44.4 um it stays near the same amplitude for another 6 us, then decays.
+- In the cycle the low-pass output swings between −0.1 and 0.45 V differential with a period of 50 to 290 ns
+  (median 210 ns, against about 160 ns for f0 in small signal). The high-pass common mode (hcm) falls from
+  0.706 V at rest to 0.385 V, the band-pass output common mode from 0.700 to 0.63 V and the low-pass one from
+  0.676 to 0.54 V.
+- Gm1 stays regulated. Its booster outputs never fall below 1.07 V.
+- Gm2 (LP feedback, code 128) has both overloaded booster outputs (gn and gda) below 0.3 V for 28 % of the time, busn
+  between 0.15 and 0.62 V and dumpa down to 0.06 V against 0.445 V at rest, and its fold node f1 between 0.16 and
+  0.95 V. Its shunt diodes on busn and dumpa reach 0.69 V.
+- Gm3 (damping, Q code 40, so 84 % of its current goes to the dump buses) has the dump-bus booster outputs at VSS
+  and its dump buses down to 0.11 V, with the fold nodes between 0.10 and 0.70 V.
+- Gm4 and Gm5 (the integrators, the whole ladder on the output buses at F = 255) have both output-bus booster
+  outputs at VSS for 10 to 14 % of the time and their output buses between 0.15 and 0.61 V.
+- With hcm that low, the output cascodes of Gm1, Gm2 and Gm3 are left with less than 0.1 V between the high-pass
+  output and their bus for about half of the time, so every transconductor on the high-pass node, and with it
+  the damping of Gm3, loses its output resistance in every period. The low-pass output lpn, 50 mV below the low-
+  pass common mode because of the 100 mV DC input, does the same to the busn cascode of Gm5 for 68 % of the time.
+- With hcm 0.32 V below VCM the CMFB pairs of Gm1, Gm2 and Gm3 are fully steered, and 2.5 uA per
+  transconductor cannot return the charge drawn from the outputs. We take this charge to come from the shunts
+  that release late (described above under the extracted transconductor), but did not measure the currents.
+- Once the cycle ends, the low-pass common mode returns with a time constant of about 0.4 us (3 pF on each
+  output against the CMFB's 8 uS), which alone takes 1.5 to 2 us to reach the 1 mV band. Every recovery figure
+  above is the length of the cycle plus this tail.
+
+The block that leaves regulation is therefore every transconductor but Gm1, through its overload shunts and
+boosters, and the high-pass common mode is where the effect of all of them adds up. An ideal current of up to
+20 uA into each high-pass output below VCM − 0.1 V (a behavioural source in the scratch copy, not a circuit)
+held hcm above 0.59 V and made the same trace at 44.4 um settle after 3.45 us instead of 5.41 us (without the
+compatibility mode in both).
+
+### Attempts
+
+Each attempt was run on a scratch copy with the command above at the lengths named, and the Q = 2 code with
+`--at fcode=F --at qcode=62` in place of the Q code.
+
+1. High-pass common-mode clamp. A new block on the high-pass outputs compares hcm with a tap one divider unit
+   below VCM (0.633 V at ff_cold) in a native pair on a sink unit of khn_bias. Twice the pair current meets a
+   second sink unit, so the clamp carries only leakage above the threshold, and below it a PMOS mirror sources up
+   to two sink units (7.8 uA at ff_cold) into each output. The clamp held hcm above 0.45 V in the cycle. Recovery
+   was 4.97 us at 45 um, 6.99 us at 44.4 um, 5.81 us at 43.8 um, and 43.7 um stayed in a limit cycle to the end
+   (673 mV late swing). With the output sources doubled (up to 15.6 uA), 43.7 um still cycled (647 mV). Not
+   kept. Clamping the high-pass common mode alone does not end the cycle, because the overloaded boosters of
+   Gm2 to Gm5 still come back late.
+2. Booster output floors. An NMOS follower (nfet_01v8, 1 / 0.5 um) from VDD, gate on pbb, on each of the four
+   booster outputs of every transconductor holds the output above about pbb less one threshold (pbb is 1.23 V at
+   ff_cold, the booster outputs rest near 1.17 V), so the output has a short way back to the cascode's threshold. Set into the extracted netlist as well:
+
+   | xrs L (um) | 43.7 | 43.8 | 44.0 | 44.2 | 44.4 | 44.6 | 44.8 | 45 |
+   |---|---|---|---|---|---|---|---|---|
+   | recovery (us) | 3.08 | 4.10 | 3.80 | 3.35 | 3.96 | 9.56 | 2.66 | 4.33 |
+
+   The Q = 2 code recovered at F = 167 (1.92 us) but cycled at F = 255 (295 mV late swing). Drawn, with the
+   drains on pdn so that the followers are off in power-down (203 devices, 133.3 x 190.3 um), the kick on its
+   extracted netlist at 45 um cycled (89 mV). With lvt followers (a floor about 0.1 V higher) 44.6 um cycled (166 mV), and with the floors and
+   the clamp of attempt 1 together 44.6 um cycled (115 mV). Not kept. These runs were not traced. A likely reason
+   is that a floor near the hand-over range of the shunts (0.76 to 0.59 V at tt) keeps their sense devices from
+   taking over, so the buses are no longer held during the overload.
+
+Neither attempt was run on the benches of normal operation.
+
+### Status
+
+The circuit is unchanged. With the committed length the row is met (6.36 us), but the recovery at Q code 40,
+F = 255 and ff_cold is decided by where a cycle that coexists with the settled state happens to end, and at
+44.4 um a perturbation of the solver alone moved it past 8 us. The cycle is kept going by every transconductor whose
+ladder can push more into a bus than its 5 uA cascode carries (Gm2 to Gm5 here), so a fix has to keep those
+cascodes conducting through the overload, or the damping larger than the lag that the late recovery adds. The
+shunts, the high-pass common mode and a booster output floor, each on its own, only move the outcome.
