@@ -29,7 +29,7 @@ set devices {
     xm1b   plvt  80    0.5   16 {f1 inp s1 s1}
     xm2a   plvt  80    0.5   16 {f2 inn s2 s2}
     xm2b   plvt  80    0.5   16 {f2 inn s2 s2}
-    xrs    rhp   1.41  45     4 {s1 s2 vss}
+    xrs    rhp   1.41  43.7   4 {s1 s2 vss}
 
     xf1a   nlvt  30    4      3 {f1 nb sf1 vss}
     xf1b   nlvt  30    4      3 {f1 nb sf1 vss}
@@ -339,7 +339,9 @@ proc drawn_length {cell} {
 proc make_cell {name model w l nf nets} {
     global generator out
     if {$model eq "rhp"} {
-        set segment [expr {$l / $nf}]
+        # The generator draws a segment off the 0.01 um grid with a length that does
+        # not follow L, which would mislead the correction below.
+        set segment [expr {round($l / $nf * 100) / 100.0}]
         set params [list w $w l $segment nx $nf snake [expr {$nf > 1}] guard 1]
         set gen [resistor_generator $w]
     } elseif {$model eq "mim"} {
