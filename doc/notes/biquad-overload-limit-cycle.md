@@ -363,7 +363,8 @@ and wake row at F = 167 and 255 is met at every corner: the kick with the Q = 2 
 
 The kick at ff_cold, F = 255 and Q code 40 recovers in 6.36 us with the committed degeneration resistor (xrs,
 l = 45 um), but the figure moves in no order when the length is changed. An earlier scan of the length gave
-3.91 to 16.0 us, with a limit cycle at 43.8 and 44.4 um. The length moves G_u and f0 by about 0.84 % per 1 %.
+3.91 to 16.0 us, with a limit cycle at 43.8 and 44.4 um. That scan changed the length in a netlist extracted from
+the cell drawn at 43.7 um, so its wiring capacitances differ slightly from those of the cell drawn at 45 um. The length moves G_u and f0 by about 0.84 % per 1 %.
 
 We repeated the scan on a scratch copy with the length set in both the schematic and the reduced extracted
 netlist, `signoff sim signoff/khn_biquad.toml kick --corner ff_cold --samples 0 --at fcode=255 --at qcode=40
@@ -447,13 +448,40 @@ Each attempt was run on a scratch copy with the command above at the lengths nam
    is that a floor near the hand-over range of the shunts (0.76 to 0.59 V at tt) keeps their sense devices from
    taking over, so the buses are no longer held during the overload.
 
-Neither attempt was run on the benches of normal operation.
+3. Resistors in series with the dump-bus booster MIMs, 200 kOhm each as on the output buses (res_high_po W = 0.35,
+   L = 196 um), set into the schematic and the reduced extracted netlist at 45 um, because Gm2 and Gm3 overload their
+   dump buses in the trace. `signoff sim signoff/khn_biquad.toml kick --corner ff_cold --samples 0 --at fcode=255
+   --at qcode=40,48,62,80 --at trec=16u -j 4` gave 2.55, 2.49, 8.39 and 1.92 us, against 6.36, 13.9 (a limit cycle,
+   372 mV late swing), 2.49 and 7.13 us without the resistors. Q codes 40 and 48 improved and the Q = 2 code missed
+   its 8 us. Not kept, and not run on the benches of normal operation. With resistors on both booster MIMs the
+   response error at tt also missed function_typ in the earlier attempts (above, under the extracted transconductor).
+
+None of the three attempts was run on the benches of normal operation.
+
+### Q codes at F = 255
+
+The kick rows hold Q codes 40 and 210 at F = 255 and ff_cold, from a scan of the Q word on the schematic. On the
+extracted transconductor with the committed 45 um length, `signoff sim signoff/khn_biquad.toml kick --corner ff_cold
+--samples 0 --at fcode=255 --at qcode=36,44,48,52 -j 2` and the same with Q codes 56, 58, 60, 64, 70 and 80 gave:
+
+| Q code | 36 | 40 | 44 | 48 | 52 | 56 | 58 | 60 | 62 | 64 | 70 | 80 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| recovery (us) | 2.59 | 6.36 | 3.32 | 13.9 | 2.28 | 3.46 | 3.17 | 4.67 | 2.49 | 2.37 | 2.28 | 7.13 |
+| late swing (mV) | 0.001 | 0.003 | 0.001 | 372 | 0.001 | 0.001 | 0.001 | 0.002 | 0.001 | 0.001 | 0.001 | 0.004 |
+
+Q code 48 stays in a limit cycle to the end of the record, inside the range that the rows held. The same Q codes
+40 and 48 recover in 2.64 and 1.95 us at F = 167 (ff_cold) and in 2.66 and 2.28 us at F = 255 (tt), so the
+cycle is confined to the fastest corner at the highest frequency codes. Q code 48 was added to both
+kick_q_range rows.
 
 ### Status
 
-The circuit is unchanged. With the committed length the row is met (6.36 us), but the recovery at Q code 40,
-F = 255 and ff_cold is decided by where a cycle that coexists with the settled state happens to end, and at
-44.4 um a perturbation of the solver alone moved it past 8 us. The cycle is kept going by every transconductor whose
-ladder can push more into a bus than its 5 uA cascode carries (Gm2 to Gm5 here), so a fix has to keep those
-cascodes conducting through the overload, or the damping larger than the lag that the late recovery adds. The
-shunts, the high-pass common mode and a booster output floor, each on its own, only move the outcome.
+Open. The degeneration resistor is now 43.7 um, which centres f0 at the 1 MHz code near 1.006 MHz at tt. There the kick
+at ff_cold and F = 255 recovers in 8.13 us at Q code 40 and 5.65 us at Q code 48 (`signoff sim
+signoff/khn_biquad.toml kick --corner ff_cold --samples 0 -j 4`, extracted transconductor), so kick_q_range is missed
+and listed as open. The recovery there is decided by where a cycle that coexists with the settled state happens to
+end, and a perturbation of the solver alone moved it past 8 us at 44.4 um. The cycle is kept going by every
+transconductor whose ladder can push more into a bus than its 5 uA cascode carries (Gm2 to Gm5 here), so a fix has
+to keep those cascodes conducting through the overload, or the damping larger than the lag that the late recovery
+adds. The shunts, the high-pass common mode, a booster output floor and the dump-bus MIM resistors, each on its own,
+only move the outcome.
