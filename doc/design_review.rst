@@ -229,28 +229,36 @@ were run on it with `signoff sim` on the extracted khn_ota.
 Status with the drawn transconductor
 ------------------------------------
 
-The figures are from the clean-clone CI run of 270efaf, on the extracted khn_ota with its overload shunts,
+The figures are from the clean-clone CI run of 65b937b, on the extracted khn_ota with its overload shunts,
 output-bus MIM resistors and 6.3 kOhm lead resistors, and with the common-mode detectors of R-22, unless the
 schematic or a single `signoff sim` run is named. What is still open is also on the open list.
+
+- R-12: the codes bench reads a smallest DC step of 0.72, 0.81 and 0.74 LSB at tt, ss_hot and ss_cold and
+  0.53 LSB at ff_cold. The cause is the bus impedance, about 120 Ohm against a 17.2 kOhm ladder unit at
+  ff_cold. Three attempts on the boosters raised the step to 0.70 to 0.97 LSB but took bus_pm down to 36
+  degrees or less, and none was kept. Open.
 
 - R-13: each bus has a shunt to VSS gated by its booster output, which stays below 1 nA at rest. On the
   schematic every kick and wake row at F = 167 and 255 was met at every corner. On the extracted
   transconductor the kick and wake at ff_cold and F = 255 first ended in a limit cycle (682 mV late swing) at
   Q codes 40, 62 and 210, because the wiring capacitance of the buses and booster outputs raised Q at F = 255
   there from 2.1 to 10.2. A resistor of about 200 kOhm in series with each output-bus booster MIM ends the
-  cycle. Every kick and wake row at F = 167 and 255 is met at every corner (kick 1.7 to 2.5 us with the Q = 2
-  code, 6.4 us with Q code 40 at ff_cold; wake 4.2 to 5.9 us), with under 0.003 mV of late swing. Met.
+  cycle. Every kick and wake row at F = 167 and 255 with the Q = 2 code is met at every corner (kick 1.7 to 4.4
+  us, wake 4.2 to 5.9 us). At ff_cold and F = 255 the recovery at other Q codes ends a large-signal cycle at no
+  fixed time. With the degeneration resistor at 45 um Q code 48 stayed in a limit cycle, and as built (43.7 um)
+  Q code 40 takes 8.13 us and Q code 48 5.65 us. Three attempts (a high-pass common-mode clamp, booster output
+  floors, resistors on the dump-bus booster MIMs) only moved the outcome. kick_q_range is open.
 - R-14: the sweep solves its first operating point by gmin stepping and every code after it from nodesets of
   that point, leaving out the ladder nodes and code bits. In single `signoff sim` runs it took 228 s of CPU at
   tt, 231 s at ss_hot, 294 s at ff_cold and 410 s at ss_cold (622 s at tt before), against 240 s. In the CI
-  run each sweep took 309 to 458 s of wall time with eight runs on eight cores, and the whole CI run 31
+  run each sweep took 286 to 441 s of wall time with eight runs on eight cores, and the whole CI run 27
   minutes. Open.
 - R-15 and R-16: no fold-node clamp and no load-gate common-mode path were added. pole_1mhz and thd moved
   by under 0.3 % and 0.1 dB with the shunts, and cm_pm_hp reads 80 to 82 degrees.
-- R-17: noise reads 442 uV at ss_hot against 400, open after sixteen attempts.
-- R-18: f0 at the 1 MHz code reads 0.982 MHz at tt and 0.702 MHz at ss_hot. The tt figure is 0.2 % above its
-  lower limit, short of the centring near 1.007 MHz that the review asked for.
-- R-19: F = 6 is measured only. The kick there takes 14.0 to 21.3 us. Wake at F = 6 takes 41.0 and 25.9 us at
+- R-17: noise reads 435 uV at ss_hot against 400, open after sixteen attempts.
+- R-18: the degeneration resistor of khn_ota is 43.7 um instead of 45 um, and f0 at the 1 MHz code reads 1.006
+  MHz at tt, 0.719 MHz at ss_hot and 1.281 MHz at ff_cold. Met.
+- R-19: F = 6 is measured only. The kick there takes 13.9 to 20.7 us. Wake at F = 6 takes 39.8 and 25.7 us at
   ss_hot and ss_cold and gives no figure at tt and ff_cold. Before the MIM resistors and the detectors, that
   end state was traced to a dump-bus overload shunt left in a 7.5 MHz limit cycle while the outputs come back
   from VDD, and three wake holds were tried and not kept. Open.
@@ -259,5 +267,5 @@ schematic or a single `signoff sim` run is named. What is still open is also on 
   35.1 degrees at ff_cold, from the Gm4 output bus at F = 255, where the lead resistors move the filter's
   resonance onto the loop's crossover. With the output-bus MIM resistors it reads 50.7 to 54.0 degrees over the
   four corners. Met.
-- R-22: Q at the Q = 2 code reads 1.95 to 2.00 over the ten mismatch samples, and thd_mismatch -44.9 dBc at
+- R-22: Q at the Q = 2 code reads 1.94 to 1.98 over the ten mismatch samples, and thd_mismatch -44.8 dBc at
   worst. Met.

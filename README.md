@@ -18,29 +18,30 @@ linear in its code while the input pair keeps a fixed bias and its distortion do
 
 ## Results
 
-Figures from the clean-clone CI run of 270efaf (`.ci/run`, which runs `make check`), in which
+Figures from the clean-clone CI run of 65b937b (`.ci/run`, which runs `make check`), in which
 `signoff run signoff/khn_biquad.toml` ended SIGNOFF OPEN with every miss on the open list, and
 `signoff run signoff/khn_ota.toml` ended SIGNOFF PASS. khn_ota is simulated from its extracted layout
 (capacitance only), and the bias, the detectors and the filter's passives from their schematics. The worst
-corner is over tt, ss_hot, ss_cold and ff_cold. The whole CI run took 31 minutes (1867 s) on 8 cores.
+corner is over tt, ss_hot, ss_cold and ff_cold. The whole CI run took 27 minutes (1638 s) on 8 cores.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| f0 at the 1 MHz code (F = 55) | 0.98 to 1.02 MHz at tt, ±35 % | 0.982 MHz | 0.702 MHz (ss_hot) | met |
-| Q at the Q = 2 code (Q = 62) | 1.6 to 2.4 | 1.96 | 2.36 (ss_hot) | met |
-| Q over ten mismatch samples at tt | 1.6 to 2.4 | 1.95 to 2.00 | | met |
-| Q at the 3 MHz code (F = 167) | 1.6 to 2.4 | 1.80 | 2.60 (ss_hot) | missed at ss_hot |
-| LP, HP and BP peak gain error | 1 dB at tt, 2 dB | 0.76 dB | 1.54 dB (ss_hot) | met |
-| LP THD, 100 mVpp at 100 kHz | -40 dBc (stretch -46) | -70.9 dBc | -56.8 dBc (ss_hot), -44.9 dBc (mismatch) | met |
-| LP output noise, 1 kHz to 10 MHz | 400 uV rms | 364 uV | 442 uV (ss_hot) | missed at ss_hot |
+| f0 at the 1 MHz code (F = 55) | 0.98 to 1.02 MHz at tt, ±35 % | 1.006 MHz | 0.719 MHz (ss_hot) | met |
+| Q at the Q = 2 code (Q = 62) | 1.6 to 2.4 | 1.94 | 2.35 (ss_hot) | met |
+| Q over ten mismatch samples at tt | 1.6 to 2.4 | 1.94 to 1.98 | | met |
+| Q at the 3 MHz code (F = 167) | 1.6 to 2.4 | 1.78 | 2.60 (ss_hot) | missed at ss_hot |
+| LP, HP and BP peak gain error | 1 dB at tt, 2 dB | 0.67 dB | 1.54 dB (ff_cold) | met |
+| LP THD, 100 mVpp at 100 kHz | -40 dBc (stretch -46) | -70.8 dBc | -56.7 dBc (ss_hot), -44.8 dBc (mismatch) | met |
+| LP output noise, 1 kHz to 10 MHz | 400 uV rms | 358 uV | 435 uV (ss_hot) | missed at ss_hot |
 | common-mode loop margin | 45 deg | 78.4 deg | 77.3 deg (HP, pins unloaded, ff_cold) | met |
 | bus booster loop margin | 45 deg | 51.1 deg | 50.7 deg (ff_cold) | met |
 | wake-up time (F = 55, 167, 255) | 8 us | 5.1 us | 6.3 us (F = 55, ss_cold) | met |
-| overload recovery (F = 167, 255) | 8 us | 2.2 us | 6.4 us (F = 255, Q code 40, ff_cold) | met |
+| overload recovery (F = 167, 255, Q = 62) | 8 us | 2.1 us | 4.4 us (F = 255, ff_cold) | met |
+| overload recovery at F = 255, Q codes 40, 48 and 210, ff_cold | 8 us | | 8.13 us (Q code 40) | missed |
 | power | 1.2 mW at tt | 0.943 mW | | met |
 | power-down current | 10 uA at ff, 125 C | | 1.01 uA | met |
-| f0 span over F | 110 kHz to 3 MHz | 23.7 kHz to 5.31 MHz | 35.5 kHz (ff_cold) and 3.65 MHz (ss_hot) | met |
-| backward f0 steps over F | 0 | 10 | 26 (ff_cold) | missed |
+| f0 span over F | 110 kHz to 3 MHz | 24.2 kHz to 5.49 MHz | 36.3 kHz (ff_cold) and 3.83 MHz (ss_hot) | met |
+| backward f0 steps over F | 0 | 9 | 27 (ff_cold) | missed |
 | smallest DC step of one transconductor | 0.6 LSB | 0.72 LSB | 0.53 LSB (ff_cold) | missed |
 | model f0 against transistors | 5 % | | | not built |
 

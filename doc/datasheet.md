@@ -39,21 +39,26 @@ low-pass and high-pass outputs and Q for the band-pass peak.
 
 | Setting | Code | Note |
 |---|---|---|
-| f0 = 1 MHz | F = 55 | chosen at tt from the resp bench (0.982 MHz in the CI run of 270efaf) |
-| Q = 2 | Q = 62 | chosen at tt from the resp bench at F = 55 (1.96 in the same run) |
-| f0 = 110 kHz | F = 6 | 114 kHz at tt (resp bench, same run) |
-| f0 = 3 MHz | F = 167 | 3.14 MHz at tt (resp bench, same run) |
+| f0 = 1 MHz | F = 55 | chosen at tt from the resp bench (1.006 MHz in the CI run of 65b937b) |
+| Q = 2 | Q = 62 | chosen at tt from the resp bench at F = 55 (1.94 in the same run) |
+| f0 = 110 kHz | F = 6 | 116 kHz at tt (resp bench, same run) |
+| f0 = 3 MHz | F = 167 | 3.23 MHz at tt (resp bench, same run) |
 
 ## Overload and stable Q codes
 
 Each output bus of the transconductors carries a shunt that turns on only once its cascode has cut off, so
-the filter comes back from an overload instead of locking into a limit cycle. At F = 255 and ff_cold, the
-fastest case, the Q codes 40 to 210 recover from an 0.8 V differential kick of 0.5 us on a 100 mV DC input.
-Q codes up to 34 and from 245 up can stay in a limit cycle after such a kick at that code, and 220 and 230
-recover or not depending on the width of the kick. These codes were run one by one on the schematic
-(`signoff sim signoff/khn_biquad.toml kick --corner ff_cold --at fcode=255 --at qcode=N --samples 0`, 91 codes
-from 1 to 250), so the range is sampled rather than proven for every code. Use Q codes 40 to 210 at the top
-frequency codes.
+the filter comes back from an overload instead of locking into a limit cycle. With the Q = 2 code it recovers
+at F = 167 and 255 at every corner (Results below). At F = 255 and ff_cold, the fastest case, the recovery from
+an 0.8 V differential kick of 0.5 us on a 100 mV DC input is not reliable at every Q code. On the schematic,
+before the transconductor was drawn, Q codes up to 34 and from 245 up stayed in a limit cycle after such a kick,
+and 220 and 230 recovered or not depending on the width of the kick (`signoff sim signoff/khn_biquad.toml kick
+--corner ff_cold --at fcode=255 --at qcode=N --samples 0`, 91 codes from 1 to 250). On the extracted
+transconductor the same kick left Q code 48 in a limit cycle with the degeneration resistor at 45 um, while Q
+codes 36 to 80 around it recovered in 2.3 to 7.1 us, and with the resistor at 43.7 um, as built, Q code 40
+takes 8.13 us and Q code 48 5.65 us. The end of the cycle there moves by microseconds with a 1 % change of
+G_u, so no Q range at the top frequency codes and ff_cold is given as safe. At F = 167 (ff_cold) and at F = 255
+(tt), Q codes 40 and 48 recovered in 1.95 to 2.66 us. The design note on the overload limit cycle holds the
+scans.
 
 Recovery and wake from the Q = 2 code, on the schematic before the output-bus MIM resistors and the
 common-mode detectors (same command at each corner):
@@ -72,47 +77,46 @@ measured.
 
 On the extracted transconductor, F = 255 at ff_cold first stayed in a limit cycle after the kick and after
 wake-up, because the wiring on the buses and booster outputs raised Q there to 10.2 (2.1 on the schematic). A
-resistor in series with each output-bus booster MIM ends it. In the CI run of 270efaf every kick and wake at
+resistor in series with each output-bus booster MIM ends it. In the CI run of 65b937b every kick and wake at
 F = 167 and 255 with the Q = 2 code recovers at every corner (Results below), and at ff_cold and F = 255 the
-kick recovers with Q codes 40 and 210. The Q codes between them were run one by one only on the schematic before
-the resistors and the common-mode detectors, so the listed range now rests on its two ends. Wake at F = 6 still ends away from its correct
-DC state at tt and ff_cold, and is open.
+kick recovers with Q codes 48 and 210 and misses its 8 us with Q code 40 (8.13 us). Wake at F = 6 still ends
+away from its correct DC state at tt and ff_cold, and is open.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 270efaf, whose `signoff run
+The figures below come from the clean-clone CI run of 65b937b, whose `signoff run
 signoff/khn_biquad.toml` simulated khn_ota from its extracted layout (capacitance only) and the bias, the
 common-mode detectors and the filter's passives from their schematics. Missed limits are marked and are on
 the open list.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| f0 at F = 55 (MHz) | 0.98 to 1.02 at tt, 0.663 to 1.323 | 0.982 | 0.702 | 0.772 | 1.252 |
-| Q at F = 55, Q = 62 | 1.6 to 2.4 | 1.96 | 2.36 | 2.03 | 1.74 |
-| Q at F = 6 (110 kHz) | 1.6 to 2.4 | 1.90 | 2.05 | 1.93 | 1.74 |
-| Q at F = 167 (3 MHz) | 1.6 to 2.4 | 1.80 | 2.60 (missed) | 1.82 | 1.74 |
-| gain error, LP, HP and BP peak (dB) | 1 at tt, 2 | 0.76 | 1.54 | 0.99 | 1.52 |
-| LP THD, 100 mVpp at 100 kHz (dBc) | -40 (stretch -46) | -70.9 | -56.8 | -60.6 | -72.7 |
-| LP noise, 1 kHz to 10 MHz (uV rms) | 400 | 364 | 442 (missed) | 308 | 350 |
+| f0 at F = 55 (MHz) | 0.98 to 1.02 at tt, 0.663 to 1.323 | 1.006 | 0.719 | 0.790 | 1.281 |
+| Q at F = 55, Q = 62 | 1.6 to 2.4 | 1.94 | 2.35 | 2.01 | 1.72 |
+| Q at F = 6 (110 kHz) | 1.6 to 2.4 | 1.89 | 2.04 | 1.92 | 1.72 |
+| Q at F = 167 (3 MHz) | 1.6 to 2.4 | 1.78 | 2.60 (missed) | 1.80 | 1.71 |
+| gain error, LP, HP and BP peak (dB) | 1 at tt, 2 | 0.67 | 1.47 | 0.89 | 1.54 |
+| LP THD, 100 mVpp at 100 kHz (dBc) | -40 (stretch -46) | -70.8 | -56.7 | -60.5 | -72.6 |
+| LP noise, 1 kHz to 10 MHz (uV rms) | 400 | 358 | 435 (missed) | 303 | 344 |
 | CM loop margin, HP node (deg) | 45 | 81.5 | 81.5 | 81.9 | 80.0 |
 | CM loop margin, HP node, pins unloaded (deg) | 45 | 78.4 | 77.9 | 78.7 | 77.3 |
 | bus booster loop margin, worst of six loops at F = 0 and 255 (deg) | 45 | 51.1 | 51.1 | 54.0 | 50.7 |
 | output CM distance from VCM (mV) | 50 | 0.5 | 6.6 | 6.3 | 6.5 |
-| wake-up time from PD release, F = 55 (us) | 8 | 5.09 | 6.19 | 6.30 | 5.50 |
-| wake-up time, F = 167 / 255 (us) | 8 | 4.84 / 4.54 | 4.38 / 4.24 | 5.93 / 5.56 | 5.22 / 4.92 |
-| kick recovery, F = 167 / 255 (us) | 8 | 1.96 / 2.20 | 2.27 / 2.28 | 1.74 / 1.83 | 1.89 / 2.49 |
-| kick recovery, F = 6 (us) | measured | 19.0 | 21.3 | 16.9 | 14.0 |
-| wake-up time, F = 6 (us) | measured | no figure | 41.0 | 25.9 | no figure |
+| wake-up time from PD release, F = 55 (us) | 8 | 5.10 | 6.09 | 6.30 | 5.50 |
+| wake-up time, F = 167 / 255 (us) | 8 | 4.84 / 4.55 | 4.38 / 4.24 | 5.93 / 5.57 | 5.22 / 4.92 |
+| kick recovery, F = 167 / 255 (us) | 8 | 1.96 / 2.14 | 2.27 / 2.28 | 1.75 / 1.87 | 1.91 / 4.42 |
+| kick recovery, F = 6 (us) | measured | 18.6 | 20.7 | 16.6 | 13.9 |
+| wake-up time, F = 6 (us) | measured | no figure | 39.8 | 25.7 | no figure |
 | supply power in operation (mW) | 1.2 at tt | 0.943 | | | |
 | supply current in power-down (uA) | 10 at ff, 125 C | | | | 1.01 at 125 C |
 | backward DC steps, one transconductor | 0 | 0 | 0 | 0 | 0 |
 | smallest DC step, one transconductor (LSB) | 0.6 | 0.72 | 0.81 | 0.74 | 0.53 (missed) |
-| lowest and highest f0 over F (kHz, MHz) | 110, 3 | 23.7, 5.31 | 15.6, 3.65 | 18.2, 4.12 | 35.5, 6.47 |
-| backward f0 steps over F | 0 | 10 (missed) | 0 | 10 (missed) | 26 (missed) |
+| lowest and highest f0 over F (kHz, MHz) | 110, 3 | 24.2, 5.49 | 16.0, 3.83 | 18.7, 4.23 | 36.3, 6.65 |
+| backward f0 steps over F | 0 | 9 (missed) | 2 (missed) | 10 (missed) | 27 (missed) |
 
-At ff_cold and F = 255 the kick recovers in 6.36 us with Q code 40 and 1.87 us with Q code 210, with under
-0.003 mV of late swing. Over ten fixed-seed mismatch samples at tt, Q at F = 55 ranges from 1.95 to 2.00 and
-THD from -70.0 to -44.9 dBc. The f0 sweep stops at F = 1 or F = 4 in eight of the ten mismatch samples, whose
+At ff_cold and F = 255 the kick recovers in 8.13 us with Q code 40 (missed), 5.65 us with Q code 48 and 1.87 us
+with Q code 210, with under 0.005 mV of late swing. Over ten fixed-seed mismatch samples at tt, f0 at F = 55 ranges
+from 0.998 to 1.009 MHz, Q from 1.94 to 1.98 and THD from -69.9 to -44.8 dBc. The f0 sweep stops at F = 1 or F = 4 in eight of the ten mismatch samples, whose
 low-pass phase has not fallen by 90 degrees within that code's frequency sweep, and the other two step down
 at 10 and 13 codes. Wake at F = 6 ends away from VCM at tt and ff_cold (open).
 

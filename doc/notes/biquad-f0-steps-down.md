@@ -93,3 +93,7 @@ code trimmed again.
 With the output-bus MIM resistors and the common-mode detectors, the clean-clone CI run of 270efaf counts 10,
 0, 10 and 26 backward codes at tt, ss_hot, ss_cold and ff_cold, against 5, 0, 4 and 20 before. That change
 was made for the overload limit cycle and for Q over mismatch, and was not tuned for this row.
+
+With the degeneration resistor shortened from 45 to 43.7 um, which raises G_u and centres f0 at the 1 MHz code
+near 1.006 MHz at tt, the clean-clone CI run of 65b937b counts 9, 2, 10 and 27 backward codes at tt, ss_hot,
+ss_cold and ff_cold.

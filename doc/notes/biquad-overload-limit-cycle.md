@@ -478,7 +478,8 @@ kick_q_range rows.
 
 Open. The degeneration resistor is now 43.7 um, which centres f0 at the 1 MHz code near 1.006 MHz at tt. There the kick
 at ff_cold and F = 255 recovers in 8.13 us at Q code 40 and 5.65 us at Q code 48 (`signoff sim
-signoff/khn_biquad.toml kick --corner ff_cold --samples 0 -j 4`, extracted transconductor), so kick_q_range is missed
+signoff/khn_biquad.toml kick --corner ff_cold --samples 0 -j 4`, extracted transconductor, and the same in the
+clean-clone CI run of 65b937b), so kick_q_range is missed
 and listed as open. The recovery there is decided by where a cycle that coexists with the settled state happens to
 end, and a perturbation of the solver alone moved it past 8 us at 44.4 um. The cycle is kept going by every
 transconductor whose ladder can push more into a bus than its 5 uA cascode carries (Gm2 to Gm5 here), so a fix has

@@ -110,3 +110,6 @@ machine (`signoff sim signoff/khn_biquad.toml sweep --corner tt --samples 0 -j 1
 The nodesets and every data file they wrote are the same byte for byte, and so are the figures (fp_min
 23.698 kHz, fp_max 5.3132 MHz, 10 backward codes, bus_pm 51.12 degrees). User CPU was 256 s for the sweep
 against 267 s before, and 94 s for both cmloop runs against 103 s.
+
+In the clean-clone CI run of 65b937b, with f0 centred at tt and the counts above, each of the 14 sweep runs took
+286 to 441 s of wall time with eight runs on eight cores, and the whole CI run took 27 minutes.

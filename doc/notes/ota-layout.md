@@ -51,7 +51,7 @@ The hazards that the script handles were checked by undoing each handling in tur
 | a resistor head under the other end routed out sideways | LVS, 7 resistors shorted, because the lower head's wire lands on the upper head's pin |
 | body contact at each guard ring's corner | LVS, bodies of 34 PMOS float in their own wells |
 
-Magic also extracts a snaked resistor with a length that differs from its centre line. Since LVS does not compare resistor bodies, the segments are redrawn until the extracted length equals the schematic's, or the simulated value would be off.
+Magic also extracts a snaked resistor with a length that differs from its centre line. Since LVS does not compare resistor bodies, the segments are redrawn until the extracted length equals the schematic's, or the simulated value would be off. The segment is first rounded to the 0.01 um grid, because the generator draws a segment off that grid with a length that does not follow L (a 43.7 um resistor in four segments of 10.925 um came out 0.45 um short after the correction).
 
 The configuration first listed khn_bias as a cell. A listed cell without a layout fails every row (code_steps: "khn_bias has no layout yet"), so the bias block is now included as plain SPICE for the testbench only.
 

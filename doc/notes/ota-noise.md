@@ -41,6 +41,8 @@ The first cut gives 482 uV at tt. An earlier run, before the PMOS cascode gate o
 
 Open at ss_hot. The noise row is missed at ss_hot (480 uV) and met at tt (387 uV) and ff_cold (383 uV); ss_cold was not run on these cells. The kept version is the one below.
 
+With the extracted transconductor and the later changes (output-bus MIM resistors, common-mode detectors, 6.3 kOhm leads, the degeneration resistor at 43.7 um), the clean-clone CI run of 65b937b reads 435 uV at ss_hot, 358 uV at tt, 303 uV at ss_cold and 344 uV at ff_cold.
+
 ## Kept version
 
 khn_cdn is unchanged. The khn_ota changes are:
