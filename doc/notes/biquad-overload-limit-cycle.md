@@ -155,7 +155,7 @@ Q code 118 with 0.3 to 1 us, and Q codes 180, 200 and 210 with 1 and 2 us. Q cod
 and Q code 220 with a 1 us kick, while both recovered with the others. The limit cycle therefore still exists
 beside the settled state near the top of the word, and whether a kick ends in it depends on the kick.
 
-The datasheet lists Q codes 40 to 210 at F = 255, and the kick rows at ff_cold hold both ends. The codes in
+The datasheet then listed Q codes 40 to 210 at F = 255, and the kick rows at ff_cold held both ends (see the Q-code scan on the extracted transconductor below). The codes in
 between were sampled, not all run, and only with the 0.5 us kick unless named above. With the first attempt a
 20 mV kick at Q code 30 settled within about 2 us, so the remaining cycles are large-signal.
 
