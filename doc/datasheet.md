@@ -53,11 +53,11 @@ an 0.8 V differential kick of 0.5 us on a 100 mV DC input is not reliable at eve
 before the transconductor was drawn, Q codes up to 34 and from 245 up stayed in a limit cycle after such a kick,
 and 220 and 230 recovered or not depending on the width of the kick (`signoff sim signoff/khn_biquad.toml kick
 --corner ff_cold --at fcode=255 --at qcode=N --samples 0`, 91 codes from 1 to 250). On the extracted
-transconductor the same kick left Q code 48 in a limit cycle with the degeneration resistor at 45 um, while Q
-codes 36 to 80 around it recovered in 2.3 to 7.1 us, and with the resistor at 43.7 um, as built, Q code 40
-takes 8.13 us and Q code 48 5.65 us. The end of the cycle there moves by microseconds with a 1 % change of
+transconductor, in single `signoff sim` kick runs at ff_cold, the same kick left Q code 48 in a limit cycle with
+the degeneration resistor at 45 um, while Q codes 36 to 80 around it recovered in 2.3 to 7.1 us. With the resistor
+at 43.7 um, as built, Q code 40 takes 8.13 us and Q code 48 5.65 us (CI run of 65b937b). The end of the cycle there moves by microseconds with a 1 % change of
 G_u, so no Q range at the top frequency codes and ff_cold is given as safe. At F = 167 (ff_cold) and at F = 255
-(tt), Q codes 40 and 48 recovered in 1.95 to 2.66 us. The design note on the overload limit cycle holds the
+(tt), Q codes 40 and 48 recovered in 1.95 to 2.66 us in the same single runs at 45 um. The design note on the overload limit cycle holds the
 scans.
 
 Recovery and wake from the Q = 2 code, on the schematic before the output-bus MIM resistors and the
