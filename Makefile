@@ -8,7 +8,7 @@ MAIN_BENCHES := resp noise thd power wake
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: build/layout/khn_ota.gds build/layout/khn_ota.spice
+all: build/layout/khn_ota.gds build/layout/khn_ota.spice build/model/khn_biquad.osdi
 
 # LAYOUT
 build/layout/khn_ota.gds: layout/khn_ota.tcl
@@ -26,6 +26,12 @@ picture: build/layout/khn_ota.gds
 	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); \
 	    view.load_layout('build/layout/khn_ota.gds', 0); view.max_hier(); view.zoom_fit(); \
 	    view.save_image('doc/img/khn_ota_layout.png', 480, 660)"
+
+# MODEL
+build/model/khn_biquad.osdi: model/khn_biquad.va model/alpha_table.tcl
+	@mkdir -p build/model
+	tclsh model/alpha_table.tcl build/model
+	openvaf -I build/model model/khn_biquad.va -o $@
 
 # MAIN JOB
 # the biquad at tt on the schematic

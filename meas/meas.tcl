@@ -1224,3 +1224,5 @@ proc meas::format_value {value} {
 proc meas::one_line {message} {
     return [regsub -all {\s*\n\s*} [string trim $message] { }]
 }
+
+source [file join [file dirname [info script]] model.tcl]

@@ -1,0 +1,167 @@
+# MODEL PARAMETERS
+
+namespace eval meas {
+    variable model_frequency 1e6      ;# Hz, where the transconductor's AC figures are taken
+}
+
+# Full-scale transconductance and the division ratio of every code from the
+# DC code sweep of one transconductor (codes.dat, the differential output
+# current for an input step of step volts). G_u is the undivided core's,
+# 256/255 of code 255's, so that alpha(N) is N/256 on an exact ladder.
+proc meas::alpha_table {table step} {
+    variable codes
+
+    set name [dict get $table name]
+    lassign [columns $table code iout] code_list currents
+    if {[llength $code_list] != $codes} {
+        fail "$name: [llength $code_list] codes, not $codes"
+    }
+    set expected 0
+    foreach code $code_list {
+        if {$code != $expected} {
+            fail "$name: holds code $code where $expected belongs"
+        }
+        incr expected
+    }
+    set full [lindex $currents end]
+    if {$full <= 0} {
+        fail "$name: code [expr {$codes - 1}] gives no positive current"
+    }
+    set gu [expr {$full / $step * $codes / ($codes - 1.0)}]
+    set alphas [lmap current $currents {expr {$current / $step / $gu}}]
+    return [list $gu $alphas]
+}
+
+# Input range of the tanh stage, so that gm*vlin is the limiting current:
+# the mean of the currents at both ends of a DC input sweep that reaches
+# well into limiting, over the small-signal transconductance. Both ends
+# must limit to within 10 % of each other, carry the sign of the input and
+# have a slope under a tenth of the transconductance.
+proc meas::tanh_range {table gm} {
+    set name [dict get $table name]
+    set inputs [scale $table 3]
+    set currents [column $table iout]
+    set low_v [lindex $inputs 0]
+    set high_v [lindex $inputs end]
+    set low_i [lindex $currents 0]
+    set high_i [lindex $currents end]
+    if {$low_v >= 0 || $high_v <= 0} {
+        fail "$name: the input sweep does not cross zero"
+    }
+    if {$gm <= 0} {
+        fail "$name: transconductance is not positive"
+    }
+    if {$low_i >= 0 || $high_i <= 0} {
+        fail "$name: the current at an end of the sweep has the wrong sign"
+    }
+    set limit [expr {($high_i - $low_i) / 2.0}]
+    if {abs($high_i + $low_i) > 0.1 * $limit} {
+        fail [format "%s: limiting currents %.4g and %.4g A differ by over 10 %%" $name $high_i $low_i]
+    }
+    foreach end {0 end} next {1 end-1} {
+        set slope [expr {([lindex $currents $end] - [lindex $currents $next]) /
+            ([lindex $inputs $end] - [lindex $inputs $next])}]
+        if {$slope > 0.1 * $gm} {
+            fail [format "%s: the sweep to %.3g V does not reach limiting" $name [lindex $inputs $end]]
+        }
+    }
+    return [expr {$limit / $gm}]
+}
+
+# Small-signal figures of one transconductor at the model frequency from
+# ota_ac.dat: rows are frequencies, with the differential output current
+# for a unit differential input (gm_re, gm_im, outputs held), the current
+# into one input for a unit differential input (yin_re, yin_im), and the
+# current into one output for a unit differential output (yout_re,
+# yout_im). The phase of gm is taken against its value at the lowest
+# frequency, and the lag at the model frequency becomes the delay tau of a
+# first-order all-pass, whose phase is 2*atan(omega*tau/2).
+proc meas::ota_small_signal {table} {
+    variable model_frequency
+    variable pi
+
+    set name [dict get $table name]
+    set freqs [frequencies $table]
+    lassign [columns $table gm_re gm_im yin_re yin_im yout_re yout_im] gm_re gm_im yin_re yin_im yout_re yout_im
+    set omega [expr {2 * $pi * $model_frequency}]
+    foreach what {gm_re gm_im yin_im yout_re yout_im} {
+        set value($what) [at_frequency $freqs [set $what] $model_frequency $what]
+    }
+    set low_re [lindex $gm_re 0]
+    set low_im [lindex $gm_im 0]
+    if {$low_re <= 0} {
+        fail "$name: low-frequency transconductance is not positive"
+    }
+    set lag [expr {atan2($low_im, $low_re) - atan2($value(gm_im), $value(gm_re))}]
+    if {$lag < 0 || $lag >= $pi / 2} {
+        fail [format "%s: phase lag %.3f degrees at %.3g Hz is not between 0 and 90" \
+            $name [expr {$lag * 180 / $pi}] $model_frequency]
+    }
+    if {$value(yout_re) <= 0} {
+        fail "$name: output conductance is not positive"
+    }
+    return [dict create \
+        tau [expr {2 * tan($lag / 2) / $omega}] \
+        rout [expr {1.0 / $value(yout_re)}] \
+        cout [expr {max(0.0, $value(yout_im) / $omega)}] \
+        cin [expr {max(0.0, $value(yin_im) / $omega)}]]
+}
+
+# Resistances and capacitances of the filter's passives from passives.dat,
+# one row, the current through each test element: r_* at 1 V DC and c_* at
+# 1 V and the model frequency (imaginary part)
+proc meas::passive_values {table} {
+    variable model_frequency
+    variable pi
+
+    set name [dict get $table name]
+    set omega [expr {2 * $pi * $model_frequency}]
+    set values {}
+    foreach column [dict get $table names] {
+        set current [lindex [column $table $column] 0]
+        if {$current <= 0} {
+            fail "$name: $column is not positive"
+        }
+        if {[string match r_* $column]} {
+            dict set values $column [expr {1.0 / $current}]
+        } elseif {[string match c_* $column]} {
+            dict set values $column [expr {$current / $omega}]
+        }
+    }
+    foreach needed {r_sum c_sum r_lead c_lead c_int c_trim} {
+        if {![dict exists $values $needed]} {
+            fail "$name: no column $needed"
+        }
+    }
+    return $values
+}
+
+# POLE FREQUENCY AGREEMENT
+
+# Largest error of the model's pole frequency against the transistors', in
+# percent of the transistors', over lists of equal length
+proc meas::model_error {transistor model} {
+    if {![llength $transistor] || [llength $transistor] != [llength $model]} {
+        fail "[llength $transistor] transistor and [llength $model] model pole frequencies"
+    }
+    set worst 0.0
+    foreach reference $transistor value $model {
+        if {$reference <= 0 || $value <= 0} {
+            fail "pole frequency $reference or $value is not positive"
+        }
+        set worst [expr {max($worst, 100.0 * abs($value / $reference - 1))}]
+    }
+    return $worst
+}
+
+# Pole frequency of each code's sweep, PREFIX_CODE.dat with frequency and
+# lp_deg, in the order of codes
+proc meas::code_poles {directory prefix code_list} {
+    set poles {}
+    foreach code $code_list {
+        set table [read_table [file join $directory ${prefix}_$code.dat]]
+        set freqs [frequencies $table]
+        lappend poles [pole_frequency_near $freqs [column $table lp_deg]]
+    }
+    return $poles
+}
