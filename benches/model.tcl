@@ -302,7 +302,17 @@ proc model_card {parameters alphas} {
 }
 
 # MAIN
-# Every figure is computed before the first is printed.
+# Every figure of a stage is computed before the first is printed. A
+# simulation that fails voids the run. A filter that gives no pole frequency
+# (a transconductor so broken that the loop does not close) loses only the
+# agreement figures, so the transconductor's own still show what the model
+# took from it.
+
+proc print_figures {figures} {
+    foreach {name value} $figures {
+        puts "$name = [meas::format_value $value]"
+    }
+}
 
 if {[catch {
     set filter [read_file [file join $root spice khn_filter.spice]]
@@ -321,7 +331,6 @@ if {[catch {
     spice transistors [transistor_deck]
     meas::check_op_file $directory
     set idd [lindex [meas::column [meas::read_table [file join $directory supply.dat]] idd] 0]
-    set transistor_poles [meas::code_poles $directory transistor $sampled_codes]
 
     set c_lead_half [expr {[dict get $passive c_lead] / 2}]
     set parameters [dict create \
@@ -336,22 +345,36 @@ if {[catch {
         idd $idd]
     write_file [file join $directory khn_model.lib] [model_card $parameters $alphas]
     spice model [model_deck]
-    set model_poles [meas::code_poles $directory model $sampled_codes]
+    set ota_figures [list \
+        alpha_half [lindex $alphas 128] \
+        gu_us [expr {$gu * 1e6}] \
+        tau_ns [expr {[dict get $small tau] * 1e9}] \
+        rout_mohm [expr {[dict get $small rout] / 1e6}]]
+} message]} {
+    puts stderr "model: [meas::one_line $message]"
+    exit 1
+}
 
+if {[catch {
+    set transistor_poles [meas::code_poles $directory transistor $sampled_codes]
+    set model_poles [meas::code_poles $directory model $sampled_codes]
     set error_pct [meas::model_error $transistor_poles $model_poles]
     set rows {}
     foreach code $sampled_codes reference $transistor_poles value $model_poles {
         lappend rows [list $code $reference $value]
     }
     meas::write_table [file join $directory model_poles.dat] {code f0_transistor_hz f0_model_hz} $rows
-    set f0_1mhz [lindex $model_poles [lsearch $sampled_codes 55]]
-} message]} {
-    puts stderr "model: [meas::one_line $message]"
-    exit 1
+    set agreement [list \
+        fp_err_pct $error_pct \
+        f0_1mhz_mhz [expr {[lindex $model_poles [lsearch $sampled_codes 55]] / 1e6}]]
+} message options]} {
+    if {[lindex [dict get $options -errorcode] 0] ne "MEAS"} {
+        puts stderr "model: [meas::one_line $message]"
+        exit 1
+    }
+    puts stderr "model: no agreement figures: [meas::one_line $message]"
+    set agreement {}
 }
 
-puts "fp_err_pct = [meas::format_value $error_pct]"
-puts "f0_1mhz_mhz = [meas::format_value [expr {$f0_1mhz / 1e6}]]"
-puts "gu_us = [meas::format_value [expr {$gu * 1e6}]]"
-puts "tau_ns = [meas::format_value [expr {[dict get $small tau] * 1e9}]]"
-puts "rout_mohm = [meas::format_value [expr {[dict get $small rout] / 1e6}]]"
+print_figures $agreement
+print_figures $ota_figures

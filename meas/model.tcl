@@ -32,40 +32,43 @@ proc meas::alpha_table {table step} {
     return [list $gu $alphas]
 }
 
-# Input range of the tanh stage, so that gm*vlin is the limiting current:
-# the mean of the currents at both ends of a DC input sweep that reaches
-# well into limiting, over the small-signal transconductance. Both ends
-# must limit to within 10 % of each other, carry the sign of the input and
-# have a slope under a tenth of the transconductance.
+# Input range of the tanh stage from a DC input sweep symmetric about zero:
+# where the odd part of the transfer, (i(v) - i(-v))/2, has fallen 10 %
+# below gm*v, as vlin*tanh(v/vlin) does at v = 0.58381*vlin. The odd part
+# leaves out the offset and the even-order terms.
 proc meas::tanh_range {table gm} {
     set name [dict get $table name]
     set inputs [scale $table 3]
     set currents [column $table iout]
-    set low_v [lindex $inputs 0]
-    set high_v [lindex $inputs end]
-    set low_i [lindex $currents 0]
-    set high_i [lindex $currents end]
-    if {$low_v >= 0 || $high_v <= 0} {
-        fail "$name: the input sweep does not cross zero"
-    }
     if {$gm <= 0} {
         fail "$name: transconductance is not positive"
     }
-    if {$low_i >= 0 || $high_i <= 0} {
-        fail "$name: the current at an end of the sweep has the wrong sign"
+    set count [llength $inputs]
+    set middle [expr {$count / 2}]
+    if {$count % 2 == 0 || abs([lindex $inputs $middle]) > 1e-9} {
+        fail "$name: the input sweep is not symmetric about zero"
     }
-    set limit [expr {($high_i - $low_i) / 2.0}]
-    if {abs($high_i + $low_i) > 0.1 * $limit} {
-        fail [format "%s: limiting currents %.4g and %.4g A differ by over 10 %%" $name $high_i $low_i]
-    }
-    foreach end {0 end} next {1 end-1} {
-        set slope [expr {([lindex $currents $end] - [lindex $currents $next]) /
-            ([lindex $inputs $end] - [lindex $inputs $next])}]
-        if {$slope > 0.1 * $gm} {
-            fail [format "%s: the sweep to %.3g V does not reach limiting" $name [lindex $inputs $end]]
+    set previous_v 0.0
+    set previous_ratio 1.0
+    for {set step 1} {$step <= $middle} {incr step} {
+        set v [lindex $inputs $middle+$step]
+        if {abs($v + [lindex $inputs $middle-$step]) > 1e-9} {
+            fail "$name: the input sweep is not symmetric about zero"
         }
+        set odd [expr {([lindex $currents $middle+$step] - [lindex $currents $middle-$step]) / 2.0}]
+        set ratio [expr {$odd / ($gm * $v)}]
+        if {$step == 1 && $ratio <= 0.9} {
+            fail [format "%s: the current at %.3g V is %.3f of gm times the input, the wrong sign or already limiting" \
+                $name $v $ratio]
+        }
+        if {$ratio <= 0.9} {
+            set crossing [expr {$previous_v + (0.9 - $previous_ratio) / ($ratio - $previous_ratio) * ($v - $previous_v)}]
+            return [expr {$crossing / 0.58381}]
+        }
+        set previous_v $v
+        set previous_ratio $ratio
     }
-    return [expr {$limit / $gm}]
+    fail [format "%s: the sweep to %.3g V does not compress the current by 10 %%" $name [lindex $inputs end]]
 }
 
 # Small-signal figures of one transconductor at the model frequency from

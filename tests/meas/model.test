@@ -59,15 +59,12 @@ test model_alpha_table_fails_on_bad_input {
 }
 
 # ota_large.dat of a tanh stage of transconductance gm and range vlin,
-# with an offset current and a scale on the negative side
-proc write_large {folder gm vlin {offset 0.0} {negative 1.0} {span 0.8}} {
+# with an offset current and an even-order term
+proc write_large {folder gm vlin {offset 0.0} {square 0.0} {span 0.8}} {
     set rows {}
     for {set step -40} {$step <= 40} {incr step} {
         set v [expr {$span * $step / 40.0}]
-        set i [expr {$gm * $vlin * tanh($v / $vlin) + $offset}]
-        if {$v < 0} {
-            set i [expr {$i * $negative}]
-        }
+        set i [expr {$gm * $vlin * tanh($v / $vlin) + $offset + $square * $v * $v}]
         lappend rows [list $v $i]
     }
     write_rows [file join $folder ota_large.dat] {v-sweep iout} $rows
@@ -79,34 +76,30 @@ proc large_range {folder gm} {
 
 test model_tanh_range_known {
     set folder [scratch_folder]
-    foreach vlin {0.1 0.2} {
-        write_large $folder 97e-6 $vlin
-        expect_relative "vlin $vlin" [large_range $folder 97e-6] $vlin 1e-3
+    foreach {gm vlin} {97e-6 0.1 97e-6 0.2 194e-6 0.1} {
+        write_large $folder $gm $vlin
+        expect_relative "vlin $vlin at gm $gm" [large_range $folder $gm] $vlin 0.005
     }
-    # a twice larger transconductance at the same limit halves the range
-    write_large $folder 97e-6 0.2
-    expect_relative "vlin for 2 gm" [large_range $folder 194e-6] 0.1 1e-3
 }
 
-test model_tanh_range_both_ends_averaged {
+test model_tanh_range_ignores_offset_and_even_order {
     set folder [scratch_folder]
-    foreach negative {0.95 1.05} {
-        write_large $folder 100e-6 0.2 0.0 $negative
-        expect_relative "vlin, negative end x$negative" [large_range $folder 100e-6] \
-            [expr {0.2 * (1 + $negative) / 2 * tanh(4.0)}] 1e-6
-    }
+    write_large $folder 97e-6 0.2 2e-7 5e-6
+    expect_relative "vlin with offset and square term" [large_range $folder 97e-6] 0.2 0.005
+    write_large $folder 97e-6 0.2 -2e-7 -5e-6
+    expect_relative "vlin with both of the other sign" [large_range $folder 97e-6] 0.2 0.005
 }
 
 test model_tanh_range_fails_on_bad_input {
     set folder [scratch_folder]
     write_large $folder -97e-6 0.2
-    expect_error "*wrong sign*" {large_range $folder 97e-6}
+    expect_error "*wrong sign or already limiting*" {large_range $folder 97e-6}
 
-    write_large $folder 97e-6 0.2 0.0 1.3
-    expect_error "*differ by over 10 %*" {large_range $folder 97e-6}
+    write_large $folder 97e-6 0.2
+    expect_error "*wrong sign or already limiting*" {large_range $folder 194e-6}
 
-    write_large $folder 97e-6 0.5 0.0 1.0 0.3
-    expect_error "*does not reach limiting*" {large_range $folder 97e-6}
+    write_large $folder 97e-6 0.5 0.0 0.0 0.25
+    expect_error "*does not compress the current by 10 %*" {large_range $folder 97e-6}
 
     write_large $folder 97e-6 0.2
     expect_error "*transconductance is not positive*" {large_range $folder 0.0}
@@ -114,6 +107,10 @@ test model_tanh_range_fails_on_bad_input {
     write_large $folder 97e-6 0.2
     corrupt_field [file join $folder ota_large.dat] 5 1 nan
     expect_error "*'nan' is not a number*" {large_range $folder 97e-6}
+
+    write_large $folder 97e-6 0.2
+    corrupt_field [file join $folder ota_large.dat] 1 0 -0.81
+    expect_error "*not symmetric about zero*" {large_range $folder 97e-6}
 }
 
 # ota_ac.dat of a transconductor with a delay of tau (all-pass), output

@@ -1,0 +1,56 @@
+# Model: excess phase as a delay
+
+The Verilog-A model first carried each transconductor's excess phase as a first-order lag, with the time
+constant taken from the phase of khn_ota's transconductance at 1 MHz. It missed model_fp at the top code.
+
+## Symptom
+
+`signoff sim signoff/khn_biquad.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, lag measured at
+code 255, then at code 128:
+
+| Lag taken at | tt | ss_hot | ss_cold | ff_cold | worst code |
+|---|---|---|---|---|---|
+| code 255 | 7.58 % | | | | F = 255, model low |
+| code 128 | 4.04 % | 6.48 % | 2.55 % | 2.31 % | F = 255 at tt and ss_hot, model low |
+
+Up to F = 167 the model stayed within 2.7 % at every corner. At F = 255 and tt the model's low-pass peak stood
+3 dB above the transistors' (12.3 against 9.3 dB at 5.1 MHz) while the phases of the three outputs agreed
+within 0.6 degrees up to 3.6 MHz.
+
+## Cause
+
+Each part of the filter matched the model on its own at tt (scratch decks, not kept):
+
+- khn_ota at code 255 integrating onto its MIM, lead resistor and loads, against the model's integrator with
+  the lag of code 255: phase within 0.3 degrees and gain within 2 % up to 4 MHz.
+- Gm1 to Gm3 on the summing resistor with Gm4's input as load, against the model with the lag of code 128:
+  phase within 0.5 degrees up to 4 MHz.
+- The reverse transfer of khn_ota (output voltage to input current) is 1.5e-10 S at 1 MHz, against an input
+  admittance of 1e-6 S, so the stages do not interact through it.
+
+What the parts did not show is the magnitude of the transconductance above the loop's crossover. At 10 MHz
+khn_ota's transconductance at code 255 has fallen by 2.4 % with 31.6 degrees of lag, where a first-order lag
+with the same phase at 1 MHz falls by 12.5 %. The excess phase of khn_ota is close to a delay. The lag cut the
+model's loop gain near 5 MHz and raised its Q, which put the top codes low. Scans of the lag time constant in
+the model showed the transistor filter behaving as if the lag were about 0.6 times the measured one at ss_hot
+and 0.75 times at tt.
+
+A code-independent feedthrough capacitance from input to output (75 fF, fitted with the lag from codes 6 and 255) was also
+tried, and moved F = 255 further off (11.5 % at tt).
+
+## Fix
+
+The excess phase is a first-order all-pass, (1 - s·tau/2)/(1 + s·tau/2), whose phase at 1 MHz matches
+khn_ota's at code 128 (the fixed code of Gm1 and Gm2) and whose gain is one. The same command then read:
+
+| | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| fp_err_pct | 0.91 % | 0.67 % | 1.76 % | 3.35 % |
+| worst code | F = 167 | F = 6 | F = 255 | F = 167 |
+
+The model's Q was compared with the transistors' at tt only: 1.97 against 1.94 at F = 55 and 1.74 against
+1.77 at F = 167, from the band-pass half-power points of the model bench's decks.
+
+The excess phase still depends on the code: at tt and 1 MHz khn_ota lags by 2.29 degrees at code 55, 2.95 at
+code 62, 2.33 at code 128 and 3.17 at code 255, and leads by 7.1 degrees at code 6, where a current that the
+ladder does not divide reaches the output. The model keeps one lumped value.
