@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := resp noise thd power wake
 
-.PHONY: all sim check test signoff lock plots picture crossings clean
+.PHONY: all sim check test signoff lock plots figures picture crossings clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -62,9 +62,34 @@ lock:
 clean:
 	rm -rf build
 
-# DATASHEET PLOTS
-# made from fresh tt runs of resp and sweep; the PNGs are committed with these rules as their generator
+# DATASHEET PLOTS AND RECORDS
+# Transistor runs (khn_ota extracted, the rest schematic) into build/plots/, about 13 minutes on two cores.
+# The PNGs in doc/img/ and the tables in doc/records/ are committed with these rules as their generator.
+PLOTS := build/plots
+SIM := $(SIGNOFF) sim signoff/khn_biquad.toml
+
+# Every setting that a row's at names is given, so that each command runs only the cases listed. The resp
+# and sweep rows are judged at settings they were not written for and miss, so their exit status is ignored
+# here, and a run that left no data fails in figures instead.
 plots:
-	$(SIGNOFF) sim signoff/khn_biquad.toml resp sweep --corner tt --samples 0 -j 2 --out build/plots
-	gnuplot -e "data='build/plots/spec/resp/tt/resp.dat'; out='doc/img/response_tt.png'" doc/plots/response.gp
-	gnuplot -e "data='build/plots/spec/sweep/tt/sweep_f0.dat'; out='doc/img/f0_code_tt.png'" doc/plots/f0_code.gp
+	rm -rf $(PLOTS)
+	mkdir -p $(PLOTS)
+	git describe --always --dirty > $(PLOTS)/revision
+	-$(SIM) resp --corner tt --samples 0 --at fcode=6,28,55,110,167,255 -j 2 --out $(PLOTS)/codes
+	-$(SIM) resp --corner tt,ss_hot,ff_cold --samples 0 --at fcode=55 --at irefscale=0.8,1,1.2 -j 2 --out $(PLOTS)/iref
+	$(SIM) noise --corner tt --samples 0 --out $(PLOTS)/noise
+	$(SIM) wake --corner tt --samples 0 --at fcode=55 --at qcode=62 --at tstop=21u --out $(PLOTS)/wake
+	-$(SIM) sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out $(PLOTS)/sweep
+	$(MAKE) --no-print-directory figures
+
+# from the runs already in build/plots/
+figures:
+	tclsh doc/records/tables.tcl $(PLOTS) doc/records
+	gnuplot -e "data='$(foreach code,6 55 167,$(PLOTS)/codes/spec/resp/tt_fcode_$(code).0/resp.dat)'; \
+	    rev='$$(cat $(PLOTS)/revision)'; out='doc/img/response_tt.png'" doc/plots/response.gp
+	gnuplot -e "data='$(PLOTS)/noise/spec/noise/tt/noise.dat'; rev='$$(cat $(PLOTS)/revision)'; out='doc/img/noise_tt.png'" \
+	    doc/plots/noise.gp
+	gnuplot -e "data='$(PLOTS)/wake/spec/wake/tt_fcode_55.0_qcode_62.0_tstop_21u/wake.dat'; rev='$$(cat $(PLOTS)/revision)'; \
+	    out='doc/img/wake_tt.png'" doc/plots/wake.gp
+	gnuplot -e "data='doc/records/f0_code_transistors.txt'; rev='$$(cat $(PLOTS)/revision)'; out='doc/img/f0_code.png'" \
+	    doc/plots/f0_code.gp

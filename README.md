@@ -57,7 +57,8 @@ The macro's pins, the design and the figures at every corner are in the datashee
 | `make all` | draws khn_ota into build/layout/ and writes the reduced extraction that the filter benches simulate |
 | `make sim` | the biquad at tt on the schematic: f0, Q, gains, noise, THD, power and wake-up time |
 | `make check` | the project's own tests, then `signoff run` on every configuration in signoff/, then the open items |
-| `make plots` | remakes the datasheet's PNG plots from fresh tt runs (needs Debian's gnuplot-nox) |
+| `make plots` | remakes the datasheet's PNG plots and the tables in doc/records/ from fresh transistor runs, in about 13 minutes (needs Debian's gnuplot-nox) |
+| `make figures` | remakes the same plots and tables from the runs already in build/plots/ |
 | `make picture` | remakes the layout's PNG in doc/img/ (needs $PYTHON_EXE with the klayout module) |
 | `make lock` | copies the locked limits in after they change |
 
