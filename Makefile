@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := resp noise thd power wake
 
-.PHONY: all sim check test signoff lock plots picture crossings clean
+.PHONY: all sim check test signoff lock plots picture crossings record-kick-q clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -68,3 +68,8 @@ plots:
 	$(SIGNOFF) sim signoff/khn_biquad.toml resp sweep --corner tt --samples 0 -j 2 --out build/plots
 	gnuplot -e "data='build/plots/spec/resp/tt/resp.dat'; out='doc/img/response_tt.png'" doc/plots/response.gp
 	gnuplot -e "data='build/plots/spec/sweep/tt/sweep_f0.dat'; out='doc/img/f0_code_tt.png'" doc/plots/f0_code.gp
+
+# RECORDS
+# too long for CI, so outside check; the table in doc/records/ is committed with this rule as its generator
+record-kick-q: all
+	tclsh records/kick_q.tcl

@@ -1138,6 +1138,50 @@ proc meas::bench_kick {directory} {
     return [list t_recover_us [expr {max(0.0, $latest - $end) * 1e6}] late_swing_mv [expr {$swing * 1e3}]]
 }
 
+# KICK RECORD
+
+# Figures of one kick run from what post.tcl printed. An empty dict means the
+# bench printed no figure; a partial or garbled set is an error.
+proc meas::kick_figures {text} {
+    variable number_pattern
+
+    set figures {}
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+) = (.*)$} [string trim $line] -> name value]} {
+            continue
+        }
+        if {$name ni {t_recover_us late_swing_mv}} {
+            fail "unknown figure $name"
+        }
+        if {[dict exists $figures $name]} {
+            fail "$name printed twice"
+        }
+        if {![regexp $number_pattern $value] || $value < 0} {
+            fail "$name '$value' is not a number of at least 0"
+        }
+        dict set figures $name $value
+    }
+    if {[dict size $figures] == 1} {
+        fail "[dict keys $figures] printed alone"
+    }
+    return $figures
+}
+
+# A late swing above its limit is a cycle even when the recovery time is met,
+# and it outranks a slow recovery.
+proc meas::kick_verdict {figures recovery_limit swing_limit} {
+    if {![dict size $figures]} {
+        return "no figure"
+    }
+    if {[dict get $figures late_swing_mv] > $swing_limit} {
+        return cycle
+    }
+    if {[dict get $figures t_recover_us] > $recovery_limit} {
+        return slow
+    }
+    return recovers
+}
+
 # CODES
 
 proc meas::bench_codes {directory} {

@@ -60,6 +60,7 @@ The macro's pins, the design and the figures at every corner are in the datashee
 | `make plots` | remakes the datasheet's PNG plots from fresh tt runs (needs Debian's gnuplot-nox) |
 | `make picture` | remakes the layout's PNG in doc/img/ (needs $PYTHON_EXE with the klayout module) |
 | `make lock` | copies the locked limits in after they change |
+| `make record-kick-q` | scans the kick over the Q word at F = 255 and ff_cold on the extracted transconductor (about an hour on 2 cores) and rewrites doc/records/kick_q_ff_cold.txt |
 
 `signoff` is the project's sign-off tool and must be installed (`signoff help`). Only its last line
 `SIGNOFF PASS` means signed off. While rows are open it ends with SIGNOFF OPEN (everything that failed is on
@@ -80,4 +81,5 @@ listed in signoff/pending, which `make check` prints.
 | meas/ | the Tcl measurements that turn each bench's data into figures |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the measurement tests, the dead-reference test, the netlist reduction test and the planted faults |
-| doc/ | datasheet, design review, design notes and plots |
+| records/ | the scripts behind the long records, run outside CI |
+| doc/ | datasheet, design review, design notes, plots and the long records |
