@@ -60,7 +60,7 @@ The macro's pins, the design and the figures at every corner are in the datashee
 | `make plots` | remakes the datasheet's PNG plots from fresh tt runs (needs Debian's gnuplot-nox) |
 | `make picture` | remakes the layout's PNG in doc/img/ (needs $PYTHON_EXE with the klayout module) |
 | `make lock` | copies the locked limits in after they change |
-| `make record-kick-q` | scans the kick over the Q word at F = 255 and ff_cold on the extracted transconductor (about an hour on 2 cores) and rewrites doc/records/kick_q_ff_cold.txt |
+| `make record-kick-q` | scans the kick over the Q word at F = 255 and ff_cold on the extracted transconductor (36 minutes on 2 cores at 1c68c80) and rewrites doc/records/kick_q_ff_cold.txt |
 
 `signoff` is the project's sign-off tool and must be installed (`signoff help`). Only its last line
 `SIGNOFF PASS` means signed off. While rows are open it ends with SIGNOFF OPEN (everything that failed is on
