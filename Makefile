@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := resp noise thd power wake
 
-.PHONY: all sim check test signoff lock plots figures picture crossings clean
+.PHONY: all sim check test signoff lock plots figures picture crossings record-kick-q clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -99,3 +99,8 @@ figures:
 	    out='doc/img/wake_tt.png'" doc/plots/wake.gp
 	gnuplot -e "data='doc/records/f0_code_transistors.txt'; rev='$$(cat $(PLOTS)/revision)'; out='doc/img/f0_code.png'" \
 	    doc/plots/f0_code.gp
+
+# RECORDS
+# too long for CI, so outside check; the table in doc/records/ is committed with this rule as its generator
+record-kick-q: all
+	tclsh records/kick_q.tcl
