@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := resp noise thd power wake
 
-.PHONY: all sim check test signoff lock plots picture crossings clean
+.PHONY: all sim check test signoff lock plots picture crossings records clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -59,6 +59,21 @@ signoff: all
 # the shortest bench of each block where the specified ranges cross, outside CI; misses go to signoff/pending
 crossings:
 	$(SIGNOFF) sim crossings/khn_biquad.toml resp --corner ff_hot_low,ss_fast_rc,ff_slow_rc --samples 0 -j 3 --out build/crossings
+
+# LONG RECORDS
+# from the model, outside CI: the model bench at the four corners, then the sweeps over the words and the
+# distortion runs; the tables in doc/records/ and their PNGs are committed with these rules as their generator.
+# A corner where the model bench fails is written as such in every table, so that failure does not stop the rule.
+records: REVISION := $(shell git rev-parse --short HEAD)$(shell git status --porcelain | grep -q . && echo ' with uncommitted changes')
+records: all
+	rm -rf build/records
+	-$(SIGNOFF) sim signoff/khn_biquad.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/records/model
+	RECORDS_REVISION='$(REVISION)' tclsh records/code_map.tcl
+	RECORDS_REVISION='$(REVISION)' tclsh records/q_word.tcl
+	RECORDS_REVISION='$(REVISION)' tclsh records/thd.tcl
+	gnuplot -e "data='doc/records/model_code_map.txt'; out='doc/img/model_code_map.png'; revision='$(REVISION)'" doc/plots/model_code_map.gp
+	gnuplot -e "data='doc/records/model_q_word.txt'; out='doc/img/model_q_word.png'; revision='$(REVISION)'" doc/plots/model_q_word.gp
+	gnuplot -e "data='doc/records/model_thd.txt'; out='doc/img/model_thd.png'; revision='$(REVISION)'" doc/plots/model_thd.gp
 
 # LOCKED LIMITS
 # run by hand when the locked limits change; the sign-off compares the copies itself

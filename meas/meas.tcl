@@ -854,21 +854,13 @@ proc meas::harmonics {samples periods count} {
     return $amplitudes
 }
 
-proc meas::bench_thd {directory} {
-    variable thd_fundamental
-    variable thd_harmonics
-    variable thd_gain_limit_db
-
-    set table [read_table [file join $directory thd.dat]]
-    set name [dict get $table name]
-    set times [scale $table 3]
-    lassign [columns $table lp vin] lp vin
-    check_operating_point $table
-
+# Harmonic distortion of lp and its gain over vin, for a uniform record
+# that holds a whole number of periods of the fundamental
+proc meas::record_thd {name times lp vin fundamental count} {
     # ngspice linearize keeps both end points, so a record of whole periods
     # has one row more than the period count needs. Both forms are taken.
     set step [uniform_step $times $name]
-    set period [expr {1.0 / $thd_fundamental}]
+    set period [expr {1.0 / $fundamental}]
     set rows [llength $times]
     set size 0
     foreach candidate [list [expr {$rows - 1}] $rows] {
@@ -883,8 +875,8 @@ proc meas::bench_thd {directory} {
         fail [format "%s: record of %.6g s is not a whole number of %.6g s periods" \
             $name [expr {($rows - 1) * $step}] $period]
     }
-    if {2 * $thd_harmonics * $periods >= $size} {
-        fail "$name: $size samples are too few for $thd_harmonics harmonics"
+    if {2 * $count * $periods >= $size} {
+        fail "$name: $size samples are too few for $count harmonics"
     }
     set lp [lrange $lp 0 $size-1]
     set vin [lrange $vin 0 $size-1]
@@ -903,12 +895,12 @@ proc meas::bench_thd {directory} {
     }
     set power [expr {$power / $size}]
     if {$source == 0 || $source * $source / 2.0 < 0.9 * $power} {
-        fail [format "%s: vin is not a %.6g Hz sine" $name $thd_fundamental]
+        fail [format "%s: vin is not a %.6g Hz sine" $name $fundamental]
     }
 
-    set amplitudes [harmonics $lp $periods $thd_harmonics]
-    set fundamental [lindex $amplitudes 0]
-    if {$fundamental == 0} {
+    set amplitudes [harmonics $lp $periods $count]
+    set first [lindex $amplitudes 0]
+    if {$first == 0} {
         fail "$name: no fundamental in lp"
     }
     set distortion 0.0
@@ -918,13 +910,28 @@ proc meas::bench_thd {directory} {
     if {$distortion == 0} {
         fail "$name: no harmonic power in lp"
     }
-    set thd [expr {10.0 * log10($distortion / $fundamental ** 2)}]
-    set gain [expr {20.0 * log10($fundamental / $source)}]
+    return [list thd_db [expr {10.0 * log10($distortion / $first ** 2)}] \
+        gain_db [expr {20.0 * log10($first / $source)}]]
+}
+
+proc meas::bench_thd {directory} {
+    variable thd_fundamental
+    variable thd_harmonics
+    variable thd_gain_limit_db
+
+    set table [read_table [file join $directory thd.dat]]
+    set name [dict get $table name]
+    set times [scale $table 3]
+    lassign [columns $table lp vin] lp vin
+    check_operating_point $table
+
+    set figures [record_thd $name $times $lp $vin $thd_fundamental $thd_harmonics]
+    set gain [dict get $figures gain_db]
     if {abs($gain) > $thd_gain_limit_db} {
         fail [format "%s: low-pass gain at %.6g Hz is %.3f dB, not within %.1f dB of 0" \
             $name $thd_fundamental $gain $thd_gain_limit_db]
     }
-    return [list thd_db $thd gain_db $gain]
+    return $figures
 }
 
 # Time-weighted mean by the trapezoidal rule
@@ -1226,3 +1233,4 @@ proc meas::one_line {message} {
 }
 
 source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] records.tcl]

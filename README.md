@@ -59,6 +59,7 @@ The macro's pins, the design and the figures at every corner are in the datashee
 | `make check` | the project's own tests, then `signoff run` on every configuration in signoff/, then the open items |
 | `make plots` | remakes the datasheet's PNG plots from fresh tt runs (needs Debian's gnuplot-nox) |
 | `make picture` | remakes the layout's PNG in doc/img/ (needs $PYTHON_EXE with the klayout module) |
+| `make records` | runs the model bench at the four corners, then the long records from the model (f0 and Q over the F word, Q over the Q word, low-pass THD) into doc/records/ and their PNGs (needs gnuplot-nox) |
 | `make lock` | copies the locked limits in after they change |
 
 `signoff` is the project's sign-off tool and must be installed (`signoff help`). Only its last line
@@ -78,6 +79,7 @@ listed in signoff/pending, which `make check` prints.
 | layout/ | the Magic Tcl script that draws khn_ota, and the script that reduces its extracted netlist |
 | benches/ | one ngspice deck per bench and the fixture that drives and loads the macro |
 | meas/ | the Tcl measurements that turn each bench's data into figures |
+| records/ | the Tcl scripts that run the long records from the model |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the measurement tests, the dead-reference test, the netlist reduction test and the planted faults |
 | doc/ | datasheet, design review, design notes and plots |
