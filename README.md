@@ -60,6 +60,7 @@ The macro's pins, the design and the figures at every corner are in the datashee
 | `make plots` | remakes the datasheet's PNG plots and the tables in doc/records/ from fresh transistor runs, in about 13 minutes (needs Debian's gnuplot-nox) |
 | `make figures` | remakes the same plots and tables from the runs already in build/plots/ |
 | `make picture` | remakes the layout's PNG in doc/img/ (needs $PYTHON_EXE with the klayout module) |
+| `make records` | runs the model bench at the four corners, then the long records from the model (f0 and Q over the F word, Q over the Q word, low-pass THD) into doc/records/ and their PNGs (needs gnuplot-nox) |
 | `make lock` | copies the locked limits in after they change |
 | `make record-kick-q` | scans the kick over the Q word at F = 255 and ff_cold on the extracted transconductor (36 minutes on 2 cores at 1c68c80) and rewrites doc/records/kick_q_ff_cold.txt |
 
@@ -80,6 +81,7 @@ listed in signoff/pending, which `make check` prints.
 | layout/ | the Magic Tcl script that draws khn_ota, and the script that reduces its extracted netlist |
 | benches/ | one ngspice deck per bench and the fixture that drives and loads the macro |
 | meas/ | the Tcl measurements that turn each bench's data into figures |
+| records/ | the Tcl scripts that run the long records from the model |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the measurement tests, the dead-reference test, the netlist reduction test and the planted faults |
 | records/ | the scripts behind the long records, run outside CI |
