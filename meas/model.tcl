@@ -48,13 +48,15 @@ proc meas::tanh_range {table gm} {
     if {$count % 2 == 0 || abs([lindex $inputs $middle]) > 1e-9} {
         fail "$name: the input sweep is not symmetric about zero"
     }
+    for {set step 1} {$step <= $middle} {incr step} {
+        if {abs([lindex $inputs $middle+$step] + [lindex $inputs $middle-$step]) > 1e-9} {
+            fail "$name: the input sweep is not symmetric about zero"
+        }
+    }
     set previous_v 0.0
     set previous_ratio 1.0
     for {set step 1} {$step <= $middle} {incr step} {
         set v [lindex $inputs $middle+$step]
-        if {abs($v + [lindex $inputs $middle-$step]) > 1e-9} {
-            fail "$name: the input sweep is not symmetric about zero"
-        }
         set odd [expr {([lindex $currents $middle+$step] - [lindex $currents $middle-$step]) / 2.0}]
         set ratio [expr {$odd / ($gm * $v)}]
         if {$step == 1 && $ratio <= 0.9} {
