@@ -41,12 +41,13 @@ tried, and moved F = 255 further off (11.5 % at tt).
 ## Fix
 
 The excess phase is a first-order all-pass, (1 - s·tau/2)/(1 + s·tau/2), whose phase at 1 MHz matches
-khn_ota's at code 128 (the fixed code of Gm1 and Gm2) and whose gain is one. The same command then read:
+khn_ota's at code 128 (the fixed code of Gm1 and Gm2) and whose gain is one. The same command, with the
+sweep of every sampled code widened to 5 kHz to 40 MHz, then read:
 
 | | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| fp_err_pct | 0.91 % | 0.67 % | 1.76 % | 3.35 % |
-| worst code | F = 167 | F = 6 | F = 255 | F = 167 |
+| fp_err_pct | 0.91 % | 0.74 % | 1.79 % | 3.37 % |
+| worst code | F = 167 | F = 255 | F = 255 | F = 167 |
 
 The model's Q was compared with the transistors' at tt only: 1.97 against 1.94 at F = 55 and 1.74 against
 1.77 at F = 167, from the band-pass half-power points of the model bench's decks.
