@@ -269,3 +269,17 @@ schematic or a single `signoff sim` run is named. What is still open is also on 
   four corners. Met.
 - R-22: Q at the Q = 2 code reads 1.94 to 1.98 over the ten mismatch samples, and thd_mismatch -44.8 dBc at
   worst. Met.
+
+Status with the model
+---------------------
+
+- R-2: the model takes the division ratio of every code from a DC sweep of the extracted khn_ota at each
+  corner, and its pole frequency agrees with the transistor filter's within 0.91, 0.74, 1.79 and 3.37 % at
+  tt, ss_hot, ss_cold and ff_cold over F = 6, 28, 55, 110, 167 and 255 (single `signoff sim` run of the model
+  bench, four corners). model_fp is met. The backward f0 steps of the transistor filter stay open, and the
+  model does not show them.
+- R-6: the kick over the Q word at F = 255 and ff_cold is recorded for 134 Q codes on the extracted
+  transconductor (`make record-kick-q`). Codes 48 to 116 and 128 to 244 recovered where they were run, but
+  single codes in between cycle, so the datasheet lists the record and gives no Q range as safe there.
+- R-20: the datasheet gives the high-pass level at 10·f0 and the low-pass level at 5 and 10·f0 for F = 6 to
+  255 at tt, from the resp bench (`make plots`).

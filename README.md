@@ -54,7 +54,7 @@ The macro's pins, the design and the figures at every corner are in the datashee
 
 | Command | What it does |
 |---|---|
-| `make all` | draws khn_ota into build/layout/ and writes the reduced extraction that the filter benches simulate |
+| `make all` | draws khn_ota into build/layout/, writes the reduced extraction that the filter benches simulate, and compiles the Verilog-A model with OpenVAF into build/model/ |
 | `make sim` | the biquad at tt on the schematic: f0, Q, gains, noise, THD, power and wake-up time |
 | `make check` | the project's own tests, then `signoff run` on every configuration in signoff/, then the open items |
 | `make plots` | remakes the datasheet's PNG plots and the tables in doc/records/ from fresh transistor runs, in about 13 minutes (needs Debian's gnuplot-nox) |
@@ -67,7 +67,7 @@ The macro's pins, the design and the figures at every corner are in the datashee
 `signoff` is the project's sign-off tool and must be installed (`signoff help`). Only its last line
 `SIGNOFF PASS` means signed off. While rows are open it ends with SIGNOFF OPEN (everything that failed is on
 the open list) or SIGNOFF FAIL. The project also needs ngspice, Magic, KLayout, netgen, the
-sky130A PDK under $PDK_ROOT, Tcl 8.6 (tclsh) and GNU make. `.ci/run` installs Tcl and make from Debian,
+sky130A PDK under $PDK_ROOT, OpenVAF, Tcl 8.6 (tclsh) and GNU make. `.ci/run` installs Tcl and make from Debian,
 checks for the rest and runs `make check`.
 
 The open items, every row, cell and fault not met or not built yet with its reason and best figure, are
@@ -79,10 +79,10 @@ listed in signoff/pending, which `make check` prints.
 |---|---|
 | spice/ | the circuits: khn_cdn, khn_ota, khn_bias, khn_cmdet (leaf blocks), khn_filter and khn_biquad (top level) |
 | layout/ | the Magic Tcl script that draws khn_ota, and the script that reduces its extracted netlist |
-| benches/ | one ngspice deck per bench and the fixture that drives and loads the macro |
-| meas/ | the Tcl measurements that turn each bench's data into figures |
-| records/ | the Tcl scripts that run the long records from the model |
+| benches/ | one ngspice deck per bench, the fixture that drives and loads the macro, and the model bench (Tcl) |
+| meas/ | the Tcl measurements that turn each bench's data into figures, and the model's parameter fits |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | the measurement tests, the dead-reference test, the netlist reduction test and the planted faults |
-| records/ | the scripts behind the long records, run outside CI |
+| model/ | the Verilog-A model of the macro and the script that writes its table of division ratios |
+| records/ | the Tcl scripts behind the long records, run outside CI (the model's sweeps and the kick over the Q word) |
 | doc/ | datasheet, design review, design notes, plots and the long records |

@@ -2,24 +2,32 @@
 
 dribiquad is a fully differential Kerwin-Huelsman-Newcomb gm-C biquad for SKY130, with low-pass, band-pass
 and high-pass outputs at once. Five identical digitally controlled transconductors, one floating res_high_po
-summing resistor and four 3 pF MIM capacitors make up the filter. The pole frequency is set by the 8-bit word F
-through the two integrating transconductors, and the pole Q by the 8-bit word Q through the damping
-transconductor. The input and low-pass feedback transconductors are fixed at half scale. Each
-transconductor's common-mode loop senses the mean of its output pair, taken at the midpoint of the summing
-resistor for the high-pass node and from a pair of native source followers for the band-pass and low-pass
-nodes, so that mismatch in the sense pairs no longer acts on the differential signal.
+summing resistor and four 3 pF MIM capacitors make up the filter. The 8-bit word F sets the pole frequency
+through the two integrating transconductors, and the 8-bit word Q sets the pole Q through the damping
+transconductor. The input and low-pass feedback transconductors are fixed at half scale. Each transconductor
+divides its output current with two MOS R-2R ladders, so its gm is linear in the code while its input pair keeps
+a fixed bias. Each transconductor's common-mode loop senses the mean of its output pair, taken at the midpoint
+of the summing resistor for the high-pass node and from native source followers for the band-pass and
+low-pass nodes.
 
-The figures below come from ngspice with the kit's models and junction areas on every device. The
-transconductor khn_ota is simulated from its extracted layout (capacitance only), and the filter's summing
-resistor, MIMs and top-level wiring from the schematic with estimated wire loads. Figures from the schematic
-alone are marked as such. The run that made each figure is named with it.
+Every figure names the run that made it and says where it comes from:
+
+- transistors: ngspice with the kit's models and junction areas on every device, khn_ota from its extracted
+  layout (capacitance only), and the bias, the common-mode detectors, the summing resistor, the MIMs and the
+  top-level wiring from their schematics with estimated wire loads
+- model: the Verilog-A model model/khn_biquad.va with the parameters that the model bench took at the same
+  corner (section Model)
+
+Most transistor figures come from the clean-clone CI run of 65b937b. The circuits have not changed since that
+run. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C, resistors and MIMs high), ss_cold (1.62 V,
+-40 C, high) and ff_cold (1.98 V, -40 C, low).
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | input | differential input, common mode at VCM within 0.1 V |
+| INP, INN | input | differential input, common mode at VCM within 0.1 V, driven through up to 1 kOhm per side |
 | LPP, LPN | output | low-pass output, common mode at VCM, up to 0.1 pF per side |
 | BPP, BPN | output | band-pass output, as above |
 | HPP, HPN | output | high-pass output, as above |
@@ -27,105 +35,220 @@ alone are marked as such. The run that made each figure is named with it.
 | Q[7:0] | input | pole-Q word, static CMOS levels |
 | PD | input | power-down, active high |
 | IREF | input | 10 uA at 27 C into the pin, proportional to absolute temperature; it may stay on in power-down |
-| VCM | output | common-mode reference, 0.36·VDD, for the stage that drives INP and INN (gates only) |
+| VCM | output | common-mode reference, 0.36·VDD from a resistor string (about 120 kOhm), for the stage that drives INP and INN (gates only) |
+
+## Supply and reference
+
+| Parameter | Value | Run |
+|---|---|---|
+| supply | 1.62 to 1.98 V | |
+| supply power in operation, F = 55, Q code 62 | 0.943 mW at tt (limit 1.2 mW) | CI of 65b937b, transistors |
+| supply current in power-down | 1.01 uA at ff, 1.98 V, 125 C (limit 10 uA) | CI of 65b937b, transistors |
+| IREF | 10 uA at 27 C, PTAT, returned to VSS by its source | |
+| f0 at F = 55 with IREF at 0.8 and 1.2 times nominal | -8.9 % and +6.9 % at tt, -5.7 % and +3.7 % at ss_hot, -11.5 % and +9.6 % at ff_cold | `make plots` at f1a850d, transistors (doc/records/f0_iref.txt) |
+
+f0 follows the reference current, so IREF must be held to its nominal value for the code map below to hold. At
+ff_cold with IREF 20 % high, f0 at F = 55 reads 1.404 MHz, above the 1.323 MHz that the untrimmed window
+allows.
 
 ## Operation
 
-The pole frequency follows f0 = sqrt(G2·R/2)·(F/256)·G_u/(2π·C_n), where G_u is the full-scale
-transconductance of one transconductor and C_n the whole integrating node (about 3.35 pF with its loads). The
-pole Q follows Q = (128/N_Q)/sqrt(G2·R/2), changed by the integrators' excess phase and by the lead of the
-6.3 kOhm resistor in series with each MIM, which is why the Q = 2 code is 62 rather than 64. The gains are 0 dB for the
-low-pass and high-pass outputs and Q for the band-pass peak.
+The pole frequency and Q follow
 
-| Setting | Code | Note |
-|---|---|---|
-| f0 = 1 MHz | F = 55 | chosen at tt from the resp bench (1.006 MHz in the CI run of 65b937b) |
-| Q = 2 | Q = 62 | chosen at tt from the resp bench at F = 55 (1.94 in the same run) |
-| f0 = 110 kHz | F = 6 | 116 kHz at tt (resp bench, same run) |
-| f0 = 3 MHz | F = 167 | 3.23 MHz at tt (resp bench, same run) |
+- f0 = sqrt(G2·R/2)·α_F·G_u/(2π·C_n)
+- Q = (G2/G3)/sqrt(G2·R/2)
+
+where G_u is the full-scale transconductance of one transconductor, α_F = F/256 the division ratio of the F
+word, G2 = G_u/2 the low-pass feedback transconductor, G3 = α_Q·G_u the damping transconductor, R the summing
+resistor and C_n the whole integrating node (about 3.35 pF with its loads). The integrators' excess phase and
+the lead of the 6.3 kOhm resistor in series with each MIM move Q, which is why the Q = 2 code is 62 rather than
+64. The low-pass and high-pass passband gains are 0 dB, and the band-pass peak gain is Q.
+
+### Code map
+
+| F | f0 at tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 1 | 24.2 kHz | 16.0 kHz | 18.7 kHz | 36.3 kHz |
+| 6 | 116 kHz | 81.4 kHz | 90.7 kHz | 156 kHz |
+| 28 | 511 kHz | 363 kHz | 401 kHz | 655 kHz |
+| 55 | 1.006 MHz | 0.717 MHz | 0.790 MHz | 1.282 MHz |
+| 110 | 2.05 MHz | 1.47 MHz | 1.60 MHz | 2.54 MHz |
+| 167 | 3.23 MHz | 2.32 MHz | 2.53 MHz | 3.92 MHz |
+| 255 | 5.49 MHz | 3.83 MHz | 4.23 MHz | 6.65 MHz |
+
+Q code 62, sweep bench at the four corners, `make plots` at f1a850d, transistors. Every code is in
+doc/records/f0_code_transistors.txt. The specified 110 kHz to 3 MHz lies inside the span at every corner, and
+the codes for 110 kHz, 1 MHz and 3 MHz at tt are F = 6, 55 and 167. The map is not monotonic everywhere (Electrical
+characteristics).
+
+![Pole frequency over the F word at the four corners, Q code 62, make plots at f1a850d, transistors](img/f0_code.png)
+
+| Q code | Q at F = 55, tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 31 | 3.76 | 4.43 | 3.75 | 3.73 |
+| 62 | 1.97 | 2.14 | 1.97 | 1.98 |
+| 124 | 0.995 | 1.04 | 1.01 | 1.02 |
+| 248 | 0.486 | 0.491 | 0.495 | 0.502 |
+
+Model, `make records` at dbf27e2 (doc/records/model_q_word.txt, which also holds F = 6 and 167). On the
+transistors, Q code 62 gives 1.94, 2.35, 2.01 and 1.72 at F = 55 (CI of 65b937b). Q goes roughly as 124 over the
+Q code. Q over the F word at Q code 62, and the model's Q over the Q word, are plotted below.
+
+![f0 and Q over the F word at Q code 62, model, make records at dbf27e2](img/model_code_map.png)
+
+![Q over the Q word at F = 6, 55 and 167, model, make records at dbf27e2](img/model_q_word.png)
+
+### Response
+
+![Low-pass, band-pass and high-pass response at F = 6, 55 and 167, Q code 62, tt, make plots at f1a850d, transistors](img/response_tt.png)
+
+The high-pass output does not stay flat far above f0, and the low-pass stopband is shallower than that of an
+ideal Q = 2 section. Both come from the transconductors' bandwidth and from the zero of each MIM's lead resistor,
+which lies near 8.6 MHz at tt. Levels at tt, Q code 62, against the 0 dB passband:
+
+| F | f0 | Q | HP at 10·f0 | LP at 5·f0 | LP at 10·f0 |
+|---|---|---|---|---|---|
+| 6 | 116 kHz | 1.89 | +0.1 dB | -27.7 dB | -39.3 dB |
+| 28 | 511 kHz | 1.96 | -0.1 dB | -26.8 dB | -36.2 dB |
+| 55 | 1.006 MHz | 1.95 | -0.7 dB | -24.7 dB | -31.1 dB |
+| 110 | 2.04 MHz | 1.98 | -4.8 dB | -20.8 dB | -30.6 dB |
+| 167 | 3.23 MHz | 1.78 | -9.1 dB | -19.7 dB | -34.7 dB |
+| 255 | 5.50 MHz | 2.48 | -14.1 dB | -24.2 dB | -48.2 dB |
+
+Resp bench, `make plots` at f1a850d, transistors (doc/records/response_tt.txt). An ideal Q = 2 section reads
+-27.7 dB at 5·f0 and -39.9 dB at 10·f0.
+
+### Noise and linearity
+
+The integrated low-pass output noise from 1 kHz to 10 MHz at F = 55 is 358 uV rms at tt and 435 uV rms at
+ss_hot, over the 400 uV limit (CI of 65b937b, transistors). Most of it comes from the integrating
+transconductors' own devices whose current the code does not divide (design note on transconductor noise).
+
+![Low-pass output noise density, F = 55, Q code 62, tt, make plots at f1a850d, transistors](img/noise_tt.png)
+
+The low-pass THD for 100 mVpp differential at 100 kHz, F = 55, is -70.8 dBc at tt and -56.7 dBc at ss_hot, the
+worst corner, and -44.8 dBc in the worst of ten mismatch samples at tt (CI of 65b937b, transistors). The model
+gives -62.2 dBc at tt for the same case, so its records of THD against amplitude and frequency below show
+the trend and not the macro's figure.
+
+![Low-pass THD against amplitude and frequency, F = 55, Q code 62, model, make records at dbf27e2](img/model_thd.png)
+
+## Power-down and wake-up
+
+With PD high, IREF is shorted to VSS, every bias gate is clamped to its off rail, the VCM string is opened and
+VCM is pulled to VSS. The outputs are not driven and drift toward VDD. The reference source may stay on.
+
+After PD is released, with a 100 mV differential DC input and the Q = 2 code, every output settles to 1 % of
+its final value in the times below (wake bench, CI of 65b937b, transistors).
+
+| F | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 55 (1 MHz) | 5.10 us | 6.09 us | 6.30 us | 5.50 us |
+| 167 (3 MHz) | 4.84 us | 4.38 us | 5.93 us | 5.22 us |
+| 255 | 4.55 us | 4.24 us | 5.57 us | 4.92 us |
+| 6 (110 kHz) | no figure | 39.8 us | 25.7 us | no figure |
+
+At F = 6 a healthy Q = 2 response alone needs about 27 us to settle to 1 %. At tt and ff_cold the filter does
+not reach its correct DC state there within the 60 us record, because the outputs come back from VDD (open
+item, design note on wake-up at F = 6).
+
+![Wake-up from power-down, F = 55, Q code 62, tt, make plots at f1a850d, transistors](img/wake_tt.png)
 
 ## Overload and stable Q codes
 
-Each output bus of the transconductors carries a shunt that turns on only once its cascode has cut off, so
-the filter comes back from an overload instead of locking into a limit cycle. With the Q = 2 code it recovers
-at F = 167 and 255 at every corner (Results below). At F = 255 and ff_cold, the fastest case, the recovery from
-an 0.8 V differential kick of 0.5 us on a 100 mV DC input is not reliable at every Q code. On the schematic,
-before the transconductor was drawn, Q codes up to 34 and from 245 up stayed in a limit cycle after such a kick,
-and 220 and 230 recovered or not depending on the width of the kick (`signoff sim signoff/khn_biquad.toml kick
---corner ff_cold --at fcode=255 --at qcode=N --samples 0`, 91 codes from 1 to 250). On the extracted
-transconductor, in single `signoff sim` kick runs at ff_cold, the same kick left Q code 48 in a limit cycle with
-the degeneration resistor at 45 um, while Q codes 36 to 80 around it recovered in 2.3 to 7.1 us. With the resistor
-at 43.7 um, as built, Q code 40 takes 8.13 us and Q code 48 5.65 us (CI run of 65b937b). The end of the cycle there moves by microseconds with a 1 % change of
-G_u, so no Q range at the top frequency codes and ff_cold is given as safe. At F = 167 (ff_cold) and at F = 255
-(tt), Q codes 40 and 48 recovered in 1.95 to 2.66 us in the same single runs at 45 um. The design note on the overload limit cycle holds the
-scans.
+Each output bus of the transconductors has a shunt that turns on only once its cascode has cut off, so the
+filter comes back from an overload instead of locking into a limit cycle. The kick bench applies an 0.8 V
+differential kick of 0.5 us on a 100 mV DC input. With the Q = 2 code every output is back within 1 % after
+1.96 and 2.14 us at F = 167 and 255 at tt, and within 4.42 us at worst (F = 255, ff_cold), with no swing in a
+late window (CI of 65b937b, transistors). At F = 6 the recovery takes 13.9 to 20.7 us, set by the settling of
+the Q = 2 response there.
 
-Recovery and wake from the Q = 2 code, on the schematic before the output-bus MIM resistors and the
-common-mode detectors (same command at each corner):
+At F = 255 and ff_cold, the fastest case, the recovery depends on the Q code. We ran the kick over 134 Q codes
+there (`make record-kick-q` at 1c68c80, transistors, doc/records/kick_q_ff_cold.txt). Every code run from 48 to
+116 and from 128 to 244 recovered in 1.8 to 6.2 us with at most 0.003 mV of late swing. Codes 1 to 8, 250 to 255,
+and 120 and 124 stayed in a limit cycle, and codes 9 to 47 mix cycles, recoveries past 8 us and recoveries in
+no order. Above code 64 the scan took every second or fourth code, and a later run of codes 117 to 127 found
+cycles at 118 and 123 as well. No Q range is therefore given as safe at the top frequency codes and ff_cold.
+The Q = 2 code recovers there, and Q code 40 takes 8.13 us (open item).
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
+## Model
+
+model/khn_biquad.va is pin for pin with the macro, so it drops into the same bench. It states the equations
+above with G_u, the division ratio of every code, the summing resistor, the MIMs behind their lead resistors,
+the fixed node capacitances, the transconductors' output resistance and input and output capacitance, one
+lumped excess phase, a tanh input stage, the three outputs and PD. `make all` compiles it with OpenVAF, and
+ngspice loads the .osdi.
+
+The model bench (benches/model.tcl) takes its parameters at each corner from khn_ota and khn_bias: the
+division ratios from a DC sweep of all 256 codes, the tanh range from a large-signal DC sweep, and the output
+resistance, capacitances and excess phase at 1 MHz from an AC run at code 128. It simulates the summing
+resistor, lead resistor and MIMs at their drawn sizes, then compares the model's pole frequency with the
+transistor filter's at F = 6, 28, 55, 110, 167 and 255.
+
+| | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| kick recovery to 1 %, F = 167 (us) | 1.38 | 1.81 | 2.83 | 2.34 |
-| kick recovery to 1 %, F = 255 (us) | 1.97 | 1.56 | 2.61 | 2.37 |
-| wake to 1 %, F = 167 (us) | 4.44 | 3.85 | 5.45 | 4.92 |
-| wake to 1 %, F = 255 (us) | 4.12 | 3.69 | 5.43 | 4.64 |
-| kick recovery to 1 %, F = 6 (us) | 19.4 | 20.1 | 19.6 | 13.8 |
-| wake to 1 %, F = 6 (us) | 25.2 | 37.7 | 32.1 | 17.5 |
+| model f0 against transistors, largest error (limit 5 %) | 0.91 % | 0.74 % | 1.79 % | 3.37 % |
+| G_u | 97.5 uS | 79.5 uS | 86.5 uS | 111.6 uS |
+| division ratio at code 128 | 0.5008 | 0.5006 | 0.5008 | 0.5013 |
+| excess phase as a delay | 6.48 ns | 11.36 ns | 8.00 ns | 4.30 ns |
+| output resistance per side | 66.9 MOhm | 68.9 MOhm | 44.9 MOhm | 60.3 MOhm |
+| tanh range | 211 mV | 173 mV | 179 mV | 149 mV |
 
-At F = 6 (110 kHz) a Q = 2 response needs about 27 us to settle to 1 %, so those two rows are given as
-measured.
+The model bench as run by `make records` at dbf27e2 (`signoff sim signoff/khn_biquad.toml model --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0`), on the extracted khn_ota. signoff's own table calls these runs
+schematic, because khn_bias and khn_cmdet have no layout. The
+model tracks f0 over the word, and it does not show what depends on the code beyond the division ratio: it
+has no backward f0 steps, its Q at the top codes differs from the transistors', and its THD is worse. The
+design note on the model's excess phase gives the comparison.
 
-On the extracted transconductor, F = 255 at ff_cold first stayed in a limit cycle after the kick and after
-wake-up, because the wiring on the buses and booster outputs raised Q there to 10.2 (2.1 on the schematic). A
-resistor in series with each output-bus booster MIM ends it. In the CI run of 65b937b every kick and wake at
-F = 167 and 255 with the Q = 2 code recovers at every corner (Results below), and at ff_cold and F = 255 the
-kick recovers with Q codes 48 and 210 and misses its 8 us with Q code 40 (8.13 us). Wake at F = 6 still ends
-away from its correct DC state at tt and ff_cold, and is open.
+## Electrical characteristics
 
-## Results
+Every row of the specification with its limit, at the four corners. Transistor figures from the CI run of
+65b937b, model figures from `make records` at dbf27e2. Missed limits are marked and are on the open list.
 
-The figures below come from the clean-clone CI run of 65b937b, whose `signoff run
-signoff/khn_biquad.toml` simulated khn_ota from its extracted layout (capacitance only) and the bias, the
-common-mode detectors and the filter's passives from their schematics. Missed limits are marked and are on
-the open list.
-
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| f0 at F = 55 (MHz) | 0.98 to 1.02 at tt, 0.663 to 1.323 | 1.006 | 0.719 | 0.790 | 1.281 |
-| Q at F = 55, Q = 62 | 1.6 to 2.4 | 1.94 | 2.35 | 2.01 | 1.72 |
-| Q at F = 6 (110 kHz) | 1.6 to 2.4 | 1.89 | 2.04 | 1.92 | 1.72 |
-| Q at F = 167 (3 MHz) | 1.6 to 2.4 | 1.78 | 2.60 (missed) | 1.80 | 1.71 |
-| gain error, LP, HP and BP peak (dB) | 1 at tt, 2 | 0.67 | 1.47 | 0.89 | 1.54 |
-| LP THD, 100 mVpp at 100 kHz (dBc) | -40 (stretch -46) | -70.8 | -56.7 | -60.5 | -72.6 |
-| LP noise, 1 kHz to 10 MHz (uV rms) | 400 | 358 | 435 (missed) | 303 | 344 |
-| CM loop margin, HP node (deg) | 45 | 81.5 | 81.5 | 81.9 | 80.0 |
-| CM loop margin, HP node, pins unloaded (deg) | 45 | 78.4 | 77.9 | 78.7 | 77.3 |
-| bus booster loop margin, worst of six loops at F = 0 and 255 (deg) | 45 | 51.1 | 51.1 | 54.0 | 50.7 |
-| output CM distance from VCM (mV) | 50 | 0.5 | 6.6 | 6.3 | 6.5 |
-| wake-up time from PD release, F = 55 (us) | 8 | 5.10 | 6.09 | 6.30 | 5.50 |
-| wake-up time, F = 167 / 255 (us) | 8 | 4.84 / 4.55 | 4.38 / 4.24 | 5.93 / 5.57 | 5.22 / 4.92 |
-| kick recovery, F = 167 / 255 (us) | 8 | 1.96 / 2.14 | 2.27 / 2.28 | 1.75 / 1.87 | 1.91 / 4.42 |
-| kick recovery, F = 6 (us) | measured | 18.6 | 20.7 | 16.6 | 13.9 |
-| wake-up time, F = 6 (us) | measured | no figure | 39.8 | 25.7 | no figure |
-| supply power in operation (mW) | 1.2 at tt | 0.943 | | | |
-| supply current in power-down (uA) | 10 at ff, 125 C | | | | 1.01 at 125 C |
-| backward DC steps, one transconductor | 0 | 0 | 0 | 0 | 0 |
-| smallest DC step, one transconductor (LSB) | 0.6 | 0.72 | 0.81 | 0.74 | 0.53 (missed) |
-| lowest and highest f0 over F (kHz, MHz) | 110, 3 | 24.2, 5.49 | 16.0, 3.83 | 18.7, 4.23 | 36.3, 6.65 |
-| backward f0 steps over F | 0 | 9 (missed) | 2 (missed) | 10 (missed) | 27 (missed) |
+| lowest f0 over F (span_low) | 110 kHz or less | 24.2 kHz | 16.0 kHz | 18.7 kHz | 36.3 kHz |
+| highest f0 over F (span_high) | 3 MHz or more | 5.49 MHz | 3.83 MHz | 4.23 MHz | 6.65 MHz |
+| backward f0 steps over F (monotonic) | 0 | 9 (missed) | 2 (missed) | 10 (missed) | 27 (missed) |
+| backward f0 steps, ten mismatch samples at tt (monotonic_mismatch) | 0 | eight samples stop at F = 1 or 4, two step down at 10 and 13 codes (missed) | | | |
+| f0 at the 1 MHz code (pole_1mhz_typ, pole_1mhz) | 0.98 to 1.02 MHz at tt, 0.663 to 1.323 MHz | 1.006 MHz | 0.719 MHz | 0.790 MHz | 1.281 MHz |
+| Q at the Q = 2 code (q2) | 1.6 to 2.4 | 1.94 | 2.35 | 2.01 | 1.72 |
+| Q, ten mismatch samples at tt (q2_mismatch) | 1.6 to 2.4 | 1.94 to 1.98 | | | |
+| passband and band-pass peak gain error (function_typ, function) | 1 dB at tt, 2 dB | 0.67 dB | 1.47 dB | 0.89 dB | 1.54 dB |
+| LP THD, 100 mVpp at 100 kHz (thd) | -40 dBc | -70.8 dBc | -56.7 dBc | -60.5 dBc | -72.6 dBc |
+| LP THD, ten mismatch samples at tt (thd_mismatch) | -40 dBc | -69.9 to -44.8 dBc | | | |
+| LP THD, stretch (thd_stretch) | -46 dBc | -70.8 dBc | -56.7 dBc | -60.5 dBc | -72.6 dBc |
+| LP output noise, 1 kHz to 10 MHz (noise) | 400 uV rms | 358 uV | 435 uV (missed) | 303 uV | 344 uV |
+| common-mode loop margin, HP, BP, LP (cm_pm_hp, cm_pm_bp, cm_pm_lp) | 45 deg | 81.5, 92.0, 92.0 deg | 81.5, 92.8, 92.9 deg | 81.9, 92.3, 92.3 deg | 80.0, 91.1, 91.1 deg |
+| bus booster loop margin (bus_pm) | 45 deg | 51.2 deg | 51.2 deg | 54.0 deg | 50.7 deg |
+| wake-up at the 1 MHz code (wake) | 8 us | 5.10 us | 6.09 us | 6.30 us | 5.50 us |
+| power (power) | 1.2 mW at tt | 0.943 mW | | | |
+| power-down current at ff, 125 C (pd_current) | 10 uA | | | | 1.01 uA |
+| model f0 against transistors (model_fp) | 5 % | 0.91 % | 0.74 % | 1.79 % | 3.37 % |
 
-At ff_cold and F = 255 the kick recovers in 8.13 us with Q code 40 (missed), 5.65 us with Q code 48 and 1.87 us
-with Q code 210, with under 0.005 mV of late swing. Over ten fixed-seed mismatch samples at tt, f0 at F = 55 ranges
-from 0.998 to 1.009 MHz, Q from 1.94 to 1.98 and THD from -69.9 to -44.8 dBc. The f0 sweep stops at F = 1 or F = 4 in eight of the ten mismatch samples, whose
-low-pass phase has not fallen by 90 degrees within that code's frequency sweep, and the other two step down
-at 10 and 13 codes. Wake at F = 6 ends away from VCM at tt and ff_cold (open).
+The project's own rows, from the same runs:
 
-## Plots
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Q at the 110 kHz code (q2_110k) | 1.6 to 2.4 | 1.89 | 2.04 | 1.92 | 1.72 |
+| Q at the 3 MHz code (q2_3mhz) | 1.6 to 2.4 | 1.78 | 2.60 (missed) | 1.80 | 1.71 |
+| common-mode margin, pins unloaded, HP (cm_pm_hp_unloaded) | 45 deg | 78.4 deg | 77.9 deg | 78.7 deg | 77.3 deg |
+| output common mode from VCM (cm_offset) | 50 mV | 0.5 mV | 6.6 mV | 6.3 mV | 6.5 mV |
+| backward DC steps of one khn_ota (code_steps) | 0 | 0 | 0 | 0 | 0 |
+| smallest DC step of one khn_ota (code_min_step) | 0.6 LSB | 0.72 LSB | 0.81 LSB | 0.74 LSB | 0.53 LSB (missed) |
+| kick recovery, F = 167 and 255 (kick_3mhz, kick_top) | 8 us | 1.96, 2.14 us | 2.27, 2.28 us | 1.75, 1.87 us | 1.91, 4.42 us |
+| late swing after the kick (kick_late_swing) | 2 mV | under 0.001 mV | under 0.001 mV | under 0.001 mV | 0.002 mV |
+| kick recovery at F = 255, Q codes 40, 48, 210 (kick_q_range) | 8 us | | | | 8.13 (missed), 5.65, 1.87 us |
+| wake-up at F = 167 and 255 (wake_3mhz, wake_top) | 8 us | 4.84, 4.55 us | 4.38, 4.24 us | 5.93, 5.57 us | 5.22, 4.92 us |
+| division ratio at code 128 in the model (model_half_scale) | 0.49 to 0.51 | 0.5008 | 0.5006 | 0.5008 | 0.5013 |
 
-Both plots were made by `make plots` from tt runs of the resp and sweep benches at revision 3ca31e6, on the
-schematic and before the transconductor was drawn, at the Q code 70 that their captions give. They have not
-been made again since, so their curves differ from the figures above.
+## Area and what is drawn
 
-![Low-pass, band-pass and high-pass response at F = 55, Q = 70, tt](img/response_tt.png)
+khn_ota with both dividers is drawn in layout/khn_ota.tcl from the kit's device generators: 133.3 by 187.9 um,
+0.0250 mm², with DRC and LVS clean (CI of 65b937b). The filter's top level (five khn_ota, khn_bias, the
+common-mode detectors, the summing resistor and the four MIMs with their lead resistors) is not drawn. From the
+drawn cell and the MIM sizes, five cells take 0.125 mm² and the eight MIMs about 0.013 mm², so we expect the
+macro near 0.14 mm² before the bias block and routing. That is an estimate, not a layout figure.
 
-![Pole frequency over the F word at Q = 70, tt](img/f0_code_tt.png)
+![khn_ota layout](img/khn_ota_layout.png)
