@@ -19,34 +19,9 @@ set sampled_codes {6 28 55 110 167 255}
 set ota_code 128
 set code_step 0.01        ;# V, the codes bench's differential input step
 
-# SIMULATION
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Runs one deck in the run folder. ngspice does not always exit non-zero on
-# a failed analysis, so its log is searched as well.
 proc spice {name text} {
     global directory
-    write_file [file join $directory $name.sp] $text
-    set log [file join $directory $name.log]
-    set status [catch {exec sh -c "cd '$directory' && exec ngspice -b $name.sp > $name.log 2>&1"} message]
-    set lines [split [read_file $log] \n]
-    set errors [lsearch -all -inline -regexp $lines {^(Error|ERROR)|[Ee]rror:|simulation\(s\) aborted|incomplete or empty netlist}]
-    if {$status || [llength $errors]} {
-        set reason [expr {[llength $errors] ? [lindex $errors 0] : $message}]
-        error "$name.sp failed: [string trim $reason]"
-    }
+    meas::run_spice $directory $name $text
 }
 
 # Code bits of a khn_bench fixture or of the transconductor bench, set in place
@@ -142,7 +117,7 @@ wrdata ota_ac.dat gm_re gm_im yin_re yin_im yout_re yout_im
 
 proc ota_codes_deck {} {
     global header netlist root
-    set lines [split [read_file [file join $root benches codes.sp]] \n]
+    set lines [split [meas::read_text [file join $root benches codes.sp]] \n]
     return "[lindex $lines 0]\n.include $header\n.include $netlist\n[join [lrange $lines 1 end] \n]"
 }
 
@@ -315,7 +290,7 @@ proc print_figures {figures} {
 }
 
 if {[catch {
-    set filter [read_file [file join $root spice khn_filter.spice]]
+    set filter [meas::read_text [file join $root spice khn_filter.spice]]
 
     spice ota_codes [ota_codes_deck]
     lassign [meas::alpha_table [meas::read_table [file join $directory codes.dat]] $code_step] gu alphas
@@ -343,7 +318,7 @@ if {[catch {
         cbp [expr {[dict get $passive c_trim] + $c_lead_half + [filter_element $filter cwbpp]}] \
         clp [expr {[dict get $passive c_trim] + $c_lead_half + [filter_element $filter cwlpp]}] \
         idd $idd]
-    write_file [file join $directory khn_model.lib] [model_card $parameters $alphas]
+    meas::write_text [file join $directory khn_model.lib] [model_card $parameters $alphas]
     spice model [model_deck]
     set ota_figures [list \
         alpha_half [lindex $alphas 128] \

@@ -1276,5 +1276,6 @@ proc meas::one_line {message} {
     return [regsub -all {\s*\n\s*} [string trim $message] { }]
 }
 
+source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] records.tcl]

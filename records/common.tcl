@@ -5,20 +5,7 @@ package require meas
 set corners {tt ss_hot ss_cold ff_cold}
 set bench_root [file join $root build records model]
 
-# FILES
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+# REVISION
 
 proc revision {} {
     global env root
@@ -40,7 +27,7 @@ proc bench_folder {corner} {
     if {![file isfile [file join $folder khn_model.lib]]} {
         set log [file join $folder command.log]
         if {[file isfile $log]} {
-            error "the model bench gave no model card ([meas::one_line [read_file $log]])"
+            error "the model bench gave no model card ([meas::one_line [meas::read_text $log]])"
         }
         error "no model card in $folder (run the model bench first)"
     }
@@ -50,7 +37,7 @@ proc bench_folder {corner} {
 # Supply and temperature of the corner, as the model bench's own model deck
 # set them
 proc corner_settings {corner} {
-    set deck [read_file [file join [bench_folder $corner] model.sp]]
+    set deck [meas::read_text [file join [bench_folder $corner] model.sp]]
     if {![regexp -line {^\.param vdd=(\S+)$} $deck -> vdd] || ![regexp -line {^\.temp (\S+)$} $deck -> temp]} {
         error "model.sp at $corner holds no .param vdd or .temp line"
     }
@@ -151,25 +138,10 @@ proc pick {figures name} {
 }
 
 # Runs one deck in folder with the model bench's ngspice start-up file,
-# which loads the compiled model and keeps ngspice to one thread. ngspice
-# does not always exit non-zero on a failed analysis, so its log is
-# searched as well.
+# which loads the compiled model and keeps ngspice to one thread
 proc spice {folder name text} {
     global bench_root
-    file mkdir $folder
-    write_file [file join $folder $name.sp] $text
-    set init [file join $bench_root spice]
-    if {![file isfile [file join $init .spiceinit]]} {
-        error "no .spiceinit in $init (run the model bench first)"
-    }
-    set log [file join $folder $name.log]
-    set status [catch {exec env SPICE_USERINIT_DIR=$init sh -c "cd '$folder' && exec ngspice -b $name.sp > $name.log 2>&1"} message]
-    set lines [split [read_file $log] \n]
-    set errors [lsearch -all -inline -regexp $lines {^(Error|ERROR)|[Ee]rror:|simulation\(s\) aborted|incomplete or empty netlist}]
-    if {$status || [llength $errors]} {
-        set reason [expr {[llength $errors] ? [lindex $errors 0] : $message}]
-        error "$name.sp failed: [string trim $reason]"
-    }
+    meas::run_spice $folder $name $text [file join $bench_root spice]
 }
 
 # TABLES
@@ -256,6 +228,6 @@ proc write_record {path header names rows} {
         lappend lines [join $fields "  "]
     }
     file mkdir [file dirname $path]
-    write_file $path "[join $lines \n]\n"
+    meas::write_text $path "[join $lines \n]\n"
     puts "wrote [file tail $path]"
 }

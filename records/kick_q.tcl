@@ -18,13 +18,6 @@ set table doc/records/kick_q_ff_cold.txt
 set command [list signoff sim signoff/khn_biquad.toml kick --corner ff_cold --samples 0 \
     --at fcode=255 --at qcode=[join $codes ,] --at trec=16u -j 2 --out $out]
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Limit of a row in the sign-off configuration
 proc row_max {text row} {
     foreach block [split [string map {{[[spec]]} \x01} $text] \x01] {
@@ -51,10 +44,10 @@ if {[lindex $argv 0] ne "table"} {
     puts $channel [list $revision $minutes]
     close $channel
 }
-lassign [read_file $stamp] revision minutes
+lassign [meas::read_text $stamp] revision minutes
 
 # FIGURES
-set config [read_file signoff/khn_biquad.toml]
+set config [meas::read_text signoff/khn_biquad.toml]
 set recovery_limit [row_max $config kick_q_range]
 set swing_limit [row_max $config kick_q_range_late_swing]
 
@@ -74,17 +67,17 @@ foreach code $codes {
         set reason "no run folder"
     } else {
         set folder [dict get $folders $code]
-        if {![regexp {khn_ota, extracted} [read_file [file join $folder cells.spice]]]} {
+        if {![regexp {khn_ota, extracted} [meas::read_text [file join $folder cells.spice]]]} {
             error "$folder: khn_ota is not the extracted netlist"
         }
         set log [file join $folder post.log]
         if {![file exists $log]} {
             set reason "no post.log"
-        } elseif {[catch {meas::kick_figures [read_file $log]} figures]} {
+        } elseif {[catch {meas::kick_figures [meas::read_text $log]} figures]} {
             set reason $figures
             set figures {}
         } elseif {![dict size $figures]} {
-            set reason [meas::one_line [read_file $log]]
+            set reason [meas::one_line [meas::read_text $log]]
         }
     }
     set verdict [meas::kick_verdict $figures $recovery_limit $swing_limit]
