@@ -24,16 +24,6 @@ proc spice {name text} {
     meas::run_spice $directory $name $text
 }
 
-# Code bits of a khn_bench fixture or of the transconductor bench, set in place
-proc code_bits {source} {
-    set lines {}
-    foreach bit {0 1 2 3 4 5 6 7} {
-        lappend lines "    let level = (floor(code/2^$bit) - 2*floor(code/2^([expr {$bit + 1}])))*supply"
-        lappend lines "    alter [string map [list BIT $bit] $source] = \$&level"
-    }
-    return [join $lines \n]
-}
-
 # TRANSCONDUCTOR DECKS
 # Bias, input and held outputs as in the codes bench
 
@@ -202,7 +192,7 @@ set supply_text = \$&supply
 foreach code_text $sampled_codes
     let supply = \$supply_text
     let code = \$code_text
-[code_bits $source]
+[meas::code_bits $source]
     ac dec 30 5k 40meg
     let lp_deg = 180/pi*cph(v(${prefix}lpp)-v(${prefix}lpn))
     wrdata ${file}_{\$code_text}.dat lp_deg

@@ -35,3 +35,14 @@ proc meas::run_spice {folder name text {init ""}} {
         error "$name.sp failed: [string trim $reason]"
     }
 }
+
+# Control lines that set the eight code sources named by source, with BIT
+# standing for the bit, to the vector code of the current plot
+proc meas::code_bits {source} {
+    set lines {}
+    foreach bit {0 1 2 3 4 5 6 7} {
+        lappend lines "    let level = (floor(code/2^$bit) - 2*floor(code/2^[expr {$bit + 1}]))*supply"
+        lappend lines "    alter [string map [list BIT $bit] $source] = \$&level"
+    }
+    return [join $lines \n]
+}

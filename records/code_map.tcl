@@ -59,14 +59,7 @@ foreach corner $corners {
 
 # TABLE
 
-set rows {}
-foreach code $codes {
-    set row [list $code]
-    foreach column $columns {
-        lappend row [lindex $column $code]
-    }
-    lappend rows $row
-}
+set rows [code_rows $codes $columns]
 set header [record_header "Pole frequency f0 and Q over the frequency word F, Q code $q_code" code_map.tcl]
 lappend header \
     "# One AC sweep per code ($sweep, codes set in place), the input at the fixture's 1 kOhm sources and" \

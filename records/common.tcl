@@ -73,17 +73,6 @@ nmodel inp inn hpp hpn bpp bpn lpp lpn f7 f6 f5 f4 f3 f2 f1 f0 q7 q6 q5 q4 q3 q2
 "
 }
 
-# Control lines that set the fixture's code sources of word (f or q) to the
-# vector code, in place
-proc code_bits {word} {
-    set lines {}
-    foreach bit {0 1 2 3 4 5 6 7} {
-        lappend lines "    let level = (floor(code/2^$bit) - 2*floor(code/2^[expr {$bit + 1}]))*supply"
-        lappend lines "    alter @v.xdrive.v$word$bit\[dc\] = \$&level"
-    }
-    return [join $lines \n]
-}
-
 # Control lines that hold the fixed word at fixed_code and run one AC
 # sweep for every code of word, each written to PREFIX_CODE.dat with lp_deg
 # and bp_db
@@ -91,11 +80,11 @@ proc code_loop {word codes fixed_word fixed_code sweep prefix} {
     return "let supply = v(vdd)
 set supply_text = \$&supply
 let code = $fixed_code
-[code_bits $fixed_word]
+[meas::code_bits @v.xdrive.v${fixed_word}BIT\[dc\]]
 foreach code_text $codes
     let supply = \$supply_text
     let code = \$code_text
-[code_bits $word]
+[meas::code_bits @v.xdrive.v${word}BIT\[dc\]]
     ac $sweep
     let lp_deg = 180/pi*cph(v(lpp)-v(lpn))
     let bp_db = db(v(bpp)-v(bpn))
@@ -145,6 +134,19 @@ proc spice {folder name text} {
 }
 
 # TABLES
+
+# Rows of a table from a list of codes and one list per column indexed by code
+proc code_rows {codes columns} {
+    set rows {}
+    foreach code $codes {
+        set row [list $code]
+        foreach column $columns {
+            lappend row [lindex $column $code]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
 
 proc integer_list {first last} {
     set values {}

@@ -58,14 +58,7 @@ foreach f_code $f_codes {
 
 # TABLE
 
-set rows {}
-foreach code $codes {
-    set row [list $code]
-    foreach column $columns {
-        lappend row [lindex $column $code]
-    }
-    lappend rows $row
-}
+set rows [code_rows $codes $columns]
 set header [record_header "Q over the Q word at F = [join $f_codes {, }]" q_word.tcl]
 lappend header \
     "# One AC sweep per Q code ($points_per_decade points a decade from a quarter to four times the model bench's" \

@@ -31,9 +31,9 @@ set wr_singlescale
 op
 let supply = v(vdd)
 let code = $f_code
-[code_bits f]
+[meas::code_bits @v.xdrive.vfBIT\[dc\]]
 let code = $q_code
-[code_bits q]
+[meas::code_bits @v.xdrive.vqBIT\[dc\]]
 tran $step [format %.6g [expr {($settle + $record_periods) * $period}]] [format %.6g [expr {$settle * $period}]] $step
 linearize
 let lp = v(lpp)-v(lpn)
