@@ -43,7 +43,7 @@ corner is over tt, ss_hot, ss_cold and ff_cold. The whole CI run took 27 minutes
 | f0 span over F | 110 kHz to 3 MHz | 24.2 kHz to 5.49 MHz | 36.3 kHz (ff_cold) and 3.83 MHz (ss_hot) | met |
 | backward f0 steps over F | 0 | 9 | 27 (ff_cold) | missed |
 | smallest DC step of one transconductor | 0.6 LSB | 0.72 LSB | 0.53 LSB (ff_cold) | missed |
-| model f0 against transistors | 5 % | | | not built |
+| model f0 against transistors, F = 6 to 255 | 5 % | 0.91 % | 3.37 % (ff_cold) | met (model bench, `make records` at dbf27e2) |
 
 The rows missed here, the sweep bench's run time and the parts not built yet are on the open list,
 signoff/pending, with their best figures.
