@@ -55,3 +55,13 @@ The model's Q was compared with the transistors' at tt only: 1.97 against 1.94 a
 The excess phase still depends on the code: at tt and 1 MHz khn_ota lags by 2.29 degrees at code 55, 2.95 at
 code 62, 2.33 at code 128 and 3.17 at code 255, and leads by 7.1 degrees at code 6, where a current that the
 ladder does not divide reaches the output. The model keeps one lumped value.
+
+## Large-signal fit
+
+The tanh range was first the limiting current at the ends of a DC sweep to ±0.8 V over the transconductance,
+with a check that the transfer had flattened there (end slope under a tenth of gm). At ss_cold the current of
+khn_ota at full code still rose with about 20 uS of slope at 0.8 V (9.0 uA at 0.4 V, 13.3 uA at 0.8 V), so the
+bench failed that corner in `make records`. The range is now fitted where the odd part of the transfer has
+compressed by 10 %, as a tanh does at 0.584 times its range, which every corner reaches (211 mV at tt, 173 at
+ss_hot, 179 at ss_cold and 149 at ff_cold). The model's low-pass THD at 100 mVpp and 100 kHz moved from -56.9
+to -62.2 dBc at tt with it, against -70.8 dBc on the transistors.
