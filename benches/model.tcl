@@ -267,11 +267,12 @@ proc model_card {parameters alphas} {
 }
 
 # MAIN
-# Every figure of a stage is computed before the first is printed. A
-# simulation that fails voids the run. A filter that gives no pole frequency
-# (a transconductor so broken that the loop does not close) loses only the
-# agreement figures, so the transconductor's own still show what the model
-# took from it.
+# The run has two stages, and each computes all its figures before any is
+# printed. A simulation that fails voids the run. The first stage takes the
+# division ratios from khn_ota's DC code sweep. A measurement that fails in
+# the second (a transconductor so broken that its AC figures or the filter's
+# pole make no sense) withholds only that stage's figures, so the division
+# ratios still show what the model took from the circuit.
 
 proc print_figures {figures} {
     foreach {name value} $figures {
@@ -279,11 +280,28 @@ proc print_figures {figures} {
     }
 }
 
-if {[catch {
-    set filter [meas::read_text [file join $root spice khn_filter.spice]]
+# Stops the run on a failed simulation, and returns true on a failed
+# measurement
+proc measurement_failed {message options} {
+    if {[lindex [dict get $options -errorcode] 0] ne "MEAS"} {
+        puts stderr "model: [meas::one_line $message]"
+        exit 1
+    }
+    puts stderr "model: no model figures: [meas::one_line $message]"
+    return 1
+}
 
+if {[catch {
     spice ota_codes [ota_codes_deck]
     lassign [meas::alpha_table [meas::read_table [file join $directory codes.dat]] $code_step] gu alphas
+    set ota_figures [list alpha_half [lindex $alphas 128] gu_us [expr {$gu * 1e6}]]
+} message]} {
+    puts stderr "model: [meas::one_line $message]"
+    exit 1
+}
+
+if {[catch {
+    set filter [meas::read_text [file join $root spice khn_filter.spice]]
     set gm_full [expr {$gu * [lindex $alphas end]}]
     spice ota_large [ota_large_deck]
     set vlin [meas::tanh_range [meas::read_table [file join $directory ota_large.dat]] $gm_full]
@@ -310,17 +328,7 @@ if {[catch {
         idd $idd]
     meas::write_text [file join $directory khn_model.lib] [model_card $parameters $alphas]
     spice model [model_deck]
-    set ota_figures [list \
-        alpha_half [lindex $alphas 128] \
-        gu_us [expr {$gu * 1e6}] \
-        tau_ns [expr {[dict get $small tau] * 1e9}] \
-        rout_mohm [expr {[dict get $small rout] / 1e6}]]
-} message]} {
-    puts stderr "model: [meas::one_line $message]"
-    exit 1
-}
 
-if {[catch {
     set transistor_poles [meas::code_poles $directory transistor $sampled_codes]
     set model_poles [meas::code_poles $directory model $sampled_codes]
     set error_pct [meas::model_error $transistor_poles $model_poles]
@@ -329,17 +337,14 @@ if {[catch {
         lappend rows [list $code $reference $value]
     }
     meas::write_table [file join $directory model_poles.dat] {code f0_transistor_hz f0_model_hz} $rows
-    set agreement [list \
+    set model_figures [list \
         fp_err_pct $error_pct \
-        f0_1mhz_mhz [expr {[lindex $model_poles [lsearch $sampled_codes 55]] / 1e6}]]
-} message options]} {
-    if {[lindex [dict get $options -errorcode] 0] ne "MEAS"} {
-        puts stderr "model: [meas::one_line $message]"
-        exit 1
-    }
-    puts stderr "model: no agreement figures: [meas::one_line $message]"
-    set agreement {}
+        f0_1mhz_mhz [expr {[lindex $model_poles [lsearch $sampled_codes 55]] / 1e6}] \
+        tau_ns [expr {[dict get $small tau] * 1e9}] \
+        rout_mohm [expr {[dict get $small rout] / 1e6}]]
+} message options] && [measurement_failed $message $options]} {
+    set model_figures {}
 }
 
-print_figures $agreement
+print_figures $model_figures
 print_figures $ota_figures

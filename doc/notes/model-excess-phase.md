@@ -65,3 +65,14 @@ bench failed that corner in `make records`. The range is now fitted where the od
 compressed by 10 %, as a tanh does at 0.584 times its range, which every corner reaches (211 mV at tt, 173 at
 ss_hot, 179 at ss_cold and 149 at ff_cold). The model's low-pass THD at 100 mVpp and 100 kHz moved from -56.9
 to -62.2 dBc at tt with it, against -70.8 dBc on the transistors.
+
+## The planted MSB fault
+
+The fault that swaps the gates of khn_cdn's MSB switch pair also moves Gm1 and Gm2, which sit at code 128, to
+code 0, so the filter no longer closes its loop. The model bench then stopped at the filter's pole, and later
+at ss_hot on the transconductance of code 128, which was not positive, and printed nothing, which the fault check takes as a
+crash and not a catch (clean-clone CI run of 3d8600e and the faults run before it). The bench now prints the
+division ratios of the DC code sweep as a stage of their own, and a failed measurement in the AC and filter
+stage withholds only that stage's figures. Under the fault the ratio at code 128 reads 9e-11, 2e-10, -3e-11
+and 0 at tt, ss_hot, ss_cold and ff_cold, which fails model_half_scale, and model_fp gives no figure (a
+scratch copy with the patch, `signoff sim signoff/khn_biquad.toml model` at the four corners).
