@@ -53,7 +53,7 @@ vsensen outn hold 0
 .control
 set wr_vecnames
 set wr_singlescale
-dc vdiff -0.8 0.8 0.02
+dc vdiff -0.4 0.4 0.02
 let iout = i(vsensep) - i(vsensen)
 wrdata ota_large.dat iout
 .endc

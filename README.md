@@ -18,11 +18,12 @@ linear in its code while the input pair keeps a fixed bias and its distortion do
 
 ## Results
 
-Figures from the clean-clone CI run of 65b937b (`.ci/run`, which runs `make check`), in which
-`signoff run signoff/khn_biquad.toml` ended SIGNOFF OPEN with every miss on the open list, and
-`signoff run signoff/khn_ota.toml` ended SIGNOFF PASS. khn_ota is simulated from its extracted layout
+Figures from the clean-clone CI run of cba279c (`.ci/run`, which runs `make check`), in which
+`signoff run signoff/khn_biquad.toml` ended SIGNOFF OPEN with every miss on the open list and both planted
+faults caught, and `signoff run signoff/khn_ota.toml` ended SIGNOFF PASS. Every transistor figure of that run
+equals the one of the CI run of 65b937b, which the datasheet cites. khn_ota is simulated from its extracted layout
 (capacitance only), and the bias, the detectors and the filter's passives from their schematics. The worst
-corner is over tt, ss_hot, ss_cold and ff_cold. The whole CI run took 27 minutes (1638 s) on 8 cores.
+corner is over tt, ss_hot, ss_cold and ff_cold. The whole CI run took 28 minutes (1664 s) on 8 cores.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -43,10 +44,18 @@ corner is over tt, ss_hot, ss_cold and ff_cold. The whole CI run took 27 minutes
 | f0 span over F | 110 kHz to 3 MHz | 24.2 kHz to 5.49 MHz | 36.3 kHz (ff_cold) and 3.83 MHz (ss_hot) | met |
 | backward f0 steps over F | 0 | 9 | 27 (ff_cold) | missed |
 | smallest DC step of one transconductor | 0.6 LSB | 0.72 LSB | 0.53 LSB (ff_cold) | missed |
-| model f0 against transistors, F = 6 to 255 | 5 % | 0.91 % | 3.37 % (ff_cold) | met (model bench, `make records` at dbf27e2) |
+| model f0 against transistors, F = 6 to 255 | 5 % | 0.91 % | 3.37 % (ff_cold) | met (model bench) |
 
 The rows missed here, the sweep bench's run time and the parts not built yet are on the open list,
 signoff/pending, with their best figures.
+
+The model bench takes 68, 70, 51 and 185 s of CPU at tt, ss_hot, ss_cold and ff_cold in single `signoff sim`
+runs, against 240 s. Most of it is khn_ota's DC sweep over the 256 codes.
+
+`signoff run --release` was run once on each configuration, in the clone of the CI run of cba279c.
+signoff/khn_ota.toml ended SIGNOFF PASS. signoff/khn_biquad.toml ended SIGNOFF FAIL, with 31 of 37 spec items
+passed and both faults caught, because a release admits no open row and none of the six missed rows is yet
+shown out of reach in the locked limits.
 
 The macro's pins, the design and the figures at every corner are in the datasheet, under doc/.
 
