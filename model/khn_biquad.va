@@ -31,7 +31,7 @@ module khn_biquad(inp, inn, hpp, hpn, bpp, bpn, lpp, lpn,
     parameter real rsum = 41e3 from (0:inf);      // floating summing resistor
     parameter real rlead = 6.3e3 from (0:inf);    // in series with each MIM
     parameter real cint = 3e-12 from (0:inf);     // integrating MIM per side
-    parameter real chp = 0.0 from [0:inf);        // wiring and resistor heads per side
+    parameter real chp = 0.0 from [0:inf);        // wiring and resistor parasitics per side
     parameter real cbp = 0.0 from [0:inf);
     parameter real clp = 0.0 from [0:inf);
 
