@@ -515,15 +515,6 @@ proc meas::bench_sweep {directory} {
         lappend poles $f0
     }
 
-    set steps_down 0
-    set previous {}
-    foreach f0 $poles {
-        if {$previous ne "" && $f0 <= $previous} {
-            incr steps_down
-        }
-        set previous $f0
-    }
-
     set rows {}
     foreach code $codes f0 $poles {
         lappend rows [list $code $f0]
@@ -533,7 +524,7 @@ proc meas::bench_sweep {directory} {
     return [list \
         fp_min_khz [expr {[tcl::mathfunc::min {*}$poles] / 1e3}] \
         fp_max_mhz [expr {[tcl::mathfunc::max {*}$poles] / 1e6}] \
-        steps_down $steps_down]
+        steps_down [backward_steps $poles]]
 }
 
 # Integral of density^2 between flow and fhigh, taking density^2 as a

@@ -16,24 +16,15 @@ set summary {}
 set missing [dict create]
 foreach corner $corners {
     set folder [file join $root build records code_map $corner]
-    if {[catch {word_sweep $folder $corner "KHN biquad model over the frequency word, $corner" \
-            f $codes q $q_code $sweep} result]} {
-        set reason [meas::one_line $result]
-        set figures [lrepeat [llength $codes] {}]
-        set reasons [lrepeat [llength $codes] $reason]
-    } else {
-        lassign $result figures reasons
-    }
+    lassign [sweep_figures $codes {
+        word_sweep $folder $corner "KHN biquad model over the frequency word, $corner" f $codes q $q_code $sweep
+    }] figures reasons
     set poles [pick $figures f0]
     set qs [pick $figures q]
     lappend names f0_khz_$corner q_$corner
     lappend columns [lmap value $poles {cell [expr {$value eq "" ? "" : $value / 1e3}] %.4g}] \
         [lmap value $qs {cell $value %.4f}]
-    foreach code $codes reason $reasons {
-        if {$reason ne ""} {
-            add_missing missing $reason "at $corner" $code
-        }
-    }
+    add_missing_codes missing $codes $reasons "at $corner"
 
     if {[catch {meas::value_range $poles} span]} {
         lappend summary "#   $corner: no figures"

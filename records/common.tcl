@@ -191,6 +191,26 @@ proc add_missing {name reason place item} {
     dict lappend missing [list $reason $place] $item
 }
 
+# Figures and reasons of word_sweep, run by script in the caller, or the
+# failure as the reason of every code
+proc sweep_figures {codes script} {
+    if {[catch {uplevel 1 $script} result]} {
+        set reason [meas::one_line $result]
+        return [list [lrepeat [llength $codes] {}] [lrepeat [llength $codes] $reason]]
+    }
+    return $result
+}
+
+# Every code without a figure, under its reason and the place
+proc add_missing_codes {name codes reasons place} {
+    upvar 1 $name missing
+    foreach code $codes reason $reasons {
+        if {$reason ne ""} {
+            add_missing missing $reason $place $code
+        }
+    }
+}
+
 proc missing_lines {missing word} {
     if {![dict size $missing]} {
         return [list "# Every code and case gave a figure."]

@@ -19,26 +19,16 @@ set missing [dict create]
 foreach f_code $f_codes {
     foreach corner $corners {
         set folder [file join $root build records q_word $corner f$f_code]
-        if {[catch {
+        lassign [sweep_figures $codes {
             set pole [bench_pole $corner $f_code]
             set sweep [format "dec %d %.6g %.6g" $points_per_decade [expr {$pole / 4}] [expr {$pole * 4}]]
             word_sweep $folder $corner "KHN biquad model over the Q word at F = $f_code, $corner" \
                 q $codes f $f_code $sweep
-        } result]} {
-            set reason [meas::one_line $result]
-            set figures [lrepeat [llength $codes] {}]
-            set reasons [lrepeat [llength $codes] $reason]
-        } else {
-            lassign $result figures reasons
-        }
+        }] figures reasons
         set qs [pick $figures q]
         lappend names q_f${f_code}_$corner
         lappend columns [lmap value $qs {cell $value %.4f}]
-        foreach code $codes reason $reasons {
-            if {$reason ne ""} {
-                add_missing missing $reason "at F = $f_code, $corner" $code
-            }
-        }
+        add_missing_codes missing $codes $reasons "at F = $f_code, $corner"
 
         if {[catch {meas::value_range $qs} span]} {
             lappend summary "#   F = $f_code, $corner: no figures"
