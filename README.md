@@ -18,12 +18,12 @@ linear in its code while the input pair keeps a fixed bias and its distortion do
 
 ## Results
 
-Figures from the clean-clone CI run of aabe53b (`.ci/run`, which runs `make check`), in which
+Figures from the clean-clone CI run of 5e0312d (`.ci/run`, which runs `make check`), in which
 `signoff run signoff/khn_biquad.toml` ended SIGNOFF OPEN with every miss on the open list and both planted
 faults caught, and `signoff run signoff/khn_ota.toml` ended SIGNOFF PASS. Every transistor figure of that run
 equals the one of the CI run of 65b937b, which the datasheet cites. khn_ota is simulated from its extracted layout
 (capacitance only), and the bias, the detectors and the filter's passives from their schematics. The worst
-corner is over tt, ss_hot, ss_cold and ff_cold. The whole CI run took 24 minutes (1442 s) on 8 cores.
+corner is over tt, ss_hot, ss_cold and ff_cold. The whole CI run took 24 minutes (1437 s) on 8 cores.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|

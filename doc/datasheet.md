@@ -19,9 +19,9 @@ Every figure names the run that made it and says where it comes from:
   corner (section Model)
 
 Most transistor figures come from the clean-clone CI run of 65b937b. The circuits have not changed since that
-run, and the clean-clone CI runs of cba279c and aabe53b gave the same figures, model_fp included. The corners
-are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C, resistors and MIMs high), ss_cold (1.62 V, -40 C, high) and
-ff_cold (1.98 V, -40 C, low).
+run, and the clean-clone CI runs of cba279c, aabe53b and 5e0312d gave the same figures, model_fp included. The
+corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C, resistors and MIMs high), ss_cold (1.62 V, -40 C, high)
+and ff_cold (1.98 V, -40 C, low).
 
 ## Pins
 
