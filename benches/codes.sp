@@ -30,7 +30,7 @@ vb0 b0 0 0
 
 * TRANSCONDUCTOR
 * Both outputs are held at VCM, so the CMFB loop is open and the sources take the current.
-xota inp inn outp outn outp outn bo bo dbo dbo vcm ib1 vcp pd b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 khn_ota
+xota inp inn outp outn outp outn bo bo dbo dbo vcm ib1 vcp pd ib1 vdd b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 khn_ota
 ehold hold 0 vcm 0 1
 vsensep outp hold 0
 vsensen outn hold 0

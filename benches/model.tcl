@@ -47,7 +47,7 @@ einp inps vcm dn 0 0.5
 einn inns vcm dn 0 -0.5
 rinp inps inp 1k
 rinn inns inn 1k
-xota inp inn outp outn hold hold bo bo dbo dbo vcm ib1 vcp pd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 khn_ota
+xota inp inn outp outn hold hold bo bo dbo dbo vcm ib1 vcp pd ib1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 khn_ota
 vsensep outp hold 0
 vsensen outn hold 0
 .control
@@ -77,7 +77,7 @@ vinp inp vcm dc 0 ac 0.5
 vinn inn vcm dc 0 ac 0.5 180
 voutp outp hold dc 0 ac 0
 voutn outn hold dc 0 ac 0
-xota inp inn outp outn hold hold bo bo dbo dbo vcm ib1 vcp pd b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 khn_ota
+xota inp inn outp outn hold hold bo bo dbo dbo vcm ib1 vcp pd ib1 vdd b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 khn_ota
 .control
 set wr_vecnames
 set wr_singlescale

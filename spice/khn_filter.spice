@@ -6,15 +6,15 @@ xbias iref pd ib1 ib2 ib3 ib4 ib5 vcp vcm bcm lcm vcmd vdd vss khn_bias
 
 * TRANSCONDUCTORS
 * Gm1 input to HP, code 128
-xgm1 inp inn hpp hpn hsen hsen bohp bghp dohp dghp vcm ib1 vcp pd vdd vss vss vss vss vss vss vss vdd vss khn_ota
+xgm1 inp inn hpp hpn hsen hsen bohp bghp dohp dghp vcm ib1 vcp pd ib1 vdd vdd vss vss vss vss vss vss vss vdd vss khn_ota
 * Gm2 LP feedback to HP, code 128, inputs crossed for negative feedback
-xgm2 lpn lpp hpp hpn hsen hsen bo2 bo2 do2 do2 vcm ib2 vcp pd vdd vss vss vss vss vss vss vss vdd vss khn_ota
+xgm2 lpn lpp hpp hpn hsen hsen bo2 bo2 do2 do2 vcm ib2 vcp pd ib2 vdd vdd vss vss vss vss vss vss vss vdd vss khn_ota
 * Gm3 BP damping to HP, Q word, inputs crossed
-xgm3 bpn bpp hpp hpn hsen hsen bo3 bo3 do3 do3 vcm ib3 vcp pd q7 q6 q5 q4 q3 q2 q1 q0 vdd vss khn_ota
+xgm3 bpn bpp hpp hpn hsen hsen bo3 bo3 do3 do3 vcm ib3 vcp pd ib3 vdd q7 q6 q5 q4 q3 q2 q1 q0 vdd vss khn_ota
 * Gm4 HP to BP integrator, F word
-xgm4 hpp hpn bpp bpn bsen bsen bobp bgbp dobp dgbp vcmd ib4 vcp pd f7 f6 f5 f4 f3 f2 f1 f0 vdd vss khn_ota
+xgm4 hpp hpn bpp bpn bsen bsen bobp bgbp dobp dgbp vcmd ib4 vcp pd vdd ib4 f7 f6 f5 f4 f3 f2 f1 f0 vdd vss khn_ota
 * Gm5 BP to LP integrator, F word
-xgm5 bpp bpn lpp lpn lsen lsen bolp bglp dolp dglp vcmd ib5 vcp pd f7 f6 f5 f4 f3 f2 f1 f0 vdd vss khn_ota
+xgm5 bpp bpn lpp lpn lsen lsen bolp bglp dolp dglp vcmd ib5 vcp pd vdd ib5 f7 f6 f5 f4 f3 f2 f1 f0 vdd vss khn_ota
 
 * SUMMING RESISTOR
 * R = 2/G2 at code 128, so G2*R/2 = 1; same poly width as the degeneration resistors so the two track.

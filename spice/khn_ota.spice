@@ -1,4 +1,4 @@
-.subckt khn_ota inp inn outp outn senp senn bo bg dbo dbg vcm ib vcp pd b7 b6 b5 b4 b3 b2 b1 b0 vdd vss
+.subckt khn_ota inp inn outp outn senp senn bo bg dbo dbg vcm ib vcp pd cmfast cmslow b7 b6 b5 b4 b3 b2 b1 b0 vdd vss
 
 * PMOS BIAS
 * The ib pin is the reference diode. One PMOS unit is pfet_01v8_lvt W=40 L=2.5 over
@@ -52,20 +52,57 @@ xrf2 sf2 vss vss sky130_fd_pr__res_high_po w=1.38 l=7.6
 xcdna f1 busn dumpa b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vdd vss khn_cdn
 xcdnb f2 busp dumpb b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vdd vss khn_cdn
 
-* KEEP-ALIVE SINKS
-* Five eighths of a unit each. Every bus sinks 6.25 uA, of which the CMFB supplies
-* 1.25 uA, so all four cascodes run at 5 uA and both buses of a divider match.
-* W is set by simulation rather than by the ratio, because the resistor heads make
-* w=0.43 fall short. It centres the output common mode over the corners, within
-* 1 mV at tt, 16 mV high at ss_hot and 12 mV low at ss_cold.
-xkp busp nb skp vss sky130_fd_pr__nfet_01v8_lvt w=19.3 l=4 ad=5.597 as=5.597 pd=39.18 ps=39.18
-xrkp skp vss vss sky130_fd_pr__res_high_po w=0.43 l=7.6
-xkn busn nb skn vss sky130_fd_pr__nfet_01v8_lvt w=19.3 l=4 ad=5.597 as=5.597 pd=39.18 ps=39.18
-xrkn skn vss vss sky130_fd_pr__res_high_po w=0.43 l=7.6
-xkda dumpa nb skda vss sky130_fd_pr__nfet_01v8_lvt w=19.3 l=4 ad=5.597 as=5.597 pd=39.18 ps=39.18
-xrkda skda vss vss sky130_fd_pr__res_high_po w=0.43 l=7.6
-xkdb dumpb nb skdb vss sky130_fd_pr__nfet_01v8_lvt w=19.3 l=4 ad=5.597 as=5.597 pd=39.18 ps=39.18
-xrkdb skdb vss vss sky130_fd_pr__res_high_po w=0.43 l=7.6
+* BUS SINKS
+* Each bus carries its share of the signal. The upper four bits steer 15 units of
+* I_b/16 (1.25 uA) between the output and dump buses of a side, and one more unit
+* and a 1.25 uA floor sit on every bus, so the output bus sinks floor(N/16)+1 units
+* and the dump bus 16-floor(N/16), on top of the floor. The sum does not change with
+* the code. The fixed sinks carry the output bus alone at the low codes, where their
+* mismatch is not divided, so they are larger than the switched units need.
+xsfp busp nb ssfp vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=16.58 ps=16.58 ; floor and one unit, 2.5 uA
+xrsfp ssfp vss vss sky130_fd_pr__res_high_po w=0.69 l=30.4
+xsfn busn nb ssfn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=16.58 ps=16.58
+xrsfn ssfn vss vss sky130_fd_pr__res_high_po w=0.69 l=30.4
+xsfda dumpa nb ssfda vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=16.58 ps=16.58
+xrsfda ssfda vss vss sky130_fd_pr__res_high_po w=0.69 l=30.4
+xsfdb dumpb nb ssfdb vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=16.58 ps=16.58
+xrsfdb ssfdb vss vss sky130_fd_pr__res_high_po w=0.69 l=30.4
+
+* side a, output bus busn
+xssa7 ssa7 nb rsa7 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 8 units
+xrssa7 rsa7 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.6
+xsoa7 busn b7 ssa7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsda7 dumpa bn7 ssa7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xssa6 ssa6 nb rsa6 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xrssa6 rsa6 vss vss sky130_fd_pr__res_high_po w=0.69 l=15.2
+xsoa6 busn b6 ssa6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsda6 dumpa bn6 ssa6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssa5 ssa5 nb rsa5 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xrssa5 rsa5 vss vss sky130_fd_pr__res_high_po w=0.69 l=30.4
+xsoa5 busn b5 ssa5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsda5 dumpa bn5 ssa5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssa4 ssa4 nb rsa4 vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=4 ad=1.087 as=1.087 pd=8.08 ps=8.08
+xrssa4 rsa4 vss vss sky130_fd_pr__res_high_po w=0.69 l=60.8
+xsoa4 busn b4 ssa4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsda4 dumpa bn4 ssa4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* side b, output bus busp
+xssb7 ssb7 nb rsb7 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 8 units
+xrssb7 rsb7 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.6
+xsob7 busp b7 ssb7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdb7 dumpb bn7 ssb7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xssb6 ssb6 nb rsb6 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xrssb6 rsb6 vss vss sky130_fd_pr__res_high_po w=0.69 l=15.2
+xsob6 busp b6 ssb6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdb6 dumpb bn6 ssb6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssb5 ssb5 nb rsb5 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xrssb5 rsb5 vss vss sky130_fd_pr__res_high_po w=0.69 l=30.4
+xsob5 busp b5 ssb5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdb5 dumpb bn5 ssb5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssb4 ssb4 nb rsb4 vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=4 ad=1.087 as=1.087 pd=8.08 ps=8.08
+xrssb4 rsb4 vss vss sky130_fd_pr__res_high_po w=0.69 l=60.8
+xsob4 busp b4 ssb4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdb4 dumpb bn4 ssb4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REGULATED CASCODES
 * One booster each, at 3 uA. Its Vgs sets the bus voltage, and so the drain voltage of
@@ -144,13 +181,39 @@ xpmdb pmdb pmdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd
 xpudb dbo pmdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 times the PMOS diode, small drain on the booster output
 
 * PMOS LOADS
-* Half a unit each, 5 uA at tt.
-xrlp vdd lp vss sky130_fd_pr__res_high_po w=0.69 l=55.2
-xlp cp ib lp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* One fixed unit of 1.25 uA on each output and the same four groups as the sinks,
+* switched in series by the upper bits, so the load follows the output bus's share.
+* The floor comes from the CMFB.
+xrlfp vdd lfp vss sky130_fd_pr__res_high_po w=0.69 l=217.6
+xlfp cp ib lfp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1.25 uA
+xrlfn vdd lfn vss sky130_fd_pr__res_high_po w=0.69 l=217.6
+xlfn cn ib lfn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrlp7 vdd rlp7 vss sky130_fd_pr__res_high_po w=0.69 l=27.2
+xlp7 dlp7 ib rlp7 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xlsp7 cp bn7 dlp7 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrlp6 vdd rlp6 vss sky130_fd_pr__res_high_po w=0.69 l=54.4
+xlp6 dlp6 ib rlp6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xlsp6 cp bn6 dlp6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrlp5 vdd rlp5 vss sky130_fd_pr__res_high_po w=0.35 l=55.2
+xlp5 dlp5 ib rlp5 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlsp5 cp bn5 dlp5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrlp4 vdd rlp4 vss sky130_fd_pr__res_high_po w=0.35 l=110.4
+xlp4 dlp4 ib rlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlsp4 cp bn4 dlp4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrln7 vdd rln7 vss sky130_fd_pr__res_high_po w=0.69 l=27.2
+xln7 dln7 ib rln7 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xlsn7 cn bn7 dln7 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrln6 vdd rln6 vss sky130_fd_pr__res_high_po w=0.69 l=54.4
+xln6 dln6 ib rln6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xlsn6 cn bn6 dln6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrln5 vdd rln5 vss sky130_fd_pr__res_high_po w=0.35 l=55.2
+xln5 dln5 ib rln5 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlsn5 cn bn5 dln5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrln4 vdd rln4 vss sky130_fd_pr__res_high_po w=0.35 l=110.4
+xln4 dln4 ib rln4 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlsn4 cn bn4 dln4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclp outp vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; low Vsg leaves the load 0.19 V at ss_cold
-xrln vdd ln vss sky130_fd_pr__res_high_po w=0.69 l=55.2
-xln cn ib ln vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xcln outn vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; low Vsg leaves the load 0.19 V at ss_cold
+xcln outn vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * CMFB
 * Each sense device is split in two halves, one into each output bus, so the pairs
@@ -162,18 +225,41 @@ xcln outn vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=8
 * into the buses and leaves G_cm near 8 uS. With 1.25 uA tails the output common
 * mode moved 30 to 40 mV at ss_hot.
 xrta vdd ta vss sky130_fd_pr__res_high_po w=0.69 l=110.4
-xta sa ib ta vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.5 uA
+xta sa cmfast ta vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.5 uA
 xsap busp senp sa vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 0.63 uA each unit
 xsan busn senp sa vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsar1 dumpa vcm sa vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsar2 dumpb vcm sa vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 xrtb vdd tb vss sky130_fd_pr__res_high_po w=0.69 l=110.4
-xtb sb ib tb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.5 uA
+xtb sb cmfast tb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.5 uA
 xsbp busp senn sb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsbn busn senn sb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsbr1 dumpa vcm sb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsbr2 dumpb vcm sb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* ONE-NODE CMFB
+* The integrators correct through one node that sets a 1.25 uA share on both loads,
+* so the sense pair's mismatch moves the common mode only. The high-pass copies keep
+* the bus-steering path above, which their fast loop needs. Each copy ties the gate
+* of the path it does not use to VDD. The sense side is mirrored up twice, which
+* gives about 17 uS on each output from a 1.25 uA tail, enough to absorb the
+* tracking error of the switched loads.
+xrts vdd ts vss sky130_fd_pr__res_high_po w=0.35 l=110.4
+xts sc cmslow ts vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1.25 uA
+xscp cmd senp sc vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xscn cmd senn sc vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xscr1 cmr vcm sc vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xscr2 cmr vcm sc vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcmd cmd cmd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmr cmr cmr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds the reference drains as the sense drains
+xcmm cmp cmd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice the sense side
+xrcmp vdd rcmp vss sky130_fd_pr__res_high_po w=0.69 l=217.6
+xcmpd cmp cmp rcmp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrcsp vdd rcsp vss sky130_fd_pr__res_high_po w=0.69 l=217.6
+xcsp cp cmp rcsp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1.25 uA into each load
+xrcsn vdd rcsn vss sky130_fd_pr__res_high_po w=0.69 l=217.6
+xcsn cn cmp rcsn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * BIT INVERTERS
 xi7p bn7 b7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L=0.5 for low leakage in power-down
