@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 all: build/layout/khn_ota.gds build/layout/khn_ota.spice build/model/khn_biquad.osdi
 
 # LAYOUT
-build/layout/khn_ota.gds: layout/khn_ota.tcl
+build/layout/khn_ota.gds: layout/khn_ota.tcl spice/khn_ota.spice spice/khn_cdn.spice
 	@mkdir -p build/layout
 	$(MAGIC) layout/khn_ota.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	@grep '^khn_ota:' build/layout/magic.log

@@ -4,132 +4,104 @@ set out build/layout
 file delete -force $out/cells
 file mkdir $out/cells
 
-# DEVICE SIZES
-# One line a device: name, model, W and L in um, fingers (segments of a bent
-# resistor), then its nets. MOS: d g s b. Resistor: a b body. MIM: top bottom.
-set devices {
-    xrpd   rhp   0.69  27.2   2 {vdd pr vss}
-    xpd    plvt  40    2.5    4 {ib ib pr vdd}
-    xrnf   rhp   0.69  27.2   2 {vdd nfr vss}
-    xnf    plvt  40    2.5    4 {nb ib nfr vdd}
-    xnd    nlvt  30    4      3 {nb nb nr vss}
-    xrnd   rhp   0.69  7.6    1 {nr vss vss}
-    xnbf   nlvt  3     4      1 {pbb nb nbr vss}
-    xrnbf  rhp   0.35  38.5   4 {nbr vss vss}
-    xpbd   plvt  2     5      1 {pbb pbb vdd vdd}
+# DEVICES
+# W, L and nets are read from the schematic, so a size change needs no edit
+# here. The layout adds fingers (segments of a bent resistor) where the rule in
+# fingers_of does not suit, and splits a device into equal parts for a common
+# centroid. Table entries: name, model, W and L in um, fingers, nets in the
+# schematic's order (MOS d g s b, resistor a b body, MIM top bottom).
+set schematic spice/khn_ota.spice
+set divider_schematic spice/khn_cdn.spice
 
-    xrt1   rhp   1.38  27.2   2 {vdd dt1 vss}
-    xt1a   plvt  40    2.5    4 {s1 ib dt1 vdd}
-    xt1b   plvt  40    2.5    4 {s1 ib dt1 vdd}
-    xrt2   rhp   1.38  27.2   2 {vdd dt2 vss}
-    xt2a   plvt  40    2.5    4 {s2 ib dt2 vdd}
-    xt2b   plvt  40    2.5    4 {s2 ib dt2 vdd}
+array set fingers {
+    xm1a 16  xm1b 16  xm2a 16  xm2b 16
+    xta 2  xtb 2
+    xcp 2  xcn 2  xcda 2  xcdb 2
+    xclp 8  xcln 8  xcmm 2
+    xlbp 2  xlbn 2  xlbda 2  xlbdb 2
+}
+set parts {xm1 {xm1a xm1b} xm2 {xm2a xm2b}}
 
-    xm1a   plvt  80    0.5   16 {f1 inp s1 s1}
-    xm1b   plvt  80    0.5   16 {f1 inp s1 s1}
-    xm2a   plvt  80    0.5   16 {f2 inn s2 s2}
-    xm2b   plvt  80    0.5   16 {f2 inn s2 s2}
-    xrs    rhp   1.41  43.7   4 {s1 s2 vss}
-
-    xf1a   nlvt  30    4      3 {f1 nb sf1 vss}
-    xf1b   nlvt  30    4      3 {f1 nb sf1 vss}
-    xrf1   rhp   1.38  7.6    1 {sf1 vss vss}
-    xf2a   nlvt  30    4      3 {f2 nb sf2 vss}
-    xf2b   nlvt  30    4      3 {f2 nb sf2 vss}
-    xrf2   rhp   1.38  7.6    1 {sf2 vss vss}
-
-    xkp    nlvt  19.3  4      2 {busp nb skp vss}
-    xrkp   rhp   0.43  7.6    1 {skp vss vss}
-    xkn    nlvt  19.3  4      2 {busn nb skn vss}
-    xrkn   rhp   0.43  7.6    1 {skn vss vss}
-    xkda   nlvt  19.3  4      2 {dumpa nb skda vss}
-    xrkda  rhp   0.43  7.6    1 {skda vss vss}
-    xkdb   nlvt  19.3  4      2 {dumpb nb skdb vss}
-    xrkdb  rhp   0.43  7.6    1 {skdb vss vss}
-
-    xcp    n     10    0.5    2 {outp bg busp vss}
-    xbp    nlvt  30    0.5   3  {bo busp vss vss}
-    xlbp   plvt  6     5      2 {bo pbb vdd vdd}
-    xcbp   mim   12    12     1 {mbo vss}
-    xrzp   rhp   0.35  196    14 {bo mbo vss}
-    xcn    n     10    0.5    2 {outn gn busn vss}
-    xbn    nlvt  30    0.5   3  {gn busn vss vss}
-    xlbn   plvt  6     5      2 {gn pbb vdd vdd}
-    xcbn   mim   12    12     1 {mgn vss}
-    xrzn   rhp   0.35  196    14 {gn mgn vss}
-    xcda   n     10    0.5    2 {vdd gda dumpa vss}
-    xbda   nlvt  30    0.5   3  {gda dumpa vss vss}
-    xlbda  plvt  6     5      2 {gda pbb vdd vdd}
-    xcbda  mim   12    12     1 {gda vss}
-    xcdb   n     10    0.5    2 {vdd dbg dumpb vss}
-    xbdb   nlvt  30    0.5   3  {dbo dumpb vss vss}
-    xlbdb  plvt  6     5      2 {dbo pbb vdd vdd}
-    xcbdb  mim   12    12     1 {dbo vss}
-
-    xlsp   plvt  2     5      1 {dsp pbb vdd vdd}
-    xtsp   n     0.42  2      1 {dsp bo vss vss}
-    xdsp   n     0.42  0.5    1 {dsp dsp vss vss}
-    xshp   n     6.72  0.5    1 {busp dsp vss vss}
-    xmp    n     0.84  0.5    1 {pmp dsp vss vss}
-    xpmp   p     0.5   0.5    1 {pmp pmp vdd vdd}
-    xpup   p     4     0.5    1 {bo pmp vdd vdd}
-    xlsn   plvt  2     5      1 {dsn pbb vdd vdd}
-    xtsn   n     0.42  2      1 {dsn gn vss vss}
-    xdsn   n     0.42  0.5    1 {dsn dsn vss vss}
-    xshn   n     6.72  0.5    1 {busn dsn vss vss}
-    xmn    n     0.84  0.5    1 {pmn dsn vss vss}
-    xpmn   p     0.5   0.5    1 {pmn pmn vdd vdd}
-    xpun   p     4     0.5    1 {gn pmn vdd vdd}
-    xlsda  plvt  2     5      1 {dsda pbb vdd vdd}
-    xtsda  n     0.42  2      1 {dsda gda vss vss}
-    xdsda  n     0.42  0.5    1 {dsda dsda vss vss}
-    xshda  n     6.72  0.5    1 {dumpa dsda vss vss}
-    xmda   n     0.84  0.5    1 {pmda dsda vss vss}
-    xpmda  p     0.5   0.5    1 {pmda pmda vdd vdd}
-    xpuda  p     4     0.5    1 {gda pmda vdd vdd}
-    xlsdb  plvt  2     5      1 {dsdb pbb vdd vdd}
-    xtsdb  n     0.42  2      1 {dsdb dbo vss vss}
-    xdsdb  n     0.42  0.5    1 {dsdb dsdb vss vss}
-    xshdb  n     6.72  0.5    1 {dumpb dsdb vss vss}
-    xmdb   n     0.84  0.5    1 {pmdb dsdb vss vss}
-    xpmdb  p     0.5   0.5    1 {pmdb pmdb vdd vdd}
-    xpudb  p     4     0.5    1 {dbo pmdb vdd vdd}
-
-    xrlp   rhp   0.69  55.2   4 {vdd lp vss}
-    xlp    plvt  20    2.5    2 {cp ib lp vdd}
-    xclp   plvt  40    0.5    8 {outp vcp cp vdd}
-    xrln   rhp   0.69  55.2   4 {vdd ln vss}
-    xln    plvt  20    2.5    2 {cn ib ln vdd}
-    xcln   plvt  40    0.5    8 {outn vcp cn vdd}
-
-    xrta   rhp   0.69  110.4  8 {vdd ta vss}
-    xta    plvt  10    2.5    2 {sa ib ta vdd}
-    xsap   plvt  1.5   0.35   1 {busp senp sa vdd}
-    xsan   plvt  1.5   0.35   1 {busn senp sa vdd}
-    xsar1  plvt  1.5   0.35   1 {dumpa vcm sa vdd}
-    xsar2  plvt  1.5   0.35   1 {dumpb vcm sa vdd}
-    xrtb   rhp   0.69  110.4  8 {vdd tb vss}
-    xtb    plvt  10    2.5    2 {sb ib tb vdd}
-    xsbp   plvt  1.5   0.35   1 {busp senn sb vdd}
-    xsbn   plvt  1.5   0.35   1 {busn senn sb vdd}
-    xsbr1  plvt  1.5   0.35   1 {dumpa vcm sb vdd}
-    xsbr2  plvt  1.5   0.35   1 {dumpb vcm sb vdd}
-
-    xipp   p     1     0.5    1 {pdn pd vdd vdd}
-    xipn   n     0.5   0.5    1 {pdn pd vss vss}
-    xqib   p     1     0.5    1 {ib pdn vdd vdd}
-    xqpbb  p     1     0.5    1 {pbb pdn vdd vdd}
-    xqnb   n     1     0.5    1 {nb pd vss vss}
-    xqbo   n     0.5   0.5    1 {bo pd vss vss}
-    xqgn   n     0.5   0.5    1 {gn pd vss vss}
-    xqgda  n     0.5   0.5    1 {gda pd vss vss}
-    xqgdb  n     0.5   0.5    1 {dbo pd vss vss}
+array set model_of {
+    sky130_fd_pr__nfet_01v8     n
+    sky130_fd_pr__nfet_01v8_lvt nlvt
+    sky130_fd_pr__pfet_01v8     p
+    sky130_fd_pr__pfet_01v8_lvt plvt
+    sky130_fd_pr__res_high_po   rhp
+    sky130_fd_pr__cap_mim_m3_1  mim
 }
 
-# bit inverters
-foreach bit {7 6 5 4 3 2 1 0} {
-    lappend devices xi${bit}p p 1   0.5 1 [list bn$bit b$bit vdd vdd]
-    lappend devices xi${bit}n n 0.5 0.5 1 [list bn$bit b$bit vss vss]
+# One finger per 10 um of W. A resistor over 14 um is bent into an even number
+# of segments of at most 14 um, so both heads sit at the bottom and the cell
+# stays within a resistor row.
+proc fingers_of {name model w l} {
+    global fingers
+    if {[info exists fingers($name)]} {return $fingers($name)}
+    if {$model eq "mim"} {return 1}
+    if {$model eq "rhp"} {
+        if {$l <= 14} {return 1}
+        return [expr {2 * int(ceil($l / 28.0 - 1e-6))}]
+    }
+    return [expr {max(1, int(ceil($w / 10.0 - 1e-6)))}]
+}
+
+# the ports and instance lines of one subcircuit, continuations joined and comments cut
+proc read_subckt {path cell} {
+    set fp [open $path]
+    set text [regsub -all {\n\+} [read $fp] " "]
+    close $fp
+    set inside 0
+    set ports {}
+    set instances {}
+    foreach line [split $text \n] {
+        set line [lindex [split $line ";"] 0]
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set ports [lrange $words 2 end]
+        } elseif {$inside && [lindex $words 0] eq ".ends"} {
+            break
+        } elseif {$inside && [string match x* [lindex $words 0]]} {
+            lappend instances $words
+        }
+    }
+    if {!$inside} {error "no subcircuit $cell in $path"}
+    return [list $ports $instances]
+}
+
+lassign [read_subckt $schematic khn_ota] ports instances
+set divider_ports [lindex [read_subckt $divider_schematic khn_cdn] 0]
+set devices {}
+set dividers {}
+foreach words $instances {
+    set name [lindex $words 0]
+    set index [lsearch -regexp $words {^(sky130_fd_pr__|khn_cdn$)}]
+    if {$index < 0} {error "unknown device in $schematic: $words"}
+    set nets [lrange $words 1 [expr {$index - 1}]]
+    set cell [lindex $words $index]
+    if {$cell eq "khn_cdn"} {
+        set map {}
+        foreach port $divider_ports net $nets {dict set map $port $net}
+        lappend dividers $name $map
+        continue
+    }
+    if {![info exists model_of($cell)]} {error "no generator for $cell ($name)"}
+    set model $model_of($cell)
+    set params {}
+    foreach pair [lrange $words [expr {$index + 1}] end] {
+        lassign [split $pair =] key value
+        dict set params $key $value
+    }
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set names [list $name]
+    if {[dict exists $parts $name]} {
+        set names [dict get $parts $name]
+        set w [expr {double($w) / [llength $names]}]
+    }
+    foreach part $names {
+        lappend devices $part $model $w $l [fingers_of $part $model $w $l] $nets
+    }
 }
 
 # DIVIDER UNIT
@@ -147,10 +119,9 @@ set ladder {
     l0 {n0 vdd m0}  o0 {m0 b0 out}  d0 {m0 bn0 dump}
     lt {n0 vdd mt}  dt {mt vdd dump}
 }
-set dividers {xcdna {in f1 out busn dump dumpa} xcdnb {in f2 out busp dump dumpb}}
 
-# PORTS
-set ports {inp inn outp outn senp senn bo bg dbo dbg vcm ib vcp pd b7 b6 b5 b4 b3 b2 b1 b0 vdd vss}
+# PROBES
+# inner nets labelled for the benches, besides the ports of the schematic
 set probes {dt1 dt2 busp busn dumpa dumpb f1 f2}
 
 # PLACEMENT
@@ -161,15 +132,17 @@ set probes {dt1 dt2 busp busn dumpa dumpb f1 f2}
 # on the fold nodes raises the filter's Q.
 set rows {
     {xbn xrzn xcbn xcbda xbda xbdb xcbdb xcbp xrzp xbp}
-    {xshn xmn xdsn xtsn xqgn xqgda xcn xcda xtsda xdsda xmda xshda xipn xqnb xshdb xmdb xdsdb xtsdb xcdb xcp xqgdb xqbo xtsp xdsp xmp xshp}
-    {xi7n xi6n xi5n xi4n xi3n xi2n xi1n xi0n}
+    {xshn xmn xdsn xtsn xqgn xqgda xcn xcda xtsda xdsda xmda xshda xi7n xi6n xi5n xi4n xipn xqnb xi3n xi2n xi1n xi0n xshdb xmdb xdsdb xtsdb xcdb xcp xqgdb xqbo xtsp xdsp xmp xshp}
+    {xssa4 xsoa4 xsda4 xssa5 xsoa5 xsda5 xssa6 xsoa6 xsda6 xsoa7 xsda7 xsfda xsfn xsfp xsfdb xsdb7 xsob7 xsdb6 xsob6 xssb6 xsdb5 xsob5 xssb5 xsdb4 xsob4 xssb4}
     LADDER
-    {xkn xkda xf1a xf1b xnd xnbf xf2b xf2a xkdb xkp}
-    {xrta xrln xrt1 xrf1 xrkn xrkda xrnbf xrpd xrs xrnf xrnd xrkdb xrkp xrf2 xrt2 xrlp xrtb}
-    {xm1a xm2a xm2b xm1b}
-    {xta xln xt1a xt1b xpd xnf xt2b xt2a xlp xtb}
+    {xssa7 xf1a xf1b xnd xnbf xf2b xf2a xssb7}
+    {xrts xrta xrssa4 xrssa5 xrssa6 xrssa7 xrt1 xrf1 xrsfn xrsfda xrnbf xrpd xrs xrnf xrnd xrsfdb xrsfp xrf2 xrt2 xrssb7 xrssb6 xrssb5 xrssb4 xrtb}
+    {xts xscp xscr1 xscr2 xscn xm1a xm2a xm2b xm1b xcmd xcmr xcmm}
+    {xta xln7 xt1a xt1b xpd xnf xt2b xt2a xlp7 xtb}
+    {xln6 xlsn6 xlsn7 xln5 xlsn5 xln4 xlsn4 xlfn xcsn xcmpd xcsp xlfp xlsp4 xlp4 xlsp5 xlp5 xlsp7 xlsp6 xlp6}
     {xsap xsan xsar1 xsar2 xlbn xlbda xcln xpbd xclp xlbdb xlbp xsbr2 xsbr1 xsbn xsbp}
     {xlsn xpun xpmn xlsda xpuda xpmda xi7p xi6p xi5p xi4p xi3p xi2p xi1p xi0p xipp xqib xqpbb xpmdb xpudb xlsdb xpmp xpup xlsp}
+    {xrln4 xrln5 xrln6 xrln7 xrlfn xrcsn xrcmp xrcsp xrlfp xrlp7 xrlp6 xrlp5 xrlp4}
 }
 
 # Units are listed left to right. The chain runs from the ladder inputs at the
@@ -215,13 +188,11 @@ foreach {instance map} $dividers {
         foreach net $nets {
             if {[dict exists $map $net]} {
                 lappend global [dict get $map $net]
-            } elseif {[regexp {^(vdd|vss|b[0-7]|bn[0-7])$} $net]} {
-                lappend global $net
             } else {
                 lappend global ${instance}_$net
             }
         }
-        lappend global vss
+        lappend global [dict get $map vss]
         lappend devices ${instance}_x$unit {*}$ladder_unit $global
     }
 }
@@ -348,8 +319,8 @@ proc make_cell {name model w l nf nets} {
         set params [list w $w l $l]
         set gen $generator($model)
     } else {
-        set params [list w [expr {$w / $nf}] l $l nf $nf topc 1 botc 0 guard 1]
-        if {$w / $nf >= 3} {
+        set params [list w [expr {double($w) / $nf}] l $l nf $nf topc 1 botc 0 guard 1]
+        if {double($w) / $nf >= 3} {
             # Metal covers only the top of a wide finger's contacts, where the
             # wiring leaves, so drain and source columns couple less. The local
             # interconnect below carries the current.
