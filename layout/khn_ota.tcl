@@ -17,7 +17,9 @@ array set fingers {
     xm1a 16  xm1b 16  xm2a 16  xm2b 16
     xta 2  xtb 2
     xcp 2  xcn 2  xcda 2  xcdb 2
-    xclp 8  xcln 8  xcmm 2
+    xclp 8  xcln 8  xlsp7 2  xlsn7 2
+    xlp6 4  xln6 4  xlp5 2  xln5 2  xcmm 2
+    xshp 2  xshn 2  xshda 2  xshdb 2
     xlbp 2  xlbn 2  xlbda 2  xlbdb 2
 }
 set parts {xm1 {xm1a xm1b} xm2 {xm2a xm2b}}
@@ -131,18 +133,18 @@ set probes {dt1 dt2 busp busn dumpa dumpb f1 f2}
 # folding sinks and input pair are kept in neighbouring rows, because wiring
 # on the fold nodes raises the filter's Q.
 set rows {
-    {xbn xrzn xcbn xcbda xbda xbdb xcbdb xcbp xrzp xbp}
+    {xbn xrzn xcbn xcbda xbda xrsfda xrsfn xrsfp xrsfdb xbdb xcbdb xcbp xrzp xbp}
     {xshn xmn xdsn xtsn xqgn xqgda xcn xcda xtsda xdsda xmda xshda xi7n xi6n xi5n xi4n xipn xqnb xi3n xi2n xi1n xi0n xshdb xmdb xdsdb xtsdb xcdb xcp xqgdb xqbo xtsp xdsp xmp xshp}
     {xssa4 xsoa4 xsda4 xssa5 xsoa5 xsda5 xssa6 xsoa6 xsda6 xsoa7 xsda7 xsfda xsfn xsfp xsfdb xsdb7 xsob7 xsdb6 xsob6 xssb6 xsdb5 xsob5 xssb5 xsdb4 xsob4 xssb4}
     LADDER
     {xssa7 xf1a xf1b xnd xnbf xf2b xf2a xssb7}
-    {xrts xrta xrssa4 xrssa5 xrssa6 xrssa7 xrt1 xrf1 xrsfn xrsfda xrnbf xrpd xrs xrnf xrnd xrsfdb xrsfp xrf2 xrt2 xrssb7 xrssb6 xrssb5 xrssb4 xrtb}
-    {xts xscp xscr1 xscr2 xscn xm1a xm2a xm2b xm1b xcmd xcmr xcmm}
+    {xrta xrln7 xrssa4 xrssa5 xrssa6 xrssa7 xrt1 xrf1 xrln6 xrnbf xrpd xrs xrnf xrnd xrlp6 xrf2 xrt2 xrssb7 xrssb6 xrssb5 xrssb4 xrlp7 xrtb}
+    {xm1a xm2a xm2b xm1b}
     {xta xln7 xt1a xt1b xpd xnf xt2b xt2a xlp7 xtb}
-    {xln6 xlsn6 xlsn7 xln5 xlsn5 xln4 xlsn4 xlfn xcsn xcmpd xcsp xlfp xlsp4 xlp4 xlsp5 xlp5 xlsp7 xlsp6 xlp6}
-    {xsap xsan xsar1 xsar2 xlbn xlbda xcln xpbd xclp xlbdb xlbp xsbr2 xsbr1 xsbn xsbp}
-    {xlsn xpun xpmn xlsda xpuda xpmda xi7p xi6p xi5p xi4p xi3p xi2p xi1p xi0p xipp xqib xqpbb xpmdb xpudb xlsdb xpmp xpup xlsp}
-    {xrln4 xrln5 xrln6 xrln7 xrlfn xrcsn xrcmp xrcsp xrlfp xrlp7 xrlp6 xrlp5 xrlp4}
+    {xln6 xln5 xln4 xlfn xcmd xscp xscr1 xcsn xts xcmpd xcmm xcsp xscr2 xscn xcmr xlfp xlp4 xlp5 xlp6}
+    {xlsn7 xlsn6 xsap xsan xsar1 xsar2 xlbn xlbda xcln xpbd xclp xlbdb xlbp xsbr2 xsbr1 xsbn xsbp xlsp6 xlsp7}
+    {xlsn5 xlsn4 xlsn xpun xpmn xlsda xpuda xpmda xi7p xi6p xi5p xi4p xi3p xi2p xi1p xi0p xipp xqib xqpbb xpmdb xpudb xlsdb xpmp xpup xlsp xlsp4 xlsp5}
+    {xrln4 xrln5 xrlfn xrcsn xrts xrcmp xrcsp xrlfp xrlp5 xrlp4}
 }
 
 # Units are listed left to right. The chain runs from the ladder inputs at the
@@ -519,10 +521,13 @@ foreach row $placed {
 }
 
 # SPINES
-# A net used in more than one channel gets an m4 spine on a slot near its pins,
-# free over the channels it spans. MIM wires rise on m4 in the first channel.
+# A net used in more than one channel gets an m4 spine on a free slot over the
+# channels it spans. The slot is the one that adds the least m3 beyond the
+# net's pins in those channels, and of equals the one nearest their median.
+# MIM wires rise on m4 in the first channel.
 set uses {}
 set reserved {}
+set ranges {}
 set index 0
 foreach row $layout_rows {
     foreach pin [lindex $row 1] {
@@ -531,6 +536,12 @@ foreach row $layout_rows {
             dict lappend uses $net $index
         }
         dict lappend pin_xs $net $x
+        if {[dict exists $ranges $net $index]} {
+            lassign [dict get $ranges $net $index] low high
+            dict set ranges $net $index [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set ranges $net $index [list $x $x]
+        }
         if {$layer eq "m4"} {lappend reserved [list $x $index $index]}
     }
     incr index
@@ -550,6 +561,7 @@ foreach entry [lsort -integer -decreasing -index 1 $order] {
     set last [lindex $list end]
     set xs [lsort -real [dict get $pin_xs $net]]
     set target [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $spine_pitch)}]
+    set best ""
     for {set step 0} {$step <= 2 * $slots} {incr step} {
         set slot [expr {$target + ($step % 2 ? 1 : -1) * (($step + 1) / 2)}]
         if {abs($slot) > $slots} continue
@@ -559,11 +571,21 @@ foreach entry [lsort -integer -decreasing -index 1 $order] {
             lassign $taken xr c0 c1
             if {abs($xr - $x) < $spine_pitch - 0.01 && $c0 <= $last && $c1 >= $first} {set free 0; break}
         }
-        if {$free} break
+        if {!$free} continue
+        set cost 0.0
+        dict for {channel range} [dict get $ranges $net] {
+            lassign $range low high
+            set cost [expr {$cost + max(0.0, $low - $x, $x - $high)}]
+        }
+        if {$best eq "" || $cost < $best_cost - 1e-6} {
+            set best $x
+            set best_cost $cost
+        }
+        if {$best_cost < 1e-6} break
     }
-    if {!$free} {error "no spine slot for $net"}
-    dict set spines $net $x
-    lappend reserved [list $x $first $last]
+    if {$best eq ""} {error "no spine slot for $net"}
+    dict set spines $net $best
+    lappend reserved [list $best $first $last]
 }
 
 # CHANNELS
@@ -685,7 +707,7 @@ set scale [cif scale out]
 lassign [box values] x0 y0 x1 y1
 set width [expr {($x1 - $x0) * $scale}]
 set height [expr {($y1 - $y0) * $scale}]
-puts [format "khn_ota: %d devices, %.1f x %.1f um, %.4f mm2 against 0.025 mm2 planned" \
+puts [format "khn_ota: %d devices, %.1f x %.1f um, %.4f mm2 against 0.028 mm2 planned" \
     [array size cells] $width $height [expr {$width * $height * 1e-6}]]
 gds write $out/khn_ota.gds
 save $out/khn_ota
