@@ -141,8 +141,8 @@ set rows {
     {xrta xrln7 xrssa4 xrssa5 xrssa6 xrssa7 xrt1 xrf1 xrln6 xrnbf xrpd xrs xrnf xrnd xrlp6 xrf2 xrt2 xrssb7 xrssb6 xrssb5 xrssb4 xrlp7 xrtb}
     {xm1a xm2a xm2b xm1b}
     {xta xln7 xt1a xt1b xpd xnf xt2b xt2a xlp7 xtb}
-    {xln6 xln5 xln4 xlfn xcmd xscp xscr1 xcsn xts xcmpd xcmm xcsp xscr2 xscn xcmr xlfp xlp4 xlp5 xlp6}
-    {xlsn7 xlsn6 xsap xsan xsar1 xsar2 xlbn xlbda xcln xpbd xclp xlbdb xlbp xsbr2 xsbr1 xsbn xsbp xlsp6 xlsp7}
+    {xlsn7 xln6 xln5 xln4 xlfn xcmd xcsn xts xcmpd xcmm xcsp xcmr xlfp xlp4 xlp5 xlp6 xlsp7}
+    {xlsn6 xlbn xlbda xcln xsap xsan xsar1 xsar2 xscp xscr1 xpbd xscr2 xscn xsbr2 xsbr1 xsbn xsbp xclp xlbdb xlbp xlsp6}
     {xlsn5 xlsn4 xlsn xpun xpmn xlsda xpuda xpmda xi7p xi6p xi5p xi4p xi3p xi2p xi1p xi0p xipp xqib xqpbb xpmdb xpudb xlsdb xpmp xpup xlsp xlsp4 xlsp5}
     {xrln4 xrln5 xrlfn xrcsn xrts xrcmp xrcsp xrlfp xrlp5 xrlp4}
 }
