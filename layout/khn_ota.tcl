@@ -13,6 +13,7 @@ file mkdir $out/cells
 set schematic spice/khn_ota.spice
 set divider_schematic spice/khn_cdn.spice
 
+# fingers where one per 10 um would make a row taller or the input pair wider
 array set fingers {
     xm1a 16  xm1b 16  xm2a 16  xm2b 16
     xta 2  xtb 2
@@ -131,7 +132,8 @@ set probes {dt1 dt2 busp busn dumpa dumpb f1 f2}
 # axis are mirrored, so the halves of the signal path are mirror images.
 # Ladder rows are filled by the ladder_row proc below. The ladder inputs,
 # folding sinks and input pair are kept in neighbouring rows, because wiring
-# on the fold nodes raises the filter's Q.
+# on the fold nodes raises the filter's Q. A device without a partner on the
+# other side is placed at the centre of its row, so it shifts no pair.
 set rows {
     {xbn xrzn xcbn xcbda xbda xrsfda xrsfn xrsfp xrsfdb xbdb xcbdb xcbp xrzp xbp}
     {xshn xmn xdsn xtsn xqgn xqgda xcn xcda xtsda xdsda xmda xshda xi7n xi6n xi5n xi4n xipn xqnb xi3n xi2n xi1n xi0n xshdb xmdb xdsdb xtsdb xcdb xcp xqgdb xqbo xtsp xdsp xmp xshp}

@@ -4,42 +4,73 @@
 
 The khn_ota layout is placed by layout/khn_ota.tcl from the kit's device generators, and `make all` writes build/layout/khn_ota.gds. Devices sit in rows centred on one vertical axis, and every cell right of the axis is mirrored, so the two halves of the signal path are mirror images. Above each row is a channel of m3 tracks, and a net that reaches more than one channel gets an m4 spine. Ports are m3 labels on their tracks.
 
-Rows from the bottom up:
+Rows from the bottom up, for the transconductor with bus sinks that follow the code, switched loads and the one-node CMFB path:
 
 | Row | Devices |
 |---|---|
-| 1 | boosters (W = 30 um in three fingers) beside their MIMs, and the output-bus MIM resistors |
-| 2 | regulated cascodes, power-down clamps, overload sense devices, diodes, mirrors and shunts |
-| 3 | NMOS of the bit inverters |
+| 1 | boosters beside their MIMs, the output-bus MIM resistors, and the fixed-sink resistors at the centre |
+| 2 | regulated cascodes, power-down clamps, overload sense devices, diodes, mirrors and shunts, NMOS of the bit inverters at the centre |
+| 3 | bus sinks of 4, 2 and 1 units with their steering switches, fixed sinks at the centre |
 | 4 to 8 | both khn_cdn ladders, interleaved, with a dummy unit at each row end |
-| 9 | folding sinks, keep-alive sinks, NMOS reference |
-| 10 | source resistors and degeneration resistor |
+| 9 | folding sinks, NMOS reference, 8-unit bus sinks at the row ends |
+| 10 | source resistors, degeneration resistor, bus-sink resistors, resistors of the 8- and 4-unit loads |
 | 11 | input pair, common centroid (xm1a xm2a xm2b xm1b) |
-| 12 | PMOS tails, loads and reference |
-| 13 | CMFB pairs, booster loads, PMOS cascodes |
-| 14 | PMOS of the bit inverters, power-down switches, overload sources, PMOS diodes and pull-ups |
+| 12 | PMOS tails, 8-unit loads and reference |
+| 13 | 4-, 2- and 1-unit loads, fixed loads, the one-node path (xts xcmpd xcmm at the centre, then xcsn and xcsp, then xcmd and xcmr, then the fixed loads), 8-unit load switches at the row ends |
+| 14 | CMFB pairs of both paths at the centre, booster loads, PMOS cascodes, 4-unit load switches at the row ends |
+| 15 | PMOS of the bit inverters, power-down switches, overload sources, PMOS diodes and pull-ups, 2- and 1-unit load switches at the row ends |
+| 16 | resistors of the fixed loads, of the 2- and 1-unit loads and of the one-node path |
 
-The ladder chain starts at the centre of the top ladder row, where the inputs of both dividers are, and turns at each row end. The folding sinks are in the row just above, at the centre, and the input pair two rows higher, so the fold nodes stay short.
+The ladder chain starts at the centre of the top ladder row, where the inputs of both dividers are, and turns at each row end. The folding sinks are in the row just above, at the centre, and the input pair two rows higher, so the fold nodes stay short. They carry 71 and 69 fF of wiring (f1, f2), against 71 fF in the first cell. The input-pair row holds nothing else, so its channel keeps the six tracks over the pair.
 
-The cell measures 133.3 x 187.9 um, which is 25,044 um2 against the 0.025 mm2 planned, 0.2 % over (area figure of the khn_ota sign-off run below). Before the output-bus MIM resistors it measured 133.3 x 184.4 um (24,585 um2), and before the overload shunts 133.3 x 177.7 um (23,692 um2).
+The matched devices of the two sides sit at mirrored places: the steered sinks and their resistors, the switched loads and their resistors, and as the nearest pairs to the axis the fixed sinks (row 3), the fixed-sink resistors (row 1), xcsn and xcsp (row 13) and the one-node sense devices (row 14, xscp xscr1 left and xscr2 xscn right, so that the sense and reference halves share a centroid). A group with no partner (xrs, xpbd, xts with xcmpd and xcmm, xrts with xrcmp) sits at the centre of its row, so it shifts no pair. The one-node sense gates sit next to the bus-steering pairs, because both load the sense nets, and senp and senn carry 9 fF of wiring each (3 fF in the first cell, 15 fF with the one-node sense devices in the load row).
 
-## Adding a device
+The steering switches are mirrored with their sinks, so every bit line b4 to b7 and bn4 to bn7 crosses the axis in row 3, and that channel needs 15 tracks. Interleaving the switches of the two sides by bit would save about two tracks, which we did not judge worth the lost symmetry of the bus wiring.
 
-Every device is one line of the table under DEVICE SIZES (name, model, W, L, fingers and nets in the schematic's order), and its name must appear in exactly one row of the placement. The build stops with an error when a device is missing from the rows or placed twice. A small device (such as an overload shunt beside a bus or booster) fits at the end of an existing row. A row that gains a PMOS gets the n-well gap over its whole length.
+## Area
+
+The cell measures 148.0 x 231.5 um, which is 34,262 um2 (the sign-off figure reads 34,273 um2) against the 0.028 mm2 planned after the revision, 22 % over. The first drawn cell measured 133.3 x 187.9 um (25,044 um2).
+
+With one finger per 10 um of W, the generated cells of the 83 added devices cover 6,077 um2, of which 3,576 um2 are resistors, and those of the 12 removed devices (keep-alive sinks, the old loads and their resistors) about 1,090 um2. The first cell placed about 8,480 um2 of device cells in 25,044 um2 (34 %), and this one places 13,327 um2 in 34,262 um2 (39 %). At 0.028 mm2 the rows would have to reach 48 %, which this row-and-channel style does not give, so the limit is not met. The largest single item is the five 1.25 uA sources at w = 0.69 um and l = 217.6 um (xrlfp, xrlfn, xrcsp, xrcsn, xrcmp), 1,800 um2 of cells. Drawn at w = 0.35 um and l = 110.4 um, as xrts and xrlp4 already are for the same current, the top resistor row of an earlier placement went from 150.6 to 90.2 um wide, but it stayed a row of its own. That is a change of the schematic, with its matching cost, and it was not made here.
+
+Steps that reduced the area from the first placement of the revised cell (150.6 x 248.2 um, 0.0374 mm2):
+
+| Step | Cell | Area |
+|---|---|---|
+| first placement, one finger per 10 um of W | 150.6 x 248.2 um | 0.0374 mm2 |
+| one-node path moved from the input-pair row to the load row, spine slot chosen for the least m3 beyond the pins | 150.7 x 240.9 um | 0.0363 mm2 |
+| loads and overload shunts in narrower fingers, so rows 2 and 13 are 6.8 um high | 150.7 x 234.8 um | 0.0354 mm2 |
+| fixed-sink resistors into the booster row, load resistors rebalanced | 146.4 x 232.2 um | 0.0340 mm2 |
+| one-node sense devices beside the bus-steering pairs | 148.0 x 231.5 um | 0.0343 mm2 |
+
+The spine slot was formerly the free slot nearest the median of the net's pins. It is now the free slot that adds the least m3 beyond the pins in the channels that the net crosses, and of equal slots the one nearest the median. On the first placement this alone took 6 um off the height, mostly from the bit lines, whose spines had landed far from the inverters. The fold-node spines kept their places (f1 on the same slot as in the first cell, f2 0.9 um further from the axis).
+
+## Sizes and devices
+
+W, L and nets of every device are read from spice/khn_ota.spice, and the dividers' connections from the khn_cdn instances and the port list of spice/khn_cdn.spice, so a size change needs no edit of the script. The script keeps only what the schematic does not say:
+
+- fingers, one per 10 um of W unless the table under DEVICES names the device
+- resistor segments, none up to 14 um of L and otherwise an even number of at most 14 um each, so that both heads sit at the bottom of the cell (an odd count puts one head at the top and the cell grows by about 2 um)
+- parts, for a device drawn as equal halves in a common centroid (xm1 as xm1a and xm1b, xm2 as xm2a and xm2b)
+- the rows of the placement and the labelled inner nets (probes)
+
+The ports and their order come from the schematic's subcircuit line, so cmfast and cmslow are labelled after pd like the other ports. A device added to the schematic must be placed in exactly one row, and the build stops with an error when a device is missing from the rows or placed twice. A removed device only has to be taken out of its row. A row that gains a PMOS gets the n-well gap over its whole length. Widths are divided as real numbers, because Tcl divides two integers to an integer (W = 15 in two fingers was drawn as 14 in the first build).
+
+The ladder unit and the ladder's nets stay in the script (DIVIDER UNIT), because the planted ladder_open and msb_switch faults patch them there. The cmfb_sense_swap fault now patches the schematic only, since the layout follows it.
 
 ## DRC and LVS
 
-`signoff run signoff/khn_ota.toml -j 2` passes every check on the layout with the W = 30 um boosters, the 45 um degeneration resistor, the overload shunts and the output-bus MIM resistors:
+`signoff run signoff/khn_ota.toml -j 2` at bbf14a3 passes every check:
 
 | Check | Result | Time |
 |---|---|---|
-| drc | no violation in the KLayout deck and in Magic's full rules | 13 s |
-| lvs | 187 devices and 24 ports match | 5 s |
-| pex | 2701 fF of wiring, capacitance only | 5 s |
-| spec | code_steps 0 at tt, ss_hot and ff_cold (codes bench on Magic's netlist) | 324 s |
-| faults | ladder_open caught by LVS, 109 nets in the layout against 107 in the schematic | 12 s |
+| drc | no violation in the KLayout deck and in Magic's full rules | 9 s |
+| lvs | 279 devices, 149 nets and 26 ports match | 4 s |
+| pex | 3737 fF of wiring, capacitance only | 4 s |
+| spec | code_steps 0 at tt, ss_hot and ff_cold (codes bench on Magic's netlist) | 392 s |
+| faults | ladder_open caught by LVS, 151 nets in the layout against 149 in the schematic | 15 s |
 
-The whole run took 5 min 36 s and 7 min 49 s of CPU, with other jobs on the machine. Before the MIM resistors it read 185 devices, 2683 fF and 107 against 105 nets, and took 6 min 32 s and 8 min 34 s of CPU. Without the shunts it read 157 devices, 2357 fF and 99 against 97 nets, and took 4 min 1 s and 6 min 8 s of CPU. The planted fault (tests/faults/ladder_open.patch) opens the series unit of bit 6 in the ladder description, and its build makes only the GDS, because the extraction in `make all` would already stop on the mismatch.
+The whole run took 6 min 48 s and 8 min 52 s of CPU, with other jobs on the machine. The first drawn cell read 187 devices, 24 ports and 2701 fF, and took 5 min 36 s.
 
 The hazards that the script handles were checked by undoing each handling in turn on an earlier version of the layout:
 
@@ -65,7 +96,7 @@ Magic's netlist of khn_ota without the overload shunts had 274 transistors (ever
 - a capacitor between two such nets is dropped (635 fF, mostly vdd to vss)
 - a coupling under 0.5 fF between two other nets goes to vss at both ends
 
-This leaves 132 transistors and 354 capacitors, and every other net keeps its total capacitance. With the overload shunts, 292 transistors become 160 and 2147 capacitors become 418. The resp bench at tt (`signoff sim signoff/khn_biquad.toml resp --corner tt --samples 0`, lead resistors at l = 12 um) compares the forms:
+This leaves 132 transistors and 354 capacitors, and every other net keeps its total capacitance. With the overload shunts, 292 transistors become 160 and 2147 capacitors become 418, and in the revised cell 364 transistors become 210 and 3076 capacitors become 610 (`make all` at bbf14a3, where `tclsh tests/reduce_netlist.tcl` passes all 16 checks). The resp bench at tt (`signoff sim signoff/khn_biquad.toml resp --corner tt --samples 0`, lead resistors at l = 12 um) compares the forms:
 
 | Netlist | f0 at F = 55 | Q at F = 55 | Error | Q at F = 6 | Q at F = 167 | CPU, three codes |
 |---|---|---|---|---|---|---|
@@ -77,6 +108,17 @@ This leaves 132 transistors and 354 capacitors, and every other net keeps its to
 The merged form matches Magic's netlist under `signoff sim`. Run by plain ngspice outside `signoff sim`, the same merged deck settled at a 6 mV lower output common mode and read Q 3.17 at F = 167, while Magic's own netlist gave the same result both ways. Figures of the merged netlist therefore come from `signoff sim` runs only.
 
 The sweep bench can still pass 240 s of CPU. Run side by side at tt, with the lead resistors at 4.2 kOhm, the reduced netlist took 441 s and the schematic 360 s (305 s in a quieter run). Every code goes through dynamic gmin stepping, so most of the time is set by the bench and not by the netlist. The CPU times of the final sweeps are in the table below.
+
+## Revised cell in the filter
+
+The resp bench at tt with the Q = 2 code, on the extracted cell and on the schematic of bbf14a3 (`signoff sim signoff/khn_biquad.toml resp --corner tt --samples 0 --at fcode=6,55 -j 2`, and the same with `--schematic`):
+
+| Netlist | f0 at F = 6 | Q at F = 6 | f0 at F = 55 | Q at F = 55 | Error at F = 55 | CPU, both codes |
+|---|---|---|---|---|---|---|
+| schematic | 0.1127 MHz | 2.01 | 1.0312 MHz | 1.86 | 0.57 dB | 18 s |
+| extracted | 0.1093 MHz | 2.04 | 0.9963 MHz | 2.10 | 0.80 dB | 25 s |
+
+The wiring lowers f0 by 3.0 % at F = 6 and 3.4 % at F = 55 and raises Q at F = 55 by 0.24, about as on the first cell (section below). Only these two codes at tt were run on the revised cell. The other corners, F = 167 and 255, the sweep and the kick bench were not.
 
 ## Extracted transconductor in the filter
 
@@ -160,7 +202,7 @@ The 28 overload devices (seven on each of busp, busn, dumpa and dumpb) are place
 | Row | Left half, from the edge | Right half, from the edge |
 |---|---|---|
 | 2 | xshn xmn xdsn xtsn, then after the cascodes xtsda xdsda xmda xshda | xshp xmp xdsp xtsp, then after the cascodes xtsdb xdsdb xmdb xshdb |
-| 14 | xlsn xpun xpmn xlsda xpuda xpmda | xlsp xpup xpmp xlsdb xpudb xpmdb |
+| 15 | xlsn xpun xpmn xlsda xpuda xpmda | xlsp xpup xpmp xlsdb xpudb xpmdb |
 
 The sense devices, diodes, mirrors and shunts sit in the cascode row, right above the boosters, so the sense gate is one channel from the booster output and the shunt drain shares its track with the cascode on the same bus. The output-bus groups take the row ends and the dump-bus groups the centre, next to their own cascodes. Each pair (p and n, da and db) is a mirror image about the axis. The PMOS went first into the booster-load row (13), which grew to 194 um and the cell to 0.0352 mm2. With only the sources there it was still 157 um wide. The top row is short, so the sources, PMOS diodes and pull-ups were placed there, next to the bit inverters, and no row became wider than the folding-sink row (133.4 um). The cell grew only in height, by the added channel tracks.
 
