@@ -56,6 +56,8 @@ W, L and nets of every device are read from spice/khn_ota.spice, and the divider
 
 The ports and their order come from the schematic's subcircuit line, so cmfast and cmslow are labelled after pd like the other ports. A device added to the schematic must be placed in exactly one row, and the build stops with an error when a device is missing from the rows or placed twice. A removed device only has to be taken out of its row. A row that gains a PMOS gets the n-well gap over its whole length. Widths are divided as real numbers, because Tcl divides two integers to an integer (W = 15 in two fingers was drawn as 14 in the first build).
 
+Two trials on bbf14a3, not committed, ran `make build/layout/khn_ota.spice`, whose extraction stops when the layout does not match the schematic. Four sizes changed in the schematic only (xssa7 W = 36, xbp W = 24, xcsp W = 6, xrlfp l = 200) built and matched at 148.0 x 232.5 um. The 28 overload devices taken out of the schematic and of the rows (and their fingers line) built and matched at 148.0 x 227.6 um (0.0337 mm2). DRC was not run on either.
+
 The ladder unit and the ladder's nets stay in the script (DIVIDER UNIT), because the planted ladder_open and msb_switch faults patch them there. The cmfb_sense_swap fault now patches the schematic only, since the layout follows it.
 
 ## DRC and LVS
