@@ -64,7 +64,7 @@ xmir9 src9 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 * need over 1 V of Vsg at 5 uA and leave no room for the IR drop.
 xcas6 vcp iref src6 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmir6 src6 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrvcp pgate vcp vss sky130_fd_pr__res_high_po w=0.35 l=61
+xrvcp pgate vcp vss sky130_fd_pr__res_high_po w=0.35 l=81
 xdiop pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpgclamp pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcpclamp vcp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -13,10 +13,12 @@ xpd ib ib pr vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 
 * One NMOS unit is nfet_01v8_lvt W=30 L=4 over 4.2 kOhm, 10 uA and 42 mV at tt.
 * The drop is kept small because the sinks must stay saturated under a 0.29 V bus
 * at ss_hot. At 63 mV the folding sinks there lowered f0 by 5 % and raised Q by 10 %.
-xrnf vdd nfr vss sky130_fd_pr__res_high_po w=0.69 l=27.2
-xnf nb ib nfr vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; one PMOS unit feeds it
-xnd nb nb nr vss sky130_fd_pr__nfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; reference diode, 120 um2
-xrnd nr vss vss sky130_fd_pr__res_high_po w=0.69 l=7.6
+xrnf vdd nfr vss sky130_fd_pr__res_high_po w=0.69 l=55.5
+xnf nfc ib nfr vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc nb vcp nfc vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnfb nb ib nfr vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnd nb nb nr vss sky130_fd_pr__nfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xrnd nr vss vss sky130_fd_pr__res_high_po w=0.69 l=16.45
 
 * BOOSTER BIAS
 xnbf pbb nb nbr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a tenth of a unit, 1 uA
@@ -74,15 +76,16 @@ xrssa7 rsa7 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.6
 xsoa7 busn b7 ssa7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsda7 dumpa bn7 ssa7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xssa6 ssa6 nb rsa6 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xrssa6 rsa6 vss vss sky130_fd_pr__res_high_po w=0.69 l=15.2
+xrssa6 rsa6 vss vss sky130_fd_pr__res_high_po w=0.69 l=16.3
 xsoa6 busn b6 ssa6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsda6 dumpa bn6 ssa6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xssa5 ssa5 nb rsa5 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xrssa5 rsa5 vss vss sky130_fd_pr__res_high_po w=0.69 l=30.4
+xrssa5 rsa5 vss vss sky130_fd_pr__res_high_po w=0.69 l=33.7
 xsoa5 busn b5 ssa5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsda5 dumpa bn5 ssa5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssa4 ssa4 nb rsa4 vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=4 ad=1.087 as=1.087 pd=8.08 ps=8.08
-xrssa4 rsa4 vss vss sky130_fd_pr__res_high_po w=0.69 l=60.8
+xssa4 ssa4 nb msa4 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xssa4l msa4 nb rsa4 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xrssa4 rsa4 vss vss sky130_fd_pr__res_high_po w=0.69 l=68.6
 xsoa4 busn b4 ssa4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsda4 dumpa bn4 ssa4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -92,15 +95,16 @@ xrssb7 rsb7 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.6
 xsob7 busp b7 ssb7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsdb7 dumpb bn7 ssb7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xssb6 ssb6 nb rsb6 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xrssb6 rsb6 vss vss sky130_fd_pr__res_high_po w=0.69 l=15.2
+xrssb6 rsb6 vss vss sky130_fd_pr__res_high_po w=0.69 l=16.3
 xsob6 busp b6 ssb6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsdb6 dumpb bn6 ssb6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xssb5 ssb5 nb rsb5 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xrssb5 rsb5 vss vss sky130_fd_pr__res_high_po w=0.69 l=30.4
+xrssb5 rsb5 vss vss sky130_fd_pr__res_high_po w=0.69 l=33.7
 xsob5 busp b5 ssb5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsdb5 dumpb bn5 ssb5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssb4 ssb4 nb rsb4 vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=4 ad=1.087 as=1.087 pd=8.08 ps=8.08
-xrssb4 rsb4 vss vss sky130_fd_pr__res_high_po w=0.69 l=60.8
+xssb4 ssb4 nb msb4 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xssb4l msb4 nb rsb4 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xrssb4 rsb4 vss vss sky130_fd_pr__res_high_po w=0.69 l=68.6
 xsob4 busp b4 ssb4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsdb4 dumpb bn4 ssb4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -190,28 +194,30 @@ xrlfn vdd lfn vss sky130_fd_pr__res_high_po w=0.69 l=217.6
 xlfn cn ib lfn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrlp7 vdd rlp7 vss sky130_fd_pr__res_high_po w=0.69 l=27.2
 xlp7 dlp7 ib rlp7 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xlsp7 cp bn7 dlp7 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrlp6 vdd rlp6 vss sky130_fd_pr__res_high_po w=0.69 l=54.4
+xlsp7 cp bn7 dlp7 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrlp6 vdd rlp6 vss sky130_fd_pr__res_high_po w=0.69 l=55.5
 xlp6 dlp6 ib rlp6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlsp6 cp bn6 dlp6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrlp5 vdd rlp5 vss sky130_fd_pr__res_high_po w=0.35 l=55.2
+xlsp6 cp bn6 dlp6 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrlp5 vdd rlp5 vss sky130_fd_pr__res_high_po w=0.69 l=112.1
 xlp5 dlp5 ib rlp5 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlsp5 cp bn5 dlp5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrlp4 vdd rlp4 vss sky130_fd_pr__res_high_po w=0.35 l=110.4
-xlp4 dlp4 ib rlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlsp4 cp bn4 dlp4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlsp5 cp bn5 dlp5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrlp4 vdd rlp4 vss sky130_fd_pr__res_high_po w=0.69 l=225.4
+xlp4u mlp4 ib rlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlp4 dlp4 ib mlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlsp4 cp bn4 dlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrln7 vdd rln7 vss sky130_fd_pr__res_high_po w=0.69 l=27.2
 xln7 dln7 ib rln7 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xlsn7 cn bn7 dln7 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrln6 vdd rln6 vss sky130_fd_pr__res_high_po w=0.69 l=54.4
+xlsn7 cn bn7 dln7 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrln6 vdd rln6 vss sky130_fd_pr__res_high_po w=0.69 l=55.5
 xln6 dln6 ib rln6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlsn6 cn bn6 dln6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrln5 vdd rln5 vss sky130_fd_pr__res_high_po w=0.35 l=55.2
+xlsn6 cn bn6 dln6 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrln5 vdd rln5 vss sky130_fd_pr__res_high_po w=0.69 l=112.1
 xln5 dln5 ib rln5 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlsn5 cn bn5 dln5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrln4 vdd rln4 vss sky130_fd_pr__res_high_po w=0.35 l=110.4
-xln4 dln4 ib rln4 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlsn4 cn bn4 dln4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlsn5 cn bn5 dln5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrln4 vdd rln4 vss sky130_fd_pr__res_high_po w=0.69 l=225.4
+xln4u mln4 ib rln4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xln4 dln4 ib mln4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlsn4 cn bn4 dln4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclp outp vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; low Vsg leaves the load 0.19 V at ss_cold
 xcln outn vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
