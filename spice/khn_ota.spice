@@ -5,7 +5,11 @@
 * 13 kOhm of res_high_po, 10 uA and 132 mV at tt. Other PMOS sources scale device
 * and resistor together, so every mirror runs at the same density and drop.
 * The drop is large to cut the noise of the loads and split tails. At ss_cold the
-* tails still have 0.24 V and the loads 0.14 V of Vds above saturation.
+* tails still have 0.22 V and the switched loads 0.13 V of Vds above saturation.
+* The res_high_po head counts for about 0.87 um of body at w=0.69, so a resistor
+* of n units is n*(l+1.11)-1.11 um long in the reference, steered sinks and
+* switched loads. Scaling the body alone, or halving the width, left whole groups
+* 2.5 to 4 % off.
 xrpd vdd pr vss sky130_fd_pr__res_high_po w=0.69 l=27.2 ; one unit
 xpd ib ib pr vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; reference diode, 100 um2
 
@@ -13,12 +17,16 @@ xpd ib ib pr vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.6 
 * One NMOS unit is nfet_01v8_lvt W=30 L=4 over 4.2 kOhm, 10 uA and 42 mV at tt.
 * The drop is kept small because the sinks must stay saturated under a 0.29 V bus
 * at ss_hot. At 63 mV the folding sinks there lowered f0 by 5 % and raised Q by 10 %.
+* The reference runs at half a unit from two PMOS quarters. One works at the loads'
+* drain voltage through a cascode at vcp, the other at a large drain voltage like
+* the tails, so the NMOS unit sits between a load unit and a tail unit. Both errors
+* reach the output bus in proportion to the code, so they cancel at every code.
 xrnf vdd nfr vss sky130_fd_pr__res_high_po w=0.69 l=55.5
 xnf nfc ib nfr vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnc nb vcp nfc vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnc nb vcp nfc vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; near the load cascode's density at F = 255
 xnfb nb ib nfr vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnd nb nb nr vss sky130_fd_pr__nfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xrnd nr vss vss sky130_fd_pr__res_high_po w=0.69 l=16.45
+xnd nb nb nr vss sky130_fd_pr__nfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; reference diode, 60 um2
+xrnd nr vss vss sky130_fd_pr__res_high_po w=0.69 l=16.45 ; 1 % over two units, evens the share between ss_hot and the cold corners
 
 * BOOSTER BIAS
 xnbf pbb nb nbr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a tenth of a unit, 1 uA
@@ -83,7 +91,7 @@ xssa5 ssa5 nb rsa5 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 p
 xrssa5 rsa5 vss vss sky130_fd_pr__res_high_po w=0.69 l=33.7
 xsoa5 busn b5 ssa5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsda5 dumpa bn5 ssa5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssa4 ssa4 nb msa4 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xssa4 ssa4 nb msa4 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; two in series, W=3.75 falls in a weaker model bin
 xssa4l msa4 nb rsa4 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xrssa4 rsa4 vss vss sky130_fd_pr__res_high_po w=0.69 l=68.6
 xsoa4 busn b4 ssa4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -102,7 +110,7 @@ xssb5 ssb5 nb rsb5 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 p
 xrssb5 rsb5 vss vss sky130_fd_pr__res_high_po w=0.69 l=33.7
 xsob5 busp b5 ssb5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsdb5 dumpb bn5 ssb5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssb4 ssb4 nb msb4 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xssb4 ssb4 nb msb4 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; two in series, W=3.75 falls in a weaker model bin
 xssb4l msb4 nb rsb4 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xrssb4 rsb4 vss vss sky130_fd_pr__res_high_po w=0.69 l=68.6
 xsob4 busp b4 ssb4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -187,7 +195,8 @@ xpudb dbo pmdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * PMOS LOADS
 * One fixed unit of 1.25 uA on each output and the same four groups as the sinks,
 * switched in series by the upper bits, so the load follows the output bus's share.
-* The floor comes from the CMFB.
+* The floor comes from the CMFB. The switches are lvt, because pfet_01v8 dropped
+* 0.19 V at ss_hot and F = 255 once vcp had come down.
 xrlfp vdd lfp vss sky130_fd_pr__res_high_po w=0.69 l=217.6
 xlfp cp ib lfp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1.25 uA
 xrlfn vdd lfn vss sky130_fd_pr__res_high_po w=0.69 l=217.6
@@ -202,7 +211,7 @@ xrlp5 vdd rlp5 vss sky130_fd_pr__res_high_po w=0.69 l=112.1
 xlp5 dlp5 ib rlp5 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlsp5 cp bn5 dlp5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrlp4 vdd rlp4 vss sky130_fd_pr__res_high_po w=0.69 l=225.4
-xlp4u mlp4 ib rlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlp4u mlp4 ib rlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; two in series, W=5 is another model bin
 xlp4 dlp4 ib mlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlsp4 cp bn4 dlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrln7 vdd rln7 vss sky130_fd_pr__res_high_po w=0.69 l=27.2
@@ -215,10 +224,10 @@ xrln5 vdd rln5 vss sky130_fd_pr__res_high_po w=0.69 l=112.1
 xln5 dln5 ib rln5 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlsn5 cn bn5 dln5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrln4 vdd rln4 vss sky130_fd_pr__res_high_po w=0.69 l=225.4
-xln4u mln4 ib rln4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xln4u mln4 ib rln4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; two in series, W=5 is another model bin
 xln4 dln4 ib mln4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlsn4 cn bn4 dln4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclp outp vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; low Vsg leaves the load 0.19 V at ss_cold
+xclp outp vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; 0.25 V Vds at ss_hot and F = 0, its least
 xcln outn vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * CMFB
