@@ -59,8 +59,9 @@ xcas9 idet3 iref src9 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 xmir9 src9 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS CASCODE GATE
-* One unit sinks IREF/2 through xrvcp (61 um, about 58 kOhm) from an lvt diode, so vcp sits 0.9 V
-* below VDD and the load cascodes keep their drop at ss_cold. pfet_01v8 would
+* One unit sinks IREF/2 through xrvcp (81 um, about 82 kOhm) from an lvt diode, so vcp sits 1.0 V
+* below VDD at tt (0.87 to 1.19 V over the corners). The switched loads then keep 0.24 to 0.40 V
+* of Vds at F = 255, where their current tracks the switched sinks. pfet_01v8 would
 * need over 1 V of Vsg at 5 uA and leave no room for the IR drop.
 xcas6 vcp iref src6 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmir6 src6 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

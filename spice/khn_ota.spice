@@ -157,8 +157,11 @@ xcbdb dbo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * sense device, which hands a 1 uA source over to a diode as the booster output falls
 * from about 0.76 V to 0.59 V (tt). The diode is mirrored onto the bus as a shunt to VSS
 * and back onto the booster output as a pull-up, so the bus stays regulated through the
-* overload. At rest the booster outputs sit at 1.0 to 1.3 V, the diodes below 0.1 V,
-* and every shunt carries under 1 nA, so the block adds no noise or load.
+* overload. At rest the booster outputs sit at 1.0 to 1.3 V, the diodes near or below
+* 0.1 V, and every shunt carries under 1 nA, so the block adds no noise.
+* With the bias that follows the code only Gm1 and Gm2 still cut off in the kick, and
+* the kick recovers as fast without the block. It stays because the output-bus booster
+* loops lost 3 to 7 degrees at F = 0 without its capacitance on the booster outputs.
 * output bus p
 xlsp dsp pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, as the booster reference
 xtsp dsp bo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sense, long for an early and gradual hand-over
