@@ -58,11 +58,14 @@ xcdnb f2 busp dumpb b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vdd 
 * and a 1.25 uA floor sit on every bus, so the output bus sinks floor(N/16)+1 units
 * and the dump bus 16-floor(N/16), on top of the floor. The sum does not change with
 * the code. The fixed sinks carry the output bus alone at the low codes, where their
-* mismatch is not divided, so they are larger than the switched units need.
-xsfp busp nb ssfp vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=16.58 ps=16.58 ; floor and one unit, 2.5 uA
-xrsfp ssfp vss vss sky130_fd_pr__res_high_po w=0.69 l=30.4
-xsfn busn nb ssfn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=16.58 ps=16.58
-xrsfn ssfn vss vss sky130_fd_pr__res_high_po w=0.69 l=30.4
+* mismatch is not divided, so the two on the output buses have 14 times the gate area
+* of a 2.5 uA unit and a resistor of twice the width. At L = 16 they fall in another
+* model bin than the unit, so W is trimmed for 2.5 uA at tt. The dump-bus pair stays
+* at unit size, because its mismatch never reaches an output.
+xsfp busp nb ssfp vss sky130_fd_pr__nfet_01v8_lvt w=25.5 l=16 ad=7.4 as=7.4 pd=52.08 ps=52.08 ; floor and one unit, 2.5 uA
+xrsfp ssfp vss vss sky130_fd_pr__res_high_po w=1.38 l=60.8
+xsfn busn nb ssfn vss sky130_fd_pr__nfet_01v8_lvt w=25.5 l=16 ad=7.4 as=7.4 pd=52.08 ps=52.08
+xrsfn ssfn vss vss sky130_fd_pr__res_high_po w=1.38 l=60.8
 xsfda dumpa nb ssfda vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=16.58 ps=16.58
 xrsfda ssfda vss vss sky130_fd_pr__res_high_po w=0.69 l=30.4
 xsfdb dumpb nb ssfdb vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=16.58 ps=16.58
@@ -115,17 +118,23 @@ xsdb4 dumpb bn4 ssb4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * With the MIM on the booster output itself, the extracted transconductor at ff_cold gave
 * Q near 10 at F = 255 and a limit cycle after a kick. The dump-bus MIMs stay direct,
 * because a resistor there lowers the high-pass passband gain and does not help recovery.
+* A small MIM sits straight on each output-bus booster output. At F = 0 no ladder leg
+* loads the output bus and its cascode carries only 2.5 uA, so the bus pole is low, and
+* without that capacitor the loop crossed near 110 MHz with 43 degrees. The capacitor
+* brings the crossover to about 60 MHz and leaves the zero below 3 MHz unchanged.
 xcp outp bg busp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
 xbp bo busp vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; Vgs near 0.42 V at 3 uA
 xlbp bo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA, low gm/Id and light drain
 xcbp mbo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 300 fF
 xrzp bo mbo vss sky130_fd_pr__res_high_po w=0.35 l=196 ; 200 kOhm at tt
+xcdp bo vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 50 fF
 
 xcn outn gn busn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
 xbn gn busn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xlbn gn pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
 xcbn mgn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xrzn gn mgn vss sky130_fd_pr__res_high_po w=0.35 l=196
+xcdn gn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 xcda vdd gda dumpa vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
 xbda gda dumpa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -183,11 +192,12 @@ xpudb dbo pmdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * PMOS LOADS
 * One fixed unit of 1.25 uA on each output and the same four groups as the sinks,
 * switched in series by the upper bits, so the load follows the output bus's share.
-* The floor comes from the CMFB.
+* The floor comes from the CMFB. The fixed loads are long for the same reason as the
+* fixed sinks, and at L = 10 W is trimmed for 1.25 uA at tt.
 xrlfp vdd lfp vss sky130_fd_pr__res_high_po w=0.69 l=217.6
-xlfp cp ib lfp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1.25 uA
+xlfp cp ib lfp vdd sky130_fd_pr__pfet_01v8_lvt w=21.5 l=10 ad=6.235 as=6.235 pd=44.08 ps=44.08 ; 1.25 uA
 xrlfn vdd lfn vss sky130_fd_pr__res_high_po w=0.69 l=217.6
-xlfn cn ib lfn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlfn cn ib lfn vdd sky130_fd_pr__pfet_01v8_lvt w=21.5 l=10 ad=6.235 as=6.235 pd=44.08 ps=44.08
 xrlp7 vdd rlp7 vss sky130_fd_pr__res_high_po w=0.69 l=27.2
 xlp7 dlp7 ib rlp7 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xlsp7 cp bn7 dlp7 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -243,23 +253,29 @@ xsbr2 dumpb vcm sb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.43
 * so the sense pair's mismatch moves the common mode only. The high-pass copies keep
 * the bus-steering path above, which their fast loop needs. Each copy ties the gate
 * of the path it does not use to VDD. The sense side is mirrored up twice, which
-* gives about 17 uS on each output from a 1.25 uA tail, enough to absorb the
-* tracking error of the switched loads.
+* gives about 10 uS on each output from a 1.25 uA tail. The sense gates load only the
+* detector outputs, so the pair is large, and its offset moves the common mode by
+* about 3.5 mV rms. The NMOS mirror uses one model bin for both sides. With the 4 um
+* diode in another bin than the 8 um output, the ratio came out 2.46 instead of 2
+* and the common mode sat 24 mV high at the low codes. The share devices have four
+* times the area of a load unit, because their mismatch is not divided at the low
+* codes. cmp then carries the second pole of the band-pass and low-pass loops,
+* which keep about 75 degrees at tt.
 xrts vdd ts vss sky130_fd_pr__res_high_po w=0.35 l=110.4
 xts sc cmslow ts vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1.25 uA
-xscp cmd senp sc vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xscn cmd senn sc vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xscr1 cmr vcm sc vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xscr2 cmr vcm sc vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcmd cmd cmd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmr cmr cmr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds the reference drains as the sense drains
-xcmm cmp cmd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice the sense side
+xscp cmd senp sc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xscn cmd senn sc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xscr1 cmr vcm sc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xscr2 cmr vcm sc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcmd cmd cmd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcmr cmr cmr vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; holds the reference drains as the sense drains
+xcmm cmp cmd vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; twice the sense side
 xrcmp vdd rcmp vss sky130_fd_pr__res_high_po w=0.69 l=217.6
-xcmpd cmp cmp rcmp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcmpd cmp cmp rcmp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrcsp vdd rcsp vss sky130_fd_pr__res_high_po w=0.69 l=217.6
-xcsp cp cmp rcsp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1.25 uA into each load
+xcsp cp cmp rcsp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1.25 uA into each load
 xrcsn vdd rcsn vss sky130_fd_pr__res_high_po w=0.69 l=217.6
-xcsn cn cmp rcsn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcsn cn cmp rcsn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * BIT INVERTERS
 xi7p bn7 b7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L=0.5 for low leakage in power-down
