@@ -108,42 +108,43 @@ xsob4 busp b4 ssb4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 xsdb4 dumpb bn4 ssb4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REGULATED CASCODES
-* One booster each, at 3 uA. Its Vgs sets the bus voltage, and so the drain voltage of
-* the folding sinks. At W = 30 the bus sits at 0.42 V at tt and 0.38 V at ss_hot, where a
-* wider booster left the sinks near the edge of saturation, raised the excess phase and
-* with it Q when hot. The narrow gate also loads the bus less, which keeps the booster
-* loops above 52 degrees with the ladder's capacitance on either bus.
+* One booster each, at 2.6 uA. Its Vgs sets the bus voltage, and so the drain voltage of
+* the folding sinks. At W = 30 L = 0.5 the bus sat at 0.42 V at tt and 0.38 V at ss_hot,
+* where a wider booster left the sinks near the edge of saturation, raised the excess
+* phase and with it Q when hot. The boosters now keep that W/L at twice the area, because
+* the Vgs mismatch between the output-bus and dump-bus boosters drives ladder current
+* that the code does not divide (13 nA per mV at F = 1). The bus sits 14 mV lower at tt.
 * The output-bus MIMs are reached through 200 kOhm, which puts a zero near 2.7 MHz into
 * those booster loops and lets the booster output move ahead of its MIM after an overload.
 * With the MIM on the booster output itself, the extracted transconductor at ff_cold gave
 * Q near 10 at F = 255 and a limit cycle after a kick. The dump-bus MIMs stay direct,
 * because a resistor there lowers the high-pass passband gain and does not help recovery.
-* A small MIM sits straight on each output-bus booster output. At F = 0 no ladder leg
-* loads the output bus and its cascode carries only 2.5 uA, so the bus pole is low, and
-* without that capacitor the loop crossed near 110 MHz with 43 degrees. The capacitor
-* brings the crossover to about 60 MHz and leaves the zero below 3 MHz unchanged.
+* A small MIM also sits straight on each output-bus booster output. At F = 0 no ladder
+* leg loads the output bus and its cascode carries only 2.5 uA, so the bus pole is low,
+* and without that capacitor the loop crossed near 110 MHz with 43 degrees. The
+* capacitor brings the crossover down to about 40 MHz and leaves the 2.7 MHz zero alone.
 xcp outp bg busp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
-xbp bo busp vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; Vgs near 0.42 V at 3 uA
-xlbp bo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA, low gm/Id and light drain
+xbp bo busp vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.7 ad=12.18 as=12.18 pd=84.58 ps=84.58 ; Vgs near 0.40 V at 2.6 uA
+xlbp bo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 2.6 uA, low gm/Id and light drain
 xcbp mbo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 300 fF
 xrzp bo mbo vss sky130_fd_pr__res_high_po w=0.35 l=196 ; 200 kOhm at tt
-xcdp bo vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 50 fF
+xcdp bo vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 100 fF
 
 xcn outn gn busn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
-xbn gn busn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xlbn gn pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
+xbn gn busn vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.7 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xlbn gn pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 2.6 uA
 xcbn mgn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xrzn gn mgn vss sky130_fd_pr__res_high_po w=0.35 l=196
-xcdn gn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcdn gn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 xcda vdd gda dumpa vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
-xbda gda dumpa vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xlbda gda pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
+xbda gda dumpa vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.7 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xlbda gda pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 2.6 uA
 xcbda gda vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 xcdb vdd dbg dumpb vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; weak inversion, 0.1 V Vds
-xbdb dbo dumpb vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xlbdb dbo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 uA
+xbdb dbo dumpb vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.7 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xlbdb dbo pbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 2.6 uA
 xcbdb dbo vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * OVERLOAD SHUNTS
