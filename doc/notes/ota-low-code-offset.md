@@ -139,9 +139,10 @@ mode against VCM, mV):
 | 26e6446 | ff_cold | +2.6 | -17.5 | -125.4 |
 
 The first cut read nearer VCM at F = 255 only because its mirror error lifted every code by about 24 mV. The
-spread from F = 0 to F = 255 at tt is 83 mV in the first cut and 73 mV now. With the present error no CMFB of this kind
-brings F = 255 inside 50 mV, because G_cm is (gm/Id of the pair)·(share)/2 and the share is the floor. The
-booster margins at F = 255 are withheld by the bench at every corner, as they were in the first cut.
+spread from F = 0 to F = 255 at tt is 83 mV in the first cut and 73 mV now. With the present tracking error no
+CMFB of this kind brings F = 255 inside 50 mV, because G_cm is (gm/Id of the pair)·(share)/2 and the share is
+the floor. The booster margins at F = 255 are withheld by the bench at tt, ss_cold and ff_cold, as they were
+at tt and ff_cold in the first cut.
 
 ## Loops, noise and power
 
