@@ -161,8 +161,9 @@ needs all twelve loops, so the bench prints it only at ss_hot, where F = 255 pas
 
 With the pins unloaded pm_hp_deg reads 73.8, 70.0, 75.8 and 75.9 degrees at tt, ss_hot, ss_cold and ff_cold,
 and the other loops move by less than 0.5 degrees. cm_offset_mv is the high-pass node, which sits 27 mV below
-VCM at tt. In the ten-sample runs at F = 4 and 6 its common mode reached -47 mV in two samples, so a small trim
-of the fixed loads, which the integrators' share absorbs, would centre it.
+VCM at tt. In the ten-sample runs at F = 4 and 6 its common mode reached -47 mV in two samples, close to the
+benches' 50 mV check. Fixed loads 9 % wider (W = 23.5 um), which the integrators' share absorbs, moved it only to
+-22.5 mV in one nominal resp run at tt, so that trim was not kept.
 
 `signoff sim signoff/khn_biquad.toml noise --corner tt,ss_hot --schematic --samples 0 -j 2` and
 `signoff sim signoff/khn_biquad.toml power --corner tt --schematic --samples 0`:
