@@ -182,4 +182,8 @@ of the rise comes through Q. We have not separated the two.
 ## Not run
 
 The layout script still draws the first cut, so nothing here is extracted. The kick, wake, sweep, codes and
-model benches were not run on this revision, nor the ten-sample sweep that the monotonic row counts.
+model benches were not run on this revision. The ten-sample sweep that the monotonic row counts
+(`signoff sim signoff/khn_biquad.toml sweep --corner tt --schematic --samples 10 -j 2`) was started at 6b837fb and
+stopped after 7 minutes, with 78 codes done without mismatch and 69 in sample 1, because a full run would take
+about 25 minutes a sample. Up to that point sample 1 crossed -90 degrees at F = 1 to 6 within one sweep point of the
+run without mismatch, and no sweep figure was printed.
