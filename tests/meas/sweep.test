@@ -133,19 +133,27 @@ test sweep_warm_start_counts {
     set figures [post_figures sweep $folder]
     expect_relative fp_max_mhz [dict get $figures fp_max_mhz] 0.4 0.005
 
-    foreach {ladder bits pattern} {
-        0 66 "*left out 0 ladder nodes, 160 expected*"
-        144 66 "*left out 144 ladder nodes, 160 expected*"
-        176 66 "*left out 176 ladder nodes, 160 expected*"
-        160 0 "*left out 0 code bits, 66 expected*"
-        160 56 "*left out 56 code bits, 66 expected*"
-        160 82 "*left out 82 code bits, 66 expected*"
+    foreach {ladder bits loads pattern} {
+        0 66 90 "*left out 0 ladder nodes, 160 expected*"
+        144 66 90 "*left out 144 ladder nodes, 160 expected*"
+        176 66 90 "*left out 176 ladder nodes, 160 expected*"
+        160 0 90 "*left out 0 code bits, 66 expected*"
+        160 56 90 "*left out 56 code bits, 66 expected*"
+        160 82 90 "*left out 82 code bits, 66 expected*"
+        160 66 0 "*left out 0 nodes of the switched loads, 90 expected*"
+        160 66 72 "*left out 72 nodes of the switched loads, 90 expected*"
+        160 66 108 "*left out 108 nodes of the switched loads, 90 expected*"
     } {
         set folder [scratch_folder]
         write_sweep $folder 1 {100e3 200e3 400e3}
-        write_warm_left $folder $ladder $bits
+        write_warm_left $folder $ladder $bits $loads
         expect_post_fails sweep $folder $pattern
     }
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3}
+    write_text [file join $folder warm_left.dat] " ladder_nodes code_bits\n 160 66\n"
+    expect_post_fails sweep $folder "*warm_left.dat: no column switched_loads*"
 
     set folder [scratch_folder]
     write_sweep $folder 1 {100e3 200e3 400e3}
