@@ -22,6 +22,7 @@ array set fingers {
     xlp6 4  xln6 4  xlp5 2  xln5 2  xcmm 2
     xshp 2  xshn 2  xshda 2  xshdb 2
     xlbp 2  xlbn 2  xlbda 2  xlbdb 2
+    xsfp 1  xsfn 1  xlfp 1  xlfn 1
 }
 set parts {xm1 {xm1a xm1b} xm2 {xm2a xm2b}}
 
@@ -135,15 +136,15 @@ set probes {dt1 dt2 busp busn dumpa dumpb f1 f2}
 # on the fold nodes raises the filter's Q. A device without a partner on the
 # other side is placed at the centre of its row, so it shifts no pair.
 set rows {
-    {xbn xrzn xcbn xcdn xcbda xbda xrsfda xrsfn xrsfp xrsfdb xbdb xcbdb xcdp xcbp xrzp xbp}
+    {xbn xrzn xcbn xcdn xcbda xbda xbdb xcbdb xcdp xcbp xrzp xbp}
     {xshn xmn xdsn xtsn xqgn xqgda xcn xcda xtsda xdsda xmda xshda xi7n xi6n xi5n xi4n xipn xqnb xi3n xi2n xi1n xi0n xshdb xmdb xdsdb xtsdb xcdb xcp xqgdb xqbo xtsp xdsp xmp xshp}
-    {xssa4l xssa4 xsoa4 xsda4 xssa5 xsoa5 xsda5 xssa6 xsoa6 xsda6 xsoa7 xsda7 xsfda xsfn xsfp xsfdb xsdb7 xsob7 xsdb6 xsob6 xssb6 xsdb5 xsob5 xssb5 xsdb4 xsob4 xssb4 xssb4l}
+    {xssa4l xssa4 xsoa4 xsda4 xssa5 xsoa5 xsda5 xssa6 xsoa6 xsda6 xsoa7 xsda7 xsfda xsfdb xsdb7 xsob7 xsdb6 xsob6 xssb6 xsdb5 xsob5 xssb5 xsdb4 xsob4 xssb4 xssb4l}
     LADDER
-    {xssa7 xf1a xf1b xnd xnbf xf2b xf2a xssb7}
-    {xrta xrln7 xrssa4 xrssa5 xrssa6 xrssa7 xrt1 xrf1 xrln6 xrnbf xrpd xrs xrnf xrnd xrlp6 xrf2 xrt2 xrssb7 xrssb6 xrssb5 xrssb4 xrlp7 xrtb}
+    {xssa7 xf1a xf1b xsfn xnd xnbf xsfp xf2b xf2a xssb7}
+    {xrta xrln7 xrssa4 xrssa5 xrssa6 xrssa7 xrt1 xrf1 xrsfda xrsfn xrln6 xrnbf xrpd xrs xrnf xrnd xrlp6 xrsfp xrsfdb xrf2 xrt2 xrssb7 xrssb6 xrssb5 xrssb4 xrlp7 xrtb}
     {xm1a xm2a xm2b xm1b}
-    {xta xln7 xt1a xt1b xnfb xpd xnf xnc xt2b xt2a xlp7 xtb}
-    {xlsn7 xln6 xln5 xln4u xln4 xlfn xcmd xcsn xts xcmpd xcmm xcsp xcmr xlfp xlp4 xlp4u xlp5 xlp6 xlsp7}
+    {xta xln7 xt1a xt1b xlfn xnfb xpd xnf xnc xlfp xt2b xt2a xlp7 xtb}
+    {xlsn7 xln6 xln5 xln4u xln4 xcmd xcsn xts xcmpd xcmm xcsp xcmr xlp4 xlp4u xlp5 xlp6 xlsp7}
     {xlsn6 xlbn xlbda xcln xsap xsan xsar1 xsar2 xscp xscr1 xpbd xscr2 xscn xsbr2 xsbr1 xsbn xsbp xclp xlbdb xlbp xlsp6}
     {xlsn5 xlsn4 xlsn xpun xpmn xlsda xpuda xpmda xi7p xi6p xi5p xi4p xi3p xi2p xi1p xi0p xipp xqib xqpbb xpmdb xpudb xlsdb xpmp xpup xlsp xlsp4 xlsp5}
     {xrln4 xrln5 xrlfn xrcsn xrts xrcmp xrcsp xrlfp xrlp5 xrlp4}
