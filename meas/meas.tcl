@@ -20,6 +20,7 @@ namespace eval meas {
     variable warm_ladder_nodes 160    ;# n0 to n6, m0 to m7 and mt of ten dividers
     variable warm_code_bits 66        ;# see check_warm_start
     variable warm_switched_loads 90   ;# drains, sources and stack nodes of the switched loads of five copies
+    variable warm_resistor_nodes 228  ;# inner node of every res_high_po in the filter
     variable notes {}                 ;# lines for the bench log
 
     variable number_pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -452,8 +453,9 @@ proc meas::check_reload {directory first} {
     }
 }
 
-# The warm start leaves the ladder nodes, the code bits and the nodes of
-# the switched loads out of its nodesets by name pattern. A renamed node would still converge, only
+# The warm start leaves the ladder nodes, the code bits, the nodes of the
+# switched loads and the resistors' inner nodes out of its nodesets by
+# name pattern. A renamed node would still converge, only
 # slowly, so each count must be exactly the expected one. The code-bit
 # pattern takes bn0 to bn7 of each transconductor (40), the word F at the
 # fixture and its driver (16), and also the fold nodes f1 and f2 of each
@@ -462,12 +464,14 @@ proc meas::check_warm_start {directory} {
     variable warm_ladder_nodes
     variable warm_code_bits
     variable warm_switched_loads
+    variable warm_resistor_nodes
 
     set table [read_table [file join $directory warm_left.dat]]
     foreach {column expected what} [list \
             ladder_nodes $warm_ladder_nodes "ladder nodes" \
             code_bits $warm_code_bits "code bits" \
-            switched_loads $warm_switched_loads "nodes of the switched loads"] {
+            switched_loads $warm_switched_loads "nodes of the switched loads" \
+            resistor_nodes $warm_resistor_nodes "resistor nodes"] {
         set count [lindex [column $table $column] 0]
         if {$count != $expected} {
             fail [format "warm_left.dat: the warm start left out %g %s, %d expected (a node renamed?)" \

@@ -102,8 +102,8 @@ proc write_op {folder {overrides {}}} {
 }
 
 # Written as the warm-start script writes it, with grep's counts
-proc write_warm_left {folder {ladder 160} {bits 66} {loads 90}} {
-    write_text [file join $folder warm_left.dat] " ladder_nodes code_bits switched_loads\n $ladder $bits $loads\n"
+proc write_warm_left {folder {ladder 160} {bits 66} {loads 90} {resistors 228}} {
+    write_text [file join $folder warm_left.dat] " ladder_nodes code_bits switched_loads resistor_nodes\n $ladder $bits $loads $resistors\n"
 }
 
 # Rewrites column name of a data file through a command prefix that takes

@@ -143,10 +143,15 @@ test sweep_warm_start_counts {
         160 66 0 "*left out 0 nodes of the switched loads, 90 expected*"
         160 66 72 "*left out 72 nodes of the switched loads, 90 expected*"
         160 66 108 "*left out 108 nodes of the switched loads, 90 expected*"
+        160 66 90 "*left out 227 resistor nodes, 228 expected*"
     } {
         set folder [scratch_folder]
         write_sweep $folder 1 {100e3 200e3 400e3}
-        write_warm_left $folder $ladder $bits $loads
+        if {[string match "*resistor*" $pattern]} {
+            write_warm_left $folder $ladder $bits $loads 227
+        } else {
+            write_warm_left $folder $ladder $bits $loads
+        }
         expect_post_fails sweep $folder $pattern
     }
 
@@ -154,6 +159,11 @@ test sweep_warm_start_counts {
     write_sweep $folder 1 {100e3 200e3 400e3}
     write_text [file join $folder warm_left.dat] " ladder_nodes code_bits\n 160 66\n"
     expect_post_fails sweep $folder "*warm_left.dat: no column switched_loads*"
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3}
+    write_text [file join $folder warm_left.dat] " ladder_nodes code_bits switched_loads\n 160 66 90\n"
+    expect_post_fails sweep $folder "*warm_left.dat: no column resistor_nodes*"
 
     set folder [scratch_folder]
     write_sweep $folder 1 {100e3 200e3 400e3}
