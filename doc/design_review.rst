@@ -283,3 +283,91 @@ Status with the model
   single codes in between cycle, so the datasheet lists the record and gives no Q range as safe there.
 - R-20: the datasheet gives the high-pass level at 10·f0 and the low-pass level at 5 and 10·f0 for F = 6 to
   255 at tt, from the resp bench (`make plots`).
+
+Revision after the drawn transconductor
+---------------------------------------
+
+The filter with five extracted copies of the first drawn khn_ota was run on cases outside its rows (mismatch at
+the 110 kHz code, the kick over the Q word at ff_cold, a static trial of a bias that follows the code), and the
+plan was revised. The transconductor now biases each bus in proportion to its share of the signal, the
+integrators correct their common mode through one node, and the cell is drawn again. The figures below are from
+single `signoff sim` runs on the extracted khn_ota at 7629aa7 (same circuit as 4622feb, whose Q = 2 code is 63),
+unless a run is named. The design notes on the bus bias that follows the code, on the offset at the low codes
+and on the transconductor layout hold the trials.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-23
+     - tt, F = 6, four mismatch samples. Two give no response, one with HP at +106 mV and LP at -109 mV at
+       zero input. About 314 nA rms per transconductor is not divided by the code, 277 of it from the CMFB
+       sense halves, and only the integrators' share counts.
+     - blocks span_low and monotonic_mismatch on half the dies
+     - Gm4 and Gm5 correct their common mode through one node (cmp), which sets a 1.25 uA share on both
+       loads, so the sense mismatch moves the common mode only. Gm1 to Gm3 keep the bus-steering path. Both
+       paths are in the cell, selected by the pins cmfast and cmslow, and the unused one is tied to VDD in
+       khn_filter. The fixed sinks, fixed loads, shares and boosters are sized for the offset (47.6 nA rms at
+       F = 6 by hand, 39.4 nA in a probe on the schematic).
+     - q2_lowcode_mismatch and function_lowcode_mismatch, ten samples at F = 4 and 6
+   * - R-24
+     - ff_cold, F = 255. The kick leaves a limit cycle of 0.36 to 0.38 Vpp at Q codes 128, 220 and 240,
+       because the output cascode carries 5 uA against up to 20 uA of divided swing. With floor(N/16) units
+       on the output bus, every code whose low nibble is 13 to 15 stays 0.17 uA short.
+     - blocks the top codes at the fast corner
+     - The upper four bits steer 15 units of I_b/16 between the output and dump buses of each side, and one
+       more unit and a 1.25 uA floor sit on every bus, so the output bus sinks floor(N/16)+1 units and the
+       dump bus 16-floor(N/16). The loads follow the output bus in the same groups.
+     - kick_top and kick_late_swing at F = 239 and 255, kick_q_range at Q codes 40, 48, 128 and 210
+   * - R-25
+     - ff_cold, schematic. f0 steps down at 32 odd codes above F = 161, because the output bus moves by
+       α·i·Z and the dump bus by (1-α)·i·Z.
+     - blocks monotonic
+     - The same bias, which makes both buses of a divider move by about the same voltage.
+     - monotonic, code_steps and code_min_step at every corner
+   * - R-26
+     - tt. The bias that follows the code adds about 21 uA per transconductor.
+     - threatens power
+     - The NMOS reference runs at half a unit from two PMOS quarters, vcp is about 0.1 V lower so the loads
+       keep their Vds, and G_u is unchanged.
+     - power
+   * - R-27
+     - tt, F = 1 to 3, ten samples, schematic. With every MOS of Gm4 and Gm5 out of the mismatch draw, 4 of
+       10 still fail at F = 1. The poly resistors of the keep-alive sinks (0.43 by 7.6 um) move their
+       6.25 uA by about 37 nA, and the boosters' Vgs mismatch drives about 36 nA through the ladder.
+     - blocks monotonic_mismatch at F = 1 to 3
+     - Every undivided source on the output bus, MOS and resistor, sized for its share at the current that it
+       carries at the low codes, and the boosters at twice the gate area with a 100 fF MIM on each output-bus
+       booster output for their margin. The offset at F = 1 is 34 nA by hand against about 15 nA.
+     - monotonic_mismatch, and resp over ten samples at F = 1, 2 and 3 while designing
+
+Status of the revision:
+
+- R-23: every one of ten mismatch samples responds at F = 4 and 6 with Q 2.005 to 2.034 and a gain error of at
+  most 0.26 dB (4622feb, Q code 63), and at F = 55 with Q 2.08 to 2.12. q2_lowcode_mismatch and
+  function_lowcode_mismatch are met. The undivided offset of Gm4 and Gm5 at F = 6 is 47.6 nA rms by hand and
+  39.4 nA in a probe, listed by device in the design note on the offset at the low codes.
+- R-24: every kick at F = 167, 239 and 255 with the Q = 2 code recovers in 1.05 to 2.07 us at every corner, with
+  under 0.001 mV of late swing, and at ff_cold and F = 255 the Q codes 40, 48, 128 and 210 recover in 1.02 to
+  1.16 us (9c9839d). kick_q_range is met. Wake at F = 55, 167 and 255 takes 4.4 to 7.0 us.
+- R-25: the smallest DC step of one transconductor is 0.90 LSB at ff_cold and 0.93 to 0.95 LSB at the other
+  corners, so code_min_step is met. The sweep leaves one backward step at ff_cold (F = 249, 0.07 %), none at
+  tt and ss_hot, against 27 at ff_cold before. monotonic stays open with that figure.
+- R-26: power reads 1.106 mW at tt with the overload shunts kept (0.943 mW before the revision), within the
+  plan's 1.15 mW.
+- R-27: every sample responds at F = 1, 2 and 3 on the schematic (26e6446), but the integrators still sit up to
+  127 mV apart at F = 1 and the offset there is 34 nA by hand against about 15 nA. The boosters lead the budget.
+  Larger boosters cost the output-bus booster loop its margin (about 30 degrees at four times the area), and a
+  dump-bus booster that follows the output bus was not built. monotonic_mismatch stays open.
+- The change of the output branch moved Q at the 1 MHz code from 1.94 to 2.15 at tt and from 2.35 to 2.42 at
+  ss_hot with Q code 62 (Q at F = 6 from 1.89 to 2.05), so the Q = 2 code is now 63, which reads 2.11, 2.38,
+  2.08 and 2.05 at tt, ss_hot, ss_cold and ff_cold, and 1.73, 2.52, 1.63 and 1.61 at the 3 MHz code. A longer
+  lead resistor (8.4 kOhm) brought the 1 MHz code to 2.09 at ss_hot but Q at the 3 MHz code to 1.05 at tt, and
+  was not kept.
+- The parked power-down state, the 3.5 pF integrating capacitors and the wake at F = 6 are the next revision
+  and stay open.

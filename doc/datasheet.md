@@ -6,9 +6,12 @@ summing resistor and four 3 pF MIM capacitors make up the filter. The 8-bit word
 through the two integrating transconductors, and the 8-bit word Q sets the pole Q through the damping
 transconductor. The input and low-pass feedback transconductors are fixed at half scale. Each transconductor
 divides its output current with two MOS R-2R ladders, so its gm is linear in the code while its input pair keeps
-a fixed bias. Each transconductor's common-mode loop senses the mean of its output pair, taken at the midpoint
-of the summing resistor for the high-pass node and from native source followers for the band-pass and
-low-pass nodes.
+a fixed bias. The upper four bits of the code also steer the bias of the ladders' output and dump buses, so
+each bus carries a share of the bias that follows its share of the signal. Each transconductor's common-mode
+loop senses the mean of its output pair, taken at the midpoint of the summing resistor for the high-pass node
+and from native source followers for the band-pass and low-pass nodes. The three transconductors on the
+high-pass node correct it through their buses, and the two integrators through one node that sets a share of
+both loads.
 
 Every figure names the run that made it and says where it comes from:
 
@@ -62,8 +65,9 @@ The pole frequency and Q follow
 where G_u is the full-scale transconductance of one transconductor, α_F = F/256 the division ratio of the F
 word, G2 = G_u/2 the low-pass feedback transconductor, G3 = α_Q·G_u the damping transconductor, R the summing
 resistor and C_n the whole integrating node (about 3.35 pF with its loads). The integrators' excess phase and
-the lead of the 6.3 kOhm resistor in series with each MIM move Q, which is why the Q = 2 code is 62 rather than
-64. The low-pass and high-pass passband gains are 0 dB, and the band-pass peak gain is Q.
+the lead of the 6.3 kOhm resistor in series with each MIM move Q, which is why the Q = 2 code is 63 rather than
+64. Code 63 is the code that keeps Q at the 1 MHz code within 1.6 to 2.4 at every corner (design note on the
+Q = 2 code), and it reads Q = 2.11 there at tt. The low-pass and high-pass passband gains are 0 dB, and the band-pass peak gain is Q.
 
 ### Code map
 

@@ -113,3 +113,24 @@ against 267 s before, and 94 s for both cmloop runs against 103 s.
 
 In the clean-clone CI run of 65b937b, with f0 centred at tt and the counts above, each of the 14 sweep runs took
 286 to 441 s of wall time with eight runs on eight cores, and the whole CI run took 27 minutes.
+
+## Switched loads and resistor nodes
+
+With the bias that follows the code, the loads of each transconductor are switched in groups by the upper bits.
+An off group's drain and source float to VDD, an on group's sit about 0.35 V and 0.13 V lower, so those nodes
+move with the code like the ladder's. Held at the first operating point's voltage, they sent the sweep to 31
+minutes at tt on the schematic. Left out, the tt sweep took 10 minutes on the schematic (`signoff sim ... sweep
+--corner tt --schematic`, 73ecfb4), with every code after the first solved by Newton.
+
+On the extracted cell (7629aa7, four corners at once with up to eight other simulations on the machine) the
+sweeps took 826 s at tt, 860 s at ff_cold and 1410 s at ss_hot, and ss_cold reached the 30-minute limit. At
+ss_hot 108 of the 255 codes fell back to gmin stepping, most of them above F = 96. Comparing the operating
+points at F = 55 and 150 showed the inner node of each switched load's resistor (the node between the head and
+the body of the kit's res_high_po) 0.2 V apart, held by its nodeset while the load's own nodes were free. The
+warm start now also leaves out the inner node of every poly resistor, which needs no guess because a resistor
+is linear. On codes 140 to 159 at ss_hot this cut the gmin fallbacks from 16 to none and the iterations from
+8559 to 250 (ngspice on the bench's deck with the loop cut to those codes, `rusage all`).
+
+The script counts both new groups too: 90 nodes of the switched loads (the drain, source and stack node of each
+group in five copies) and 228 resistor nodes, and the sweep and cmloop measurements fail on any other count.
+The sweep bench's run limit is 60 minutes.

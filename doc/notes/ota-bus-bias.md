@@ -111,3 +111,32 @@ The 200 kOhm resistors to the output-bus booster MIMs are kept unchanged. They p
 | af4db96 without the overload shunts (not kept) | 1.064 |
 
 The half-unit NMOS reference saves 5 uA per copy, 0.045 mW in all. We did not break the rest of the difference down.
+
+## On the extracted cell
+
+The bias above was merged with the offset sizing of the fixed sinks, fixed loads, shares and boosters, and with
+the 100 fF MIMs on the output-bus booster outputs (design note on the offset at the low codes), and the cell was
+drawn again. Single `signoff sim signoff/khn_biquad.toml BENCH --corner C --samples 0` runs on the extracted
+khn_ota at 7629aa7 (Q code 62):
+
+| Bench | Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| cmloop | pm_bus_deg | 52.7 | 52.4 | 55.3 | 52.5 |
+| cmloop | pm_hp, pm_bp, pm_lp (deg) | 78.6, 72.8, 72.7 | 76.7, 73.8, 73.7 | 78.2, 76.6, 76.5 | 78.6, 70.9, 70.7 |
+| cmloop | cm_offset_mv | 6.9 | 4.5 | 6.4 | 11.1 |
+| codes | code_steps_down, min_step_lsb | 0, 0.94 | 0, 0.95 | 0, 0.93 | 0, 0.90 |
+| kick, F = 167, 239, 255 | t_recover_us | 1.38, 1.28, 1.32 | 1.53, 1.48, 1.50 | 2.07, 1.53, 1.70 | 1.18, 1.05, 1.07 |
+| wake, F = 55, 167, 255 | t_settle_us | 5.77, 4.44, 4.94 | 7.00, 4.41, 4.86 | 5.56, 5.38, 5.94 | 5.51, 4.69, 4.90 |
+| power | p_mw | 1.106 | | | |
+
+With the booster-output MIMs the output-bus boosters of Gm4 and Gm5 hold 52 degrees at F = 0, so bus_pm is met
+with the overload shunts still in. Every kick leaves a late swing under 0.001 mV. At ff_cold and F = 255 the kick
+at Q codes 40, 48, 128 and 210 recovers in 1.16, 1.11, 1.02 and 1.10 us (9c9839d). The smallest code step rose
+from 0.53 to 0.90 LSB at ff_cold.
+
+The sweep at 7629aa7 found no backward step at tt and ss_hot and one at ff_cold, F = 249, where f0 falls by
+0.07 % (0.1 LSB) from F = 248. It was 27 codes at ff_cold before the revision. The steps that set bit 0 alone
+above F = 230 (232 to 233, 240 to 241, 248 to 249, 252 to 253) read -0.07 to +0.13 % at ff_cold against a
+nominal 0.4 %. We take the cause to be the delay of the ladder, which the least significant bit's current
+crosses section by section, and which a shorter ladder unit would cut at the cost of matching. That was not
+tried.

@@ -8,15 +8,15 @@ Rows from the bottom up, for the transconductor with bus sinks that follow the c
 
 | Row | Devices |
 |---|---|
-| 1 | boosters beside their MIMs, the output-bus MIM resistors, and the fixed-sink resistors at the centre |
+| 1 | boosters beside their MIMs, the output-bus MIM resistors and the 100 fF MIMs on the output-bus booster outputs |
 | 2 | regulated cascodes, power-down clamps, overload sense devices, diodes, mirrors and shunts, NMOS of the bit inverters at the centre |
-| 3 | bus sinks of 4, 2 and 1 units with their steering switches, fixed sinks at the centre |
+| 3 | bus sinks of 4, 2 and 1 units with their steering switches (the 1-unit sinks as two stacked devices), dump-bus fixed sinks at the centre |
 | 4 to 8 | both khn_cdn ladders, interleaved, with a dummy unit at each row end |
-| 9 | folding sinks, NMOS reference, 8-unit bus sinks at the row ends |
-| 10 | source resistors, degeneration resistor, bus-sink resistors, resistors of the 8- and 4-unit loads |
+| 9 | folding sinks, NMOS reference, output-bus fixed sinks (one finger each) beside it, 8-unit bus sinks at the row ends |
+| 10 | source resistors, degeneration resistor, bus-sink resistors, fixed-sink resistors, resistors of the 8- and 4-unit loads |
 | 11 | input pair, common centroid (xm1a xm2a xm2b xm1b) |
-| 12 | PMOS tails, 8-unit loads and reference |
-| 13 | 4-, 2- and 1-unit loads, fixed loads, the one-node path (xts xcmpd xcmm at the centre, then xcsn and xcsp, then xcmd and xcmr, then the fixed loads), 8-unit load switches at the row ends |
+| 12 | PMOS tails, 8-unit loads, PMOS reference, the two PMOS quarters and cascode of the NMOS reference, fixed loads (one finger each) |
+| 13 | 4-, 2- and 1-unit loads (the 1-unit loads as two stacked devices), the one-node path (xts xcmpd xcmm at the centre, then xcsn and xcsp, then xcmd and xcmr), 8-unit load switches at the row ends |
 | 14 | CMFB pairs of both paths at the centre, booster loads, PMOS cascodes, 4-unit load switches at the row ends |
 | 15 | PMOS of the bit inverters, power-down switches, overload sources, PMOS diodes and pull-ups, 2- and 1-unit load switches at the row ends |
 | 16 | resistors of the fixed loads, of the 2- and 1-unit loads and of the one-node path |
@@ -29,7 +29,11 @@ The steering switches are mirrored with their sinks, so every bit line b4 to b7 
 
 ## Area
 
-The cell measures 148.0 x 231.5 um, which is 34,262 um2 (the sign-off figure reads 34,273 um2) against the 0.028 mm2 planned after the revision, 22 % over. The first drawn cell measured 133.3 x 187.9 um (25,044 um2).
+The cell as built measures 183.3 x 264.5 um, 0.0485 mm2 (printed by `make all` at 7629aa7), against the 0.028 mm2 planned after the revision, 73 % over. The first drawn cell measured 133.3 x 187.9 um (25,044 um2). The plan's budget is missed, and the reasons follow.
+
+The sizes that the offset at the low codes and the tracking of loads and sinks need came after the placement below was made (design notes on the offset at the low codes and on the bus bias that follows the code). The output-bus fixed sinks are 25.5 by 16 um, the fixed loads 21.5 by 10 um, the 1-unit sinks and loads are two devices in series so that every unit stays in one model bin, and every switched load keeps w = 0.69 um resistors whose length counts the head (up to 225 um). With one finger per 10 um of W the fixed sinks alone made row 3 248 um wide and the cell 0.0595 mm2. Drawn in one finger each, beside the folding sinks and the tails, with their resistors in the source-resistor row, they bring the cell to 0.0485 mm2, with rows 1, 10, 12 and 16 now 147 to 183 um wide and rows 9 and 12 taller (27 and 23 um). Narrower resistors on the matched sources (w = 0.35 um at a quarter of the area) would double their mismatch, which the hand budget at F = 6 can take (47.6 to about 48 nA), but the resistors are a small part of the excess. Reaching 0.028 mm2 needs a denser style than rows of guard-ringed devices with a channel above each. Neither was tried.
+
+The figures below describe the placement of the first cut of the revised cell (bbf14a3), before those sizes.
 
 With one finger per 10 um of W, the generated cells of the 83 added devices cover 6,077 um2, of which 3,576 um2 are resistors, and those of the 12 removed devices (keep-alive sinks, the old loads and their resistors) about 1,090 um2. The first cell placed about 8,480 um2 of device cells in 25,044 um2 (34 %), and this one places 13,327 um2 in 34,262 um2 (39 %). At 0.028 mm2 the rows would have to reach 48 %, which this row-and-channel style does not give, so the limit is not met. The largest single item is the five 1.25 uA sources at w = 0.69 um and l = 217.6 um (xrlfp, xrlfn, xrcsp, xrcsn, xrcmp), 1,800 um2 of cells. Drawn at w = 0.35 um and l = 110.4 um, as xrts and xrlp4 already are for the same current, the top resistor row of an earlier placement went from 150.6 to 90.2 um wide, but it stayed a row of its own. That is a change of the schematic, with its matching cost, and it was not made here.
 
