@@ -46,13 +46,13 @@ and ff_cold (1.98 V, -40 C, low).
 | Parameter | Value | Run |
 |---|---|---|
 | supply | 1.62 to 1.98 V | |
-| supply power in operation, F = 55, Q code 62 | 0.943 mW at tt (limit 1.2 mW) | CI of 65b937b, transistors |
-| supply current in power-down | 1.01 uA at ff, 1.98 V, 125 C (limit 10 uA) | CI of 65b937b, transistors |
+| supply power in operation, F = 55, Q code 63 | POWER_TT mW at tt (limit 1.2 mW) | CI_RUN, transistors |
+| supply current in power-down | PD_FF uA at ff, 1.98 V, 125 C (limit 10 uA) | CI_RUN, transistors |
 | IREF | 10 uA at 27 C, PTAT, returned to VSS by its source | |
-| f0 at F = 55 with IREF at 0.8 and 1.2 times nominal | -8.9 % and +6.9 % at tt, -5.7 % and +3.7 % at ss_hot, -11.5 % and +9.6 % at ff_cold | `make plots` at f1a850d, transistors (doc/records/f0_iref.txt) |
+| f0 at F = 55 with IREF at 0.8 and 1.2 times nominal | -9.2 % and +7.2 % at tt, -5.6 % and +3.3 % at ss_hot, -12.2 % and +10.1 % at ff_cold | the runs of `make plots` at 27054de, transistors (doc/records/f0_iref.txt) |
 
 f0 follows the reference current, so IREF must be held to its nominal value for the code map below to hold. At
-ff_cold with IREF 20 % high, f0 at F = 55 reads 1.404 MHz, above the 1.323 MHz that the untrimmed window
+ff_cold with IREF 20 % high, f0 at F = 55 reads 1.387 MHz, above the 1.323 MHz that the untrimmed window
 allows.
 
 ## Operation
@@ -73,20 +73,22 @@ Q = 2 code), and it reads Q = 2.11 there at tt. The low-pass and high-pass passb
 
 | F | f0 at tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 1 | 24.2 kHz | 16.0 kHz | 18.7 kHz | 36.3 kHz |
-| 6 | 116 kHz | 81.4 kHz | 90.7 kHz | 156 kHz |
-| 28 | 511 kHz | 363 kHz | 401 kHz | 655 kHz |
-| 55 | 1.006 MHz | 0.717 MHz | 0.790 MHz | 1.282 MHz |
-| 110 | 2.05 MHz | 1.47 MHz | 1.60 MHz | 2.54 MHz |
-| 167 | 3.23 MHz | 2.32 MHz | 2.53 MHz | 3.92 MHz |
-| 255 | 5.49 MHz | 3.83 MHz | 4.23 MHz | 6.65 MHz |
+| 1 | 19.7 kHz | 14.0 kHz | 15.8 kHz | 26.2 kHz |
+| 6 | 110 kHz | 78.8 kHz | 87.4 kHz | 140 kHz |
+| 28 | 506 kHz | 363 kHz | 402 kHz | 635 kHz |
+| 55 | 1.006 MHz | 0.721 MHz | 0.798 MHz | 1.258 MHz |
+| 110 | 2.09 MHz | 1.49 MHz | 1.66 MHz | 2.59 MHz |
+| 167 | 3.35 MHz | 2.36 MHz | 2.66 MHz | 4.17 MHz |
+| 255 | 5.74 MHz | 3.99 MHz | 4.56 MHz | 7.22 MHz |
 
-Q code 62, sweep bench at the four corners, `make plots` at f1a850d, transistors. Every code is in
+Q code 63, sweep bench at the four corners (`signoff sim signoff/khn_biquad.toml sweep --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0` at 8c591e3, taken into `make figures`), transistors. Every code is in
 doc/records/f0_code_transistors.txt. The specified 110 kHz to 3 MHz lies inside the span at every corner, and
-the codes for 110 kHz, 1 MHz and 3 MHz at tt are F = 6, 55 and 167. The map is not monotonic everywhere (Electrical
+the codes for 110 kHz and 1 MHz at tt are F = 6 and 55. F = 167, which the rows take as the 3 MHz code, gives
+3.35 MHz at tt, and 3.0 MHz lies at F = 152. The map steps down once, at F = 249 and ff_cold (Electrical
 characteristics).
 
-![Pole frequency over the F word at the four corners, Q code 62, make plots at f1a850d, transistors](img/f0_code.png)
+![Pole frequency over the F word at the four corners, Q code 63, sweep runs at 8c591e3, transistors](img/f0_code.png)
 
 | Q code | Q at F = 55, tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -95,48 +97,50 @@ characteristics).
 | 124 | 0.995 | 1.04 | 1.01 | 1.02 |
 | 248 | 0.486 | 0.491 | 0.495 | 0.502 |
 
-Model, `make records` at dbf27e2 (doc/records/model_q_word.txt, which also holds F = 6 and 167). On the
-transistors, Q code 62 gives 1.94, 2.35, 2.01 and 1.72 at F = 55 (CI of 65b937b). Q goes roughly as 124 over the
-Q code. Q over the F word at Q code 62, and the model's Q over the Q word, are plotted below.
+Model, `make records` at dbf27e2, before the bus bias that follows the code (doc/records/model_q_word.txt,
+which also holds F = 6 and 167). On the transistors of this revision, Q code 63 gives Q_TT, Q_SSH, Q_SSC and
+Q_FFC at F = 55 (CI_RUN). Q goes roughly as 130 over the Q code there. Q over the F word at Q code 62 and the model's
+Q over the Q word, both from that model run, are plotted below. The model's records have not been made again
+for this revision.
 
-![f0 and Q over the F word at Q code 62, model, make records at dbf27e2](img/model_code_map.png)
+![f0 and Q over the F word at Q code 62, model, make records at dbf27e2, before the bus bias that follows the code](img/model_code_map.png)
 
 ![Q over the Q word at F = 6, 55 and 167, model, make records at dbf27e2](img/model_q_word.png)
 
 ### Response
 
-![Low-pass, band-pass and high-pass response at F = 6, 55 and 167, Q code 62, tt, make plots at f1a850d, transistors](img/response_tt.png)
+![Low-pass, band-pass and high-pass response at F = 6, 55 and 167, Q code 63, tt, make plots at 27054de, transistors](img/response_tt.png)
 
 The high-pass output does not stay flat far above f0, and the low-pass stopband is shallower than that of an
 ideal Q = 2 section. Both come from the transconductors' bandwidth and from the zero of each MIM's lead resistor,
-which lies near 8.6 MHz at tt. Levels at tt, Q code 62, against the 0 dB passband:
+which lies near 8.6 MHz at tt. Levels at tt, Q code 63, against the 0 dB passband:
 
 | F | f0 | Q | HP at 10·f0 | LP at 5·f0 | LP at 10·f0 |
 |---|---|---|---|---|---|
-| 6 | 116 kHz | 1.89 | +0.1 dB | -27.7 dB | -39.3 dB |
-| 28 | 511 kHz | 1.96 | -0.1 dB | -26.8 dB | -36.2 dB |
-| 55 | 1.006 MHz | 1.95 | -0.7 dB | -24.7 dB | -31.1 dB |
-| 110 | 2.04 MHz | 1.98 | -4.8 dB | -20.8 dB | -30.6 dB |
-| 167 | 3.23 MHz | 1.78 | -9.1 dB | -19.7 dB | -34.7 dB |
-| 255 | 5.50 MHz | 2.48 | -14.1 dB | -24.2 dB | -48.2 dB |
+| 6 | 110 kHz | 2.02 | +0.2 dB | -27.7 dB | -39.8 dB |
+| 28 | 506 kHz | 2.10 | +0.1 dB | -27.0 dB | -37.4 dB |
+| 55 | 1.006 MHz | 2.11 | -0.6 dB | -25.3 dB | -33.3 dB |
+| 110 | 2.09 MHz | 2.05 | -5.0 dB | -21.5 dB | -32.0 dB |
+| 167 | 3.35 MHz | 1.73 | -9.4 dB | -20.6 dB | -36.3 dB |
+| 255 | 5.80 MHz | 2.72 | -16.5 dB | -26.1 dB | -52.3 dB |
 
-Resp bench, `make plots` at f1a850d, transistors (doc/records/response_tt.txt). An ideal Q = 2 section reads
+Resp bench, the runs of `make plots` at 27054de, transistors (doc/records/response_tt.txt). An ideal Q = 2 section reads
 -27.7 dB at 5·f0 and -39.9 dB at 10·f0.
 
 ### Noise and linearity
 
-The integrated low-pass output noise from 1 kHz to 10 MHz at F = 55 is 358 uV rms at tt and 435 uV rms at
-ss_hot, over the 400 uV limit (CI of 65b937b, transistors). Most of it comes from the integrating
+The integrated low-pass output noise from 1 kHz to 10 MHz at F = 55 is NOISE_TT uV rms at tt and NOISE_SSH uV rms at
+ss_hot, over the 400 uV limit (CI_RUN, transistors). Most of it comes from the integrating
 transconductors' own devices whose current the code does not divide (design note on transconductor noise).
 
-![Low-pass output noise density, F = 55, Q code 62, tt, make plots at f1a850d, transistors](img/noise_tt.png)
+![Low-pass output noise density, F = 55, Q code 63, tt, make plots at 27054de, transistors](img/noise_tt.png)
 
-The low-pass THD for 100 mVpp differential at 100 kHz, F = 55, is -70.8 dBc at tt and -56.7 dBc at ss_hot, the
-worst corner, and -44.8 dBc in the worst of ten mismatch samples at tt (CI of 65b937b, transistors). The model
-gives -62.2 dBc at tt for the same case, so its records of THD against amplitude and frequency below show
-the trend and not the macro's figure.
+The low-pass THD for 100 mVpp differential at 100 kHz, F = 55, is THD_TT dBc at tt and THD_SSH dBc at ss_hot, the
+worst corner, and THD_MM dBc in the worst of ten mismatch samples at tt (CI_RUN, transistors). The model
+of the transconductor before the bus bias that follows the code gave -62.2 dBc at tt for the same case, so its
+records of THD against amplitude and frequency below show the trend and not the macro's figure.
 
-![Low-pass THD against amplitude and frequency, F = 55, Q code 62, model, make records at dbf27e2](img/model_thd.png)
+![Low-pass THD against amplitude and frequency, F = 55, Q code 62, model, make records at dbf27e2, before the bus bias that follows the code](img/model_thd.png)
 
 ## Power-down and wake-up
 
@@ -144,37 +148,36 @@ With PD high, IREF is shorted to VSS, every bias gate is clamped to its off rail
 VCM is pulled to VSS. The outputs are not driven and drift toward VDD. The reference source may stay on.
 
 After PD is released, with a 100 mV differential DC input and the Q = 2 code, every output settles to 1 % of
-its final value in the times below (wake bench, CI of 65b937b, transistors).
+its final value in the times below (wake bench, CI_RUN, transistors).
 
 | F | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 55 (1 MHz) | 5.10 us | 6.09 us | 6.30 us | 5.50 us |
-| 167 (3 MHz) | 4.84 us | 4.38 us | 5.93 us | 5.22 us |
-| 255 | 4.55 us | 4.24 us | 5.57 us | 4.92 us |
-| 6 (110 kHz) | no figure | 39.8 us | 25.7 us | no figure |
+| 55 (1 MHz) | WAKE55 |
+| 167 (3 MHz) | WAKE167 |
+| 255 | WAKE255 |
+| 6 (110 kHz) | WAKE6 |
 
-At F = 6 a healthy Q = 2 response alone needs about 27 us to settle to 1 %. At tt and ff_cold the filter does
-not reach its correct DC state there within the 60 us record, because the outputs come back from VDD (open
-item, design note on wake-up at F = 6).
+At F = 6 a healthy Q = 2 response alone needs about 27 us to settle to 1 %, and the outputs come back from VDD,
+where they drift while powered down. A power-down state that parks the outputs near their common mode is the
+next revision.
 
-![Wake-up from power-down, F = 55, Q code 62, tt, make plots at f1a850d, transistors](img/wake_tt.png)
+![Wake-up from power-down, F = 55, Q code 63, tt, make plots at 27054de, transistors](img/wake_tt.png)
 
 ## Overload and stable Q codes
 
-Each output bus of the transconductors has a shunt that turns on only once its cascode has cut off, so the
-filter comes back from an overload instead of locking into a limit cycle. The kick bench applies an 0.8 V
-differential kick of 0.5 us on a 100 mV DC input. With the Q = 2 code every output is back within 1 % after
-1.96 and 2.14 us at F = 167 and 255 at tt, and within 4.42 us at worst (F = 255, ff_cold), with no swing in a
-late window (CI of 65b937b, transistors). At F = 6 the recovery takes 13.9 to 20.7 us, set by the settling of
-the Q = 2 response there.
+Each bus of a transconductor sinks a bias that follows its share of the signal, so the output cascodes of the
+integrators and of the damping transconductor keep conducting through an overload. Each output bus also has a
+shunt that turns on only once its cascode has cut off, which now happens only in Gm1 and Gm2 under a kick at
+the input. The kick bench applies an 0.8 V differential kick of 0.5 us on a 100 mV DC input. With the Q = 2
+code every output is back within 1 % after KICK_TT us at F = 167, 239 and 255 at tt, and within KICK_WORST
+at worst, with no swing in a late window (CI_RUN, transistors). At F = 6 the recovery takes KICK6, set by the
+settling of the Q = 2 response there.
 
-At F = 255 and ff_cold, the fastest case, the recovery depends on the Q code. We ran the kick over 134 Q codes
-there (`make record-kick-q` at 1c68c80, transistors, doc/records/kick_q_ff_cold.txt). Every code run from 48 to
-116 and from 128 to 244 recovered in 1.8 to 6.2 us with at most 0.003 mV of late swing. Codes 1 to 8, 250 to 255,
-and 120 and 124 stayed in a limit cycle, and codes 9 to 47 mix cycles, recoveries past 8 us and recoveries in
-no order. Above code 64 the scan took every second or fourth code, and a later run of codes 117 to 127 found
-cycles at 118 and 123 as well. No Q range is therefore given as safe at the top frequency codes and ff_cold.
-The Q = 2 code recovers there, and Q code 40 takes 8.13 us (open item).
+At F = 255 and ff_cold, the fastest case, Q codes 40, 48, 128 and 210 recover in KICKQ (CI_RUN, transistors),
+with no swing in the late window. The scan over 134 Q codes in doc/records/kick_q_ff_cold.txt (`make
+record-kick-q` at 1c68c80) was made on the transconductor before the bus bias that follows the code, where
+single codes between 48 and 244 still cycled, and it has not been made again. No Q range is therefore given as
+scanned for this revision beyond those four codes and the Q = 2 code.
 
 ## Model
 
@@ -192,15 +195,18 @@ transistor filter's at F = 6, 28, 55, 110, 167 and 255.
 
 | | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| model f0 against transistors, largest error (limit 5 %) | 0.91 % | 0.74 % | 1.79 % | 3.37 % |
-| G_u | 97.5 uS | 79.5 uS | 86.5 uS | 111.6 uS |
-| division ratio at code 128 | 0.5008 | 0.5006 | 0.5008 | 0.5013 |
-| excess phase as a delay | 6.48 ns | 11.36 ns | 8.00 ns | 4.30 ns |
-| output resistance per side | 66.9 MOhm | 68.9 MOhm | 44.9 MOhm | 60.3 MOhm |
-| tanh range | 211 mV | 173 mV | 179 mV | 149 mV |
+| model f0 against transistors, largest error (limit 5 %) | 2.67 % | 0.91 % | 1.69 % | 4.46 % |
+| G_u | 98.1 uS | 80.1 uS | 87.5 uS | 112.1 uS |
+| division ratio at code 128 | 0.5001 | 0.5001 | 0.5001 | 0.5003 |
+| excess phase as a delay | 6.55 ns | 11.36 ns | 7.60 ns | 4.28 ns |
+| output resistance per side | 43.2 MOhm | 45.3 MOhm | 36.4 MOhm | 36.8 MOhm |
+| tanh range | 363 mV | 172 mV | 210 mV | 394 mV |
 
-The model bench as run by `make records` at dbf27e2 (`signoff sim signoff/khn_biquad.toml model --corner
-tt,ss_hot,ss_cold,ff_cold --samples 0`), on the extracted khn_ota. signoff's own table calls these runs
+The model bench at 9c9839d (`signoff sim signoff/khn_biquad.toml model --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0`), on the extracted khn_ota of this revision. With the bus bias that follows the code the tanh range
+at full code grows at tt and ff_cold (211 and 149 mV before), which we take to come from the output bus now
+carrying its share of the full swing (not traced further), and the output resistance at code 128 falls by about a
+third, with about twice the old fixed bias on the output bus there. signoff's own table calls these runs
 schematic, because khn_bias and khn_cmdet have no layout. The
 model tracks f0 over the word, and it does not show what depends on the code beyond the division ratio: it
 has no backward f0 steps, its Q at the top codes differs from the transistors', and its THD is worse. The
@@ -250,10 +256,13 @@ The project's own rows, from the same runs:
 
 ## Area and what is drawn
 
-khn_ota with both dividers is drawn in layout/khn_ota.tcl from the kit's device generators: 133.3 by 187.9 um,
-0.0250 mm², with DRC and LVS clean (CI of 65b937b). The filter's top level (five khn_ota, khn_bias, the
-common-mode detectors, the summing resistor and the four MIMs with their lead resistors) is not drawn. From the
-drawn cell and the MIM sizes, five cells take 0.125 mm² and the eight MIMs about 0.013 mm², so we expect the
-macro near 0.14 mm² before the bias block and routing. That is an estimate, not a layout figure.
+khn_ota with both dividers is drawn in layout/khn_ota.tcl from the kit's device generators, with sizes and
+nets read from its schematic: 183.3 by 264.5 um, 0.0485 mm², with DRC and LVS clean (CI_RUN). That is over
+the 0.028 mm² that the plan allowed for this revision, because the sources that the code does not divide are
+sized for the offset at the low codes and the row layout leaves them little room (design note on the
+transconductor layout). The filter's top level (five khn_ota, khn_bias, the common-mode detectors, the summing
+resistor and the four MIMs with their lead resistors) is not drawn. From the drawn cell and the MIM sizes, five
+cells take 0.24 mm² and the eight MIMs about 0.013 mm², so we expect the macro near 0.26 mm² before the bias
+block and routing. That is an estimate, not a layout figure.
 
 ![khn_ota layout](img/khn_ota_layout.png)
