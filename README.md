@@ -66,7 +66,7 @@ The macro's pins, the design and the figures at every corner are in the datashee
 | `make all` | draws khn_ota into build/layout/, writes the reduced extraction that the filter benches simulate, and compiles the Verilog-A model with OpenVAF into build/model/ |
 | `make sim` | the biquad at tt on the schematic: f0, Q, gains, noise, THD, power and wake-up time |
 | `make check` | the project's own tests, then `signoff run` on every configuration in signoff/, then the open items |
-| `make plots` | remakes the datasheet's PNG plots and the tables in doc/records/ from fresh transistor runs, in about 13 minutes (needs Debian's gnuplot-nox) |
+| `make plots` | remakes the datasheet's PNG plots and the tables in doc/records/ from fresh transistor runs (needs Debian's gnuplot-nox). The sweep at four corners takes most of the time, 11 to 18 minutes a corner with other runs on the machine |
 | `make figures` | remakes the same plots and tables from the runs already in build/plots/ |
 | `make picture` | remakes the layout's PNG in doc/img/ (needs $PYTHON_EXE with the klayout module) |
 | `make records` | runs the model bench at the four corners, then the long records from the model (f0 and Q over the F word, Q over the Q word, low-pass THD) into doc/records/ and their PNGs (needs gnuplot-nox) |
