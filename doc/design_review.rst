@@ -292,7 +292,7 @@ the 110 kHz code, the kick over the Q word at ff_cold, a static trial of a bias 
 plan was revised. The transconductor now biases each bus in proportion to its share of the signal, the
 integrators correct their common mode through one node, and the cell is drawn again. The figures below are from
 single `signoff sim` runs on the extracted khn_ota at 7629aa7 (same circuit as 4622feb, whose Q = 2 code is 63),
-unless a run is named. The design notes on the bus bias that follows the code, on the offset at the low codes
+unless a run is named, and the CI run of 0867e03 repeats them with Q code 63. The design notes on the bus bias that follows the code, on the offset at the low codes
 and on the transconductor layout hold the trials.
 
 .. list-table::
@@ -369,5 +369,12 @@ Status of the revision:
   2.08 and 2.05 at tt, ss_hot, ss_cold and ff_cold, and 1.73, 2.52, 1.63 and 1.61 at the 3 MHz code. A longer
   lead resistor (8.4 kOhm) brought the 1 MHz code to 2.09 at ss_hot but Q at the 3 MHz code to 1.05 at tt, and
   was not kept.
+- The cell is drawn again from sizes and nets read out of its schematic, with the switched units of the two
+  sides mirrored about the axis and the tie-off ports cmfast and cmslow labelled. DRC, LVS and the codes row
+  pass and the planted ladder fault is caught (CI of 0867e03). It measures 0.0485 mm² against the 0.028 mm² of
+  the plan (design note on the transconductor layout).
+- In the clean-clone CI run of 0867e03 the rows named above are met as listed (the kicks and wakes, run there
+  with Q code 63, within 0.01 us of the single runs with code 62), monotonic_mismatch reads 0 in every sample,
+  and the open rows are monotonic (one step at ff_cold), q2_3mhz (ss_hot) and noise (ss_hot).
 - The parked power-down state, the 3.5 pF integrating capacitors and the wake at F = 6 are the next revision
-  and stay open.
+  and stay open. Wake at F = 6 now settles at every corner, in 23.0 to 40.2 us.

@@ -18,44 +18,51 @@ linear in its code while the input pair keeps a fixed bias and its distortion do
 
 ## Results
 
-Figures from the clean-clone CI run of 5e0312d (`.ci/run`, which runs `make check`), in which
+Figures from the clean-clone CI run of 0867e03 (`.ci/run`, which runs `make check`), in which
 `signoff run signoff/khn_biquad.toml` ended SIGNOFF OPEN with every miss on the open list and both planted
-faults caught, and `signoff run signoff/khn_ota.toml` ended SIGNOFF PASS. Every transistor figure of that run
-equals the one of the CI run of 65b937b, which the datasheet cites. khn_ota is simulated from its extracted layout
+faults caught, and `signoff run signoff/khn_ota.toml` ended SIGNOFF PASS. khn_ota is simulated from its extracted layout
 (capacitance only), and the bias, the detectors and the filter's passives from their schematics. The worst
-corner is over tt, ss_hot, ss_cold and ff_cold. The whole CI run took 24 minutes (1437 s) on 8 cores.
+corner is over tt, ss_hot, ss_cold and ff_cold. The whole CI run took 47 minutes (2842 s) on 8 cores, over the 45 minutes aimed at, of which the
+filter's rows took 34 minutes (2036 s).
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| f0 at the 1 MHz code (F = 55) | 0.98 to 1.02 MHz at tt, ±35 % | 1.006 MHz | 0.719 MHz (ss_hot) | met |
-| Q at the Q = 2 code (Q = 62) | 1.6 to 2.4 | 1.94 | 2.35 (ss_hot) | met |
-| Q over ten mismatch samples at tt | 1.6 to 2.4 | 1.94 to 1.98 | | met |
-| Q at the 3 MHz code (F = 167) | 1.6 to 2.4 | 1.78 | 2.60 (ss_hot) | missed at ss_hot |
-| LP, HP and BP peak gain error | 1 dB at tt, 2 dB | 0.67 dB | 1.54 dB (ff_cold) | met |
-| LP THD, 100 mVpp at 100 kHz | -40 dBc (stretch -46) | -70.8 dBc | -56.7 dBc (ss_hot), -44.8 dBc (mismatch) | met |
-| LP output noise, 1 kHz to 10 MHz | 400 uV rms | 358 uV | 435 uV (ss_hot) | missed at ss_hot |
-| common-mode loop margin | 45 deg | 78.4 deg | 77.3 deg (HP, pins unloaded, ff_cold) | met |
-| bus booster loop margin | 45 deg | 51.1 deg | 50.7 deg (ff_cold) | met |
-| wake-up time (F = 55, 167, 255) | 8 us | 5.1 us | 6.3 us (F = 55, ss_cold) | met |
-| overload recovery (F = 167, 255, Q = 62) | 8 us | 2.1 us | 4.4 us (F = 255, ff_cold) | met |
-| overload recovery at F = 255, Q codes 40, 48 and 210, ff_cold | 8 us | | 8.13 us (Q code 40) | missed |
-| power | 1.2 mW at tt | 0.943 mW | | met |
-| power-down current | 10 uA at ff, 125 C | | 1.01 uA | met |
-| f0 span over F | 110 kHz to 3 MHz | 24.2 kHz to 5.49 MHz | 36.3 kHz (ff_cold) and 3.83 MHz (ss_hot) | met |
-| backward f0 steps over F | 0 | 9 | 27 (ff_cold) | missed |
-| smallest DC step of one transconductor | 0.6 LSB | 0.72 LSB | 0.53 LSB (ff_cold) | missed |
-| model f0 against transistors, F = 6 to 255 | 5 % | 0.91 % | 3.37 % (ff_cold) | met (model bench) |
+| f0 at the 1 MHz code (F = 55) | 0.98 to 1.02 MHz at tt, ±35 % | 1.006 MHz | 0.723 MHz (ss_hot) | met |
+| Q at the Q = 2 code (Q = 63) | 1.6 to 2.4 | 2.11 | 2.38 (ss_hot) | met |
+| Q over ten mismatch samples at tt | 1.6 to 2.4 | 2.08 to 2.12 | | met |
+| Q over ten mismatch samples at F = 4 and 6 | 1.6 to 2.4 | 2.00 to 2.03 | | met |
+| Q at the 3 MHz code (F = 167) | 1.6 to 2.4 | 1.73 | 2.52 (ss_hot) | missed at ss_hot |
+| LP, HP and BP peak gain error | 1 dB at tt, 2 dB | 0.64 dB | 1.56 dB (ss_hot), 0.26 dB (F = 4 and 6, mismatch) | met |
+| LP THD, 100 mVpp at 100 kHz | -40 dBc (stretch -46) | -71.0 dBc | -55.8 dBc (ss_hot), -50.8 dBc (mismatch) | met |
+| LP output noise, 1 kHz to 10 MHz | 400 uV rms | 378 uV | 439 uV (ss_hot) | missed at ss_hot |
+| common-mode loop margin | 45 deg | 72.3 deg | 70.2 deg (LP, pins unloaded, ff_cold) | met |
+| bus booster loop margin | 45 deg | 52.7 deg | 52.4 deg (ss_hot) | met |
+| wake-up time (F = 55, 167, 255) | 8 us | 5.8 us | 6.6 us (F = 55, ss_hot) | met |
+| overload recovery (F = 167, 239, 255, Q = 63) | 8 us | 1.4 us | 2.1 us (F = 167, ss_cold) | met |
+| overload recovery at F = 255, Q codes 40, 48, 128 and 210, ff_cold | 8 us | | 1.16 us (Q code 40) | met |
+| power | 1.2 mW at tt | 1.106 mW | | met |
+| power-down current | 10 uA at ff, 125 C | | 0.88 uA | met |
+| f0 span over F | 110 kHz to 3 MHz | 19.7 kHz to 5.74 MHz | 26.2 kHz (ff_cold) and 3.99 MHz (ss_hot) | met |
+| backward f0 steps over F | 0 | 0 | 1 (ff_cold, F = 249) | missed at ff_cold |
+| backward f0 steps over ten mismatch samples at tt | 0 | 0 in every sample | | met |
+| smallest DC step of one transconductor | 0.6 LSB | 0.94 LSB | 0.90 LSB (ff_cold) | met |
+| model f0 against transistors, F = 6 to 255 | 5 % | 2.67 % | 4.46 % (ff_cold) | met (model bench) |
+| khn_ota area | 0.028 mm² in the plan | 0.0485 mm² | | over the plan |
 
 The rows missed here, the sweep bench's run time and the parts not built yet are on the open list,
 signoff/pending, with their best figures.
 
-The model bench takes 68, 70, 51 and 185 s of CPU at tt, ss_hot, ss_cold and ff_cold in single `signoff sim`
-runs, against 240 s. Most of it is khn_ota's DC sweep over the 256 codes.
+The transconductor biases its output and dump buses in proportion to their share of the signal, and the
+integrators correct their common mode through one node (datasheet, design review and the design notes on the
+bus bias that follows the code, on the offset at the low codes and on the Q = 2 code). The Q = 2 code is 63.
 
-`signoff run --release` was run once on each configuration, in the clone of the CI run of cba279c.
-signoff/khn_ota.toml ended SIGNOFF PASS. signoff/khn_biquad.toml ended SIGNOFF FAIL, with 31 of 37 spec items
-passed and both faults caught, because a release admits no open row and none of the six missed rows is yet
-shown out of reach in the locked limits.
+The model bench takes 68, 70, 51 and 185 s of CPU at tt, ss_hot, ss_cold and ff_cold in single `signoff sim`
+runs of the transconductor before the bus bias that follows the code, against 240 s. It was not timed again.
+
+`signoff run --release` was run once on each configuration, in the clone of the CI run of cba279c, before this
+revision. signoff/khn_ota.toml ended SIGNOFF PASS. signoff/khn_biquad.toml ended SIGNOFF FAIL, with 31 of 37 spec
+items passed and both faults caught, because a release admits no open row and none of the missed rows is yet
+shown out of reach in the locked limits. It was not run on this revision.
 
 The macro's pins, the design and the figures at every corner are in the datasheet, under doc/.
 

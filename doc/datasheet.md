@@ -21,9 +21,11 @@ Every figure names the run that made it and says where it comes from:
 - model: the Verilog-A model model/khn_biquad.va with the parameters that the model bench took at the same
   corner (section Model)
 
-Most transistor figures come from the clean-clone CI run of 65b937b. The circuits have not changed since that
-run, and the clean-clone CI runs of cba279c, aabe53b and 5e0312d gave the same figures, model_fp included. The
-corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C, resistors and MIMs high), ss_cold (1.62 V, -40 C, high)
+Most transistor figures come from the clean-clone CI run of 0867e03, the transconductor with the bus bias that
+follows the code. The plots and the tables of the response over F and of f0 against IREF come from the runs of
+`make plots` at 27054de, whose circuits are those of 0867e03, and the sweep over F from single runs at 8c591e3,
+whose figures equal the CI run's. The model's records (Q over the Q word, THD) are from before that bias and
+say so. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C, resistors and MIMs high), ss_cold (1.62 V, -40 C, high)
 and ff_cold (1.98 V, -40 C, low).
 
 ## Pins
@@ -46,8 +48,8 @@ and ff_cold (1.98 V, -40 C, low).
 | Parameter | Value | Run |
 |---|---|---|
 | supply | 1.62 to 1.98 V | |
-| supply power in operation, F = 55, Q code 63 | POWER_TT mW at tt (limit 1.2 mW) | CI_RUN, transistors |
-| supply current in power-down | PD_FF uA at ff, 1.98 V, 125 C (limit 10 uA) | CI_RUN, transistors |
+| supply power in operation, F = 55, Q code 63 | 1.106 mW at tt (limit 1.2 mW) | CI of 0867e03, transistors |
+| supply current in power-down | 0.884 uA at ff, 1.98 V, 125 C (limit 10 uA) | CI of 0867e03, transistors |
 | IREF | 10 uA at 27 C, PTAT, returned to VSS by its source | |
 | f0 at F = 55 with IREF at 0.8 and 1.2 times nominal | -9.2 % and +7.2 % at tt, -5.6 % and +3.3 % at ss_hot, -12.2 % and +10.1 % at ff_cold | the runs of `make plots` at 27054de, transistors (doc/records/f0_iref.txt) |
 
@@ -98,8 +100,8 @@ characteristics).
 | 248 | 0.486 | 0.491 | 0.495 | 0.502 |
 
 Model, `make records` at dbf27e2, before the bus bias that follows the code (doc/records/model_q_word.txt,
-which also holds F = 6 and 167). On the transistors of this revision, Q code 63 gives Q_TT, Q_SSH, Q_SSC and
-Q_FFC at F = 55 (CI_RUN). Q goes roughly as 130 over the Q code there. Q over the F word at Q code 62 and the model's
+which also holds F = 6 and 167). On the transistors of this revision, Q code 63 gives 2.11, 2.38, 2.08 and
+2.05 at F = 55 (CI of 0867e03). Q goes roughly as 130 over the Q code there. Q over the F word at Q code 62 and the model's
 Q over the Q word, both from that model run, are plotted below. The model's records have not been made again
 for this revision.
 
@@ -129,14 +131,14 @@ Resp bench, the runs of `make plots` at 27054de, transistors (doc/records/respon
 
 ### Noise and linearity
 
-The integrated low-pass output noise from 1 kHz to 10 MHz at F = 55 is NOISE_TT uV rms at tt and NOISE_SSH uV rms at
-ss_hot, over the 400 uV limit (CI_RUN, transistors). Most of it comes from the integrating
+The integrated low-pass output noise from 1 kHz to 10 MHz at F = 55 is 378 uV rms at tt and 439 uV rms at
+ss_hot, over the 400 uV limit (CI of 0867e03, transistors). Most of it comes from the integrating
 transconductors' own devices whose current the code does not divide (design note on transconductor noise).
 
 ![Low-pass output noise density, F = 55, Q code 63, tt, make plots at 27054de, transistors](img/noise_tt.png)
 
-The low-pass THD for 100 mVpp differential at 100 kHz, F = 55, is THD_TT dBc at tt and THD_SSH dBc at ss_hot, the
-worst corner, and THD_MM dBc in the worst of ten mismatch samples at tt (CI_RUN, transistors). The model
+The low-pass THD for 100 mVpp differential at 100 kHz, F = 55, is -71.0 dBc at tt and -55.8 dBc at ss_hot, the
+worst corner, and -50.8 dBc in the worst of ten mismatch samples at tt (CI of 0867e03, transistors). The model
 of the transconductor before the bus bias that follows the code gave -62.2 dBc at tt for the same case, so its
 records of THD against amplitude and frequency below show the trend and not the macro's figure.
 
@@ -148,14 +150,14 @@ With PD high, IREF is shorted to VSS, every bias gate is clamped to its off rail
 VCM is pulled to VSS. The outputs are not driven and drift toward VDD. The reference source may stay on.
 
 After PD is released, with a 100 mV differential DC input and the Q = 2 code, every output settles to 1 % of
-its final value in the times below (wake bench, CI_RUN, transistors).
+its final value in the times below (wake bench, CI of 0867e03, transistors).
 
 | F | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 55 (1 MHz) | WAKE55 |
-| 167 (3 MHz) | WAKE167 |
-| 255 | WAKE255 |
-| 6 (110 kHz) | WAKE6 |
+| 55 (1 MHz) | 5.75 us | 6.62 us | 5.56 us | 5.41 us |
+| 167 (3 MHz) | 4.44 us | 4.41 us | 5.38 us | 4.69 us |
+| 255 | 4.94 us | 4.86 us | 5.94 us | 4.90 us |
+| 6 (110 kHz) | 29.4 us | 40.2 us | 32.7 us | 23.0 us |
 
 At F = 6 a healthy Q = 2 response alone needs about 27 us to settle to 1 %, and the outputs come back from VDD,
 where they drift while powered down. A power-down state that parks the outputs near their common mode is the
@@ -169,11 +171,11 @@ Each bus of a transconductor sinks a bias that follows its share of the signal, 
 integrators and of the damping transconductor keep conducting through an overload. Each output bus also has a
 shunt that turns on only once its cascode has cut off, which now happens only in Gm1 and Gm2 under a kick at
 the input. The kick bench applies an 0.8 V differential kick of 0.5 us on a 100 mV DC input. With the Q = 2
-code every output is back within 1 % after KICK_TT us at F = 167, 239 and 255 at tt, and within KICK_WORST
-at worst, with no swing in a late window (CI_RUN, transistors). At F = 6 the recovery takes KICK6, set by the
+code every output is back within 1 % after 1.38, 1.28 and 1.31 us at F = 167, 239 and 255 at tt, and within 2.07 us (F = 167, ss_cold)
+at worst, with no swing in a late window (CI of 0867e03, transistors). At F = 6 the recovery takes 19.1 to 22.0 us, set by the
 settling of the Q = 2 response there.
 
-At F = 255 and ff_cold, the fastest case, Q codes 40, 48, 128 and 210 recover in KICKQ (CI_RUN, transistors),
+At F = 255 and ff_cold, the fastest case, Q codes 40, 48, 128 and 210 recover in 1.16, 1.11, 1.02 and 1.10 us (CI of 0867e03, transistors),
 with no swing in the late window. The scan over 134 Q codes in doc/records/kick_q_ff_cold.txt (`make
 record-kick-q` at 1c68c80) was made on the transconductor before the bus bias that follows the code, where
 single codes between 48 and 244 still cycled, and it has not been made again. No Q range is therefore given as
@@ -214,50 +216,54 @@ design note on the model's excess phase gives the comparison.
 
 ## Electrical characteristics
 
-Every row of the specification with its limit, at the four corners. Transistor figures from the CI run of
-65b937b, model figures from `make records` at dbf27e2. Missed limits are marked and are on the open list.
+Every row of the specification with its limit, at the four corners. Transistor figures from the clean-clone CI
+run of 0867e03, the model's agreement from the model bench in the same run. Missed limits are marked and are on
+the open list.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| lowest f0 over F (span_low) | 110 kHz or less | 24.2 kHz | 16.0 kHz | 18.7 kHz | 36.3 kHz |
-| highest f0 over F (span_high) | 3 MHz or more | 5.49 MHz | 3.83 MHz | 4.23 MHz | 6.65 MHz |
-| backward f0 steps over F (monotonic) | 0 | 9 (missed) | 2 (missed) | 10 (missed) | 27 (missed) |
-| backward f0 steps, ten mismatch samples at tt (monotonic_mismatch) | 0 | eight samples stop at F = 1 or 4, two step down at 10 and 13 codes (missed) | | | |
-| f0 at the 1 MHz code (pole_1mhz_typ, pole_1mhz) | 0.98 to 1.02 MHz at tt, 0.663 to 1.323 MHz | 1.006 MHz | 0.719 MHz | 0.790 MHz | 1.281 MHz |
-| Q at the Q = 2 code (q2) | 1.6 to 2.4 | 1.94 | 2.35 | 2.01 | 1.72 |
-| Q, ten mismatch samples at tt (q2_mismatch) | 1.6 to 2.4 | 1.94 to 1.98 | | | |
-| passband and band-pass peak gain error (function_typ, function) | 1 dB at tt, 2 dB | 0.67 dB | 1.47 dB | 0.89 dB | 1.54 dB |
-| LP THD, 100 mVpp at 100 kHz (thd) | -40 dBc | -70.8 dBc | -56.7 dBc | -60.5 dBc | -72.6 dBc |
-| LP THD, ten mismatch samples at tt (thd_mismatch) | -40 dBc | -69.9 to -44.8 dBc | | | |
-| LP THD, stretch (thd_stretch) | -46 dBc | -70.8 dBc | -56.7 dBc | -60.5 dBc | -72.6 dBc |
-| LP output noise, 1 kHz to 10 MHz (noise) | 400 uV rms | 358 uV | 435 uV (missed) | 303 uV | 344 uV |
-| common-mode loop margin, HP, BP, LP (cm_pm_hp, cm_pm_bp, cm_pm_lp) | 45 deg | 81.5, 92.0, 92.0 deg | 81.5, 92.8, 92.9 deg | 81.9, 92.3, 92.3 deg | 80.0, 91.1, 91.1 deg |
-| bus booster loop margin (bus_pm) | 45 deg | 51.2 deg | 51.2 deg | 54.0 deg | 50.7 deg |
-| wake-up at the 1 MHz code (wake) | 8 us | 5.10 us | 6.09 us | 6.30 us | 5.50 us |
-| power (power) | 1.2 mW at tt | 0.943 mW | | | |
-| power-down current at ff, 125 C (pd_current) | 10 uA | | | | 1.01 uA |
-| model f0 against transistors (model_fp) | 5 % | 0.91 % | 0.74 % | 1.79 % | 3.37 % |
+| lowest f0 over F (span_low) | 110 kHz or less | 19.7 kHz | 14.0 kHz | 15.8 kHz | 26.2 kHz |
+| highest f0 over F (span_high) | 3 MHz or more | 5.74 MHz | 3.99 MHz | 4.56 MHz | 7.22 MHz |
+| backward f0 steps over F (monotonic) | 0 | 0 | 0 | 0 | 1, at F = 249 (missed) |
+| backward f0 steps, ten mismatch samples at tt (monotonic_mismatch) | 0 | 0 in every sample | | | |
+| f0 at the 1 MHz code (pole_1mhz_typ, pole_1mhz) | 0.98 to 1.02 MHz at tt, 0.663 to 1.323 MHz | 1.006 MHz | 0.723 MHz | 0.800 MHz | 1.259 MHz |
+| Q at the Q = 2 code (q2) | 1.6 to 2.4 | 2.11 | 2.38 | 2.08 | 2.05 |
+| Q, ten mismatch samples at tt (q2_mismatch) | 1.6 to 2.4 | 2.08 to 2.12 | | | |
+| passband and band-pass peak gain error (function_typ, function) | 1 dB at tt, 2 dB | 0.64 dB | 1.56 dB | 0.71 dB | 0.38 dB |
+| LP THD, 100 mVpp at 100 kHz (thd) | -40 dBc | -71.0 dBc | -55.8 dBc | -62.1 dBc | -72.6 dBc |
+| LP THD, ten mismatch samples at tt (thd_mismatch) | -40 dBc | -71.0 to -50.8 dBc | | | |
+| LP THD, stretch (thd_stretch) | -46 dBc | -71.0 dBc | -55.8 dBc | -62.1 dBc | -72.6 dBc |
+| LP output noise, 1 kHz to 10 MHz (noise) | 400 uV rms | 378 uV | 439 uV (missed) | 311 uV | 382 uV |
+| common-mode loop margin, HP, BP, LP (cm_pm_hp, cm_pm_bp, cm_pm_lp) | 45 deg | 78.2, 72.8, 72.7 deg | 76.4, 73.8, 73.7 deg | 77.8, 76.6, 76.5 deg | 78.3, 70.9, 70.7 deg |
+| bus booster loop margin (bus_pm) | 45 deg | 52.7 deg | 52.4 deg | 55.3 deg | 52.5 deg |
+| wake-up at the 1 MHz code (wake) | 8 us | 5.75 us | 6.62 us | 5.56 us | 5.41 us |
+| power (power) | 1.2 mW at tt | 1.106 mW | | | |
+| power-down current at ff, 125 C (pd_current) | 10 uA | | | | 0.884 uA |
+| model f0 against transistors (model_fp) | 5 % | 2.67 % | 0.91 % | 1.69 % | 4.46 % |
 
-The project's own rows, from the same runs:
+The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Q at the 110 kHz code (q2_110k) | 1.6 to 2.4 | 1.89 | 2.04 | 1.92 | 1.72 |
-| Q at the 3 MHz code (q2_3mhz) | 1.6 to 2.4 | 1.78 | 2.60 (missed) | 1.80 | 1.71 |
-| common-mode margin, pins unloaded, HP (cm_pm_hp_unloaded) | 45 deg | 78.4 deg | 77.9 deg | 78.7 deg | 77.3 deg |
-| output common mode from VCM (cm_offset) | 50 mV | 0.5 mV | 6.6 mV | 6.3 mV | 6.5 mV |
+| Q at the 110 kHz code (q2_110k) | 1.6 to 2.4 | 2.01 | 2.08 | 2.03 | 1.99 |
+| Q at F = 4 and 6, ten mismatch samples at tt (q2_lowcode_mismatch) | 1.6 to 2.4 | 2.00 to 2.03 | | | |
+| gain error at F = 4 and 6, ten mismatch samples at tt (function_lowcode_mismatch) | 2 dB | 0.12 to 0.26 dB | | | |
+| Q at the 3 MHz code (q2_3mhz) | 1.6 to 2.4 | 1.73 | 2.52 (missed) | 1.63 | 1.61 |
+| common-mode margin, pins unloaded, HP, BP, LP (cm_pm_*_unloaded) | 45 deg | 74.8, 72.4, 72.3 deg | 72.6, 73.4, 73.3 deg | 74.5, 76.3, 76.2 deg | 75.0, 70.3, 70.2 deg |
+| output common mode from VCM (cm_offset) | 50 mV | 6.9 mV | 4.5 mV | 6.4 mV | 11.1 mV |
 | backward DC steps of one khn_ota (code_steps) | 0 | 0 | 0 | 0 | 0 |
-| smallest DC step of one khn_ota (code_min_step) | 0.6 LSB | 0.72 LSB | 0.81 LSB | 0.74 LSB | 0.53 LSB (missed) |
-| kick recovery, F = 167 and 255 (kick_3mhz, kick_top) | 8 us | 1.96, 2.14 us | 2.27, 2.28 us | 1.75, 1.87 us | 1.91, 4.42 us |
-| late swing after the kick (kick_late_swing) | 2 mV | under 0.001 mV | under 0.001 mV | under 0.001 mV | 0.002 mV |
-| kick recovery at F = 255, Q codes 40, 48, 210 (kick_q_range) | 8 us | | | | 8.13 (missed), 5.65, 1.87 us |
-| wake-up at F = 167 and 255 (wake_3mhz, wake_top) | 8 us | 4.84, 4.55 us | 4.38, 4.24 us | 5.93, 5.57 us | 5.22, 4.92 us |
-| division ratio at code 128 in the model (model_half_scale) | 0.49 to 0.51 | 0.5008 | 0.5006 | 0.5008 | 0.5013 |
+| smallest DC step of one khn_ota (code_min_step) | 0.6 LSB | 0.94 LSB | 0.95 LSB | 0.93 LSB | 0.90 LSB |
+| kick recovery, F = 167, 239 and 255 (kick_3mhz, kick_top) | 8 us | 1.38, 1.28, 1.31 us | 1.53, 1.47, 1.49 us | 2.07, 1.54, 1.71 us | 1.17, 1.05, 1.07 us |
+| late swing after the kick (kick_late_swing) | 2 mV | under 0.001 mV | under 0.001 mV | under 0.001 mV | under 0.001 mV |
+| kick recovery at F = 255, Q codes 40, 48, 128, 210 (kick_q_range, with its late swing) | 8 us, 2 mV | | | | 1.16, 1.11, 1.02, 1.10 us, under 0.001 mV |
+| wake-up at F = 167 and 255 (wake_3mhz, wake_top) | 8 us | 4.44, 4.94 us | 4.41, 4.86 us | 5.38, 5.94 us | 4.69, 4.90 us |
+| kick recovery and wake-up at F = 6 (kick_110k, wake_110k) | none (stretch) | 22.0, 29.4 us | 21.4, 40.2 us | 20.2, 32.7 us | 19.1, 23.0 us |
+| division ratio at code 128 in the model (model_half_scale) | 0.49 to 0.51 | 0.5001 | 0.5001 | 0.5001 | 0.5003 |
 
 ## Area and what is drawn
 
 khn_ota with both dividers is drawn in layout/khn_ota.tcl from the kit's device generators, with sizes and
-nets read from its schematic: 183.3 by 264.5 um, 0.0485 mm², with DRC and LVS clean (CI_RUN). That is over
+nets read from its schematic: 183.3 by 264.5 um, 0.0485 mm², with DRC and LVS clean (CI of 0867e03). That is over
 the 0.028 mm² that the plan allowed for this revision, because the sources that the code does not divide are
 sized for the offset at the low codes and the row layout leaves them little room (design note on the
 transconductor layout). The filter's top level (five khn_ota, khn_bias, the common-mode detectors, the summing
