@@ -133,25 +133,23 @@ test sweep_warm_start_counts {
     set figures [post_figures sweep $folder]
     expect_relative fp_max_mhz [dict get $figures fp_max_mhz] 0.4 0.005
 
-    foreach {ladder bits loads pattern} {
-        0 66 90 "*left out 0 ladder nodes, 160 expected*"
-        144 66 90 "*left out 144 ladder nodes, 160 expected*"
-        176 66 90 "*left out 176 ladder nodes, 160 expected*"
-        160 0 90 "*left out 0 code bits, 66 expected*"
-        160 56 90 "*left out 56 code bits, 66 expected*"
-        160 82 90 "*left out 82 code bits, 66 expected*"
-        160 66 0 "*left out 0 nodes of the switched loads, 90 expected*"
-        160 66 72 "*left out 72 nodes of the switched loads, 90 expected*"
-        160 66 108 "*left out 108 nodes of the switched loads, 90 expected*"
-        160 66 90 "*left out 227 resistor nodes, 228 expected*"
+    foreach {ladder bits loads resistors pattern} {
+        0 66 90 228 "*left out 0 ladder nodes, 160 expected*"
+        144 66 90 228 "*left out 144 ladder nodes, 160 expected*"
+        176 66 90 228 "*left out 176 ladder nodes, 160 expected*"
+        160 0 90 228 "*left out 0 code bits, 66 expected*"
+        160 56 90 228 "*left out 56 code bits, 66 expected*"
+        160 82 90 228 "*left out 82 code bits, 66 expected*"
+        160 66 0 228 "*left out 0 nodes of the switched loads, 90 expected*"
+        160 66 72 228 "*left out 72 nodes of the switched loads, 90 expected*"
+        160 66 108 228 "*left out 108 nodes of the switched loads, 90 expected*"
+        160 66 90 0 "*left out 0 resistor nodes, 228 expected*"
+        160 66 90 227 "*left out 227 resistor nodes, 228 expected*"
+        160 66 90 229 "*left out 229 resistor nodes, 228 expected*"
     } {
         set folder [scratch_folder]
         write_sweep $folder 1 {100e3 200e3 400e3}
-        if {[string match "*resistor*" $pattern]} {
-            write_warm_left $folder $ladder $bits $loads 227
-        } else {
-            write_warm_left $folder $ladder $bits $loads
-        }
+        write_warm_left $folder $ladder $bits $loads $resistors
         expect_post_fails sweep $folder $pattern
     }
 
