@@ -4,8 +4,8 @@
 * the last operating point as nodesets. The code bits, the ladder nodes and the nodes of the switched loads
 * are left out, because they change with the code, and so is the inner node of every poly resistor. A resistor
 * is linear and needs no guess, and a held inner node of a switched load's resistor sent most codes above 128
-* back to gmin stepping at ss_hot. The listing drops the temperature, which is put back. The bench writes the operating point
-* again after this, and its measurement checks that the reloaded netlist gives the same one.
+* back to gmin stepping at ss_hot. The listing drops the temperature, which is put back. The bench writes the
+* operating point again after this, and its measurement checks that the reloaded netlist gives the same one.
 wrnodev guess.txt
 listing r > expanded.sp
 
