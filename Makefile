@@ -56,9 +56,13 @@ signoff: all
 	done; exit $$status
 
 # CROSSINGS
-# the shortest bench of each block where the specified ranges cross, outside CI; misses go to signoff/pending
-crossings:
-	$(SIGNOFF) sim crossings/khn_biquad.toml resp --corner ff_hot_low,ss_fast_rc,ff_slow_rc --samples 0 -j 3 --out build/crossings
+# the response at every crossing of the specified ranges and the ring-down at the fast ones, outside CI;
+# misses go to signoff/pending
+CROSSINGS := tt_hot_low,tt_hot_hv,tt_cold_low,tt_cold_hv,ss_hot_hv,ss_cold_hv,ff_hot_low,ff_hot_hv,ff_cold_low,ss_fast_rc,ff_slow_rc
+crossings: all
+	-$(SIGNOFF) sim crossings/khn_biquad.toml resp --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/resp
+	-$(SIGNOFF) sim crossings/khn_biquad.toml ring --corner ff_hot_low,ff_hot_hv,ff_cold_low --samples 0 -j 3 \
+	    --out build/crossings/ring
 
 # LONG RECORDS
 # from the model, outside CI: the model bench at the four corners, then the sweeps over the words and the

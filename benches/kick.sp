@@ -2,15 +2,17 @@ KHN biquad recovery from an 0.8 V differential input kick on a DC input
 .include khn_bench.spice
 
 * KICK
-* 100 mV DC, then 0.8 V more for 0.5 us at tkick; trec of record follows the kick
+* vdc differential, vkick more for twidth from tkick, then vdc+vafter; trec of record follows
+* The ring rows set vdc=0 and vafter=vkick, a small step with no DC input.
 .param tkick=2u twidth=0.5u tedge=10n trec=16u
+.param vdc=100m vkick=0.8 vafter=0
 .param tstop={tkick+twidth+2*tedge+trec}
 
 vdd vdd 0 {vdd}
-vsp sp 0 pwl(0 {vicm+50m} {tkick} {vicm+50m} {tkick+tedge} {vicm+450m}
-+ {tkick+tedge+twidth} {vicm+450m} {tkick+2*tedge+twidth} {vicm+50m})
-vsn sn 0 pwl(0 {vicm-50m} {tkick} {vicm-50m} {tkick+tedge} {vicm-450m}
-+ {tkick+tedge+twidth} {vicm-450m} {tkick+2*tedge+twidth} {vicm-50m})
+vsp sp 0 pwl(0 {vicm+vdc/2} {tkick} {vicm+vdc/2} {tkick+tedge} {vicm+(vdc+vkick)/2}
++ {tkick+tedge+twidth} {vicm+(vdc+vkick)/2} {tkick+2*tedge+twidth} {vicm+(vdc+vafter)/2})
+vsn sn 0 pwl(0 {vicm-vdc/2} {tkick} {vicm-vdc/2} {tkick+tedge} {vicm-(vdc+vkick)/2}
++ {tkick+tedge+twidth} {vicm-(vdc+vkick)/2} {tkick+2*tedge+twidth} {vicm-(vdc+vafter)/2})
 vpd pds 0 0
 xb sp sn pds vdd khn_bench
 

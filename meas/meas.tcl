@@ -16,6 +16,7 @@ namespace eval meas {
     variable wake_gain_tolerance 0.10
     variable kick_minimum 0.4         ;# V, differential kick above the DC input
     variable late_window 4e-6         ;# s, closing part of the kick record
+    variable ring_step_range {2e-3 0.05} ;# V, differential step of the ring bench
     variable codes 256
     variable warm_ladder_nodes 160    ;# n0 to n6, m0 to m7 and mt of ten dividers
     variable warm_code_bits 66        ;# see check_warm_start
@@ -198,7 +199,6 @@ proc meas::write_table {path names rows} {
 # against vcm, and a pair with one half missing is an error.
 proc meas::check_operating_point {table {rows all}} {
     variable cm_tolerance
-    variable tail_minimum
 
     set name [dict get $table name]
     set vcm [column $table vcm]
@@ -233,11 +233,21 @@ proc meas::check_operating_point {table {rows all}} {
     if {!$pairs} {
         fail "$name: no output pair for the operating-point check"
     }
+    check_tails $table $rows
+}
 
+# Every tail degeneration drop at the given rows, so that no transconductor is
+# off; returns how many tails were read
+proc meas::check_tails {table rows} {
+    variable tail_minimum
+
+    set name [dict get $table name]
+    set tails 0
     foreach column [dict get $table names] {
         if {![string match tail* $column]} {
             continue
         }
+        incr tails
         set drops [column $table $column]
         foreach row $rows {
             set drop [lindex $drops $row]
@@ -247,6 +257,7 @@ proc meas::check_operating_point {table {rows all}} {
             }
         }
     }
+    return $tails
 }
 
 proc meas::check_op_file {directory} {
@@ -1143,6 +1154,56 @@ proc meas::bench_kick {directory} {
     return [list t_recover_us [expr {max(0.0, $latest - $end) * 1e6}] late_swing_mv [expr {$swing * 1e3}]]
 }
 
+# RING-DOWN
+
+# Largest peak-to-peak swing of any output in the late window after a small
+# differential step with no DC input. The common mode is not checked here,
+# because the cmloop bench holds it to its own row and a stable pair must
+# ring down wherever it sits.
+proc meas::bench_ring {directory} {
+    variable ring_step_range
+    variable late_window
+
+    set table [read_table [file join $directory kick.dat]]
+    set name [dict get $table name]
+    set times [scale $table 3]
+    set outputs {lp bp hp lpp lpn bpp bpn hpp hpn}
+    set vin [lindex [columns $table vin {*}$outputs] 0]
+
+    set base [lindex $vin 0]
+    set step [expr {[lindex $vin end] - $base}]
+    lassign $ring_step_range smallest largest
+    if {$step < $smallest || $step > $largest} {
+        fail [format "%s: vin steps by %.4g V, outside %g to %g V" $name $step $smallest $largest]
+    }
+    set middle [expr {$base + $step / 2.0}]
+    set edge 0
+    while {[lindex $vin $edge] <= $middle} {
+        incr edge
+    }
+    if {![check_tails $table [list [expr {$edge - 1}]]]} {
+        fail "$name: no tail drop to show that the filter is on"
+    }
+
+    set stop [lindex $times end]
+    if {$stop - [lindex $times $edge] < 2.0 * $late_window} {
+        fail [format "%s: record ends %.3g us after the step, shorter than twice the late window" \
+            $name [expr {($stop - [lindex $times $edge]) * 1e6}]]
+    }
+    set late_from [expr {$stop - $late_window}]
+    set swing 0.0
+    foreach output $outputs {
+        set late {}
+        foreach time $times value [column $table $output] {
+            if {$time >= $late_from} {
+                lappend late $value
+            }
+        }
+        set swing [expr {max($swing, [tcl::mathfunc::max {*}$late] - [tcl::mathfunc::min {*}$late])}]
+    }
+    return [list late_swing_mv [expr {$swing * 1e3}]]
+}
+
 # KICK RECORD
 
 # Figures of one kick run from what post.tcl printed. An empty dict means the
@@ -1228,7 +1289,7 @@ proc meas::bench_codes {directory} {
 # COMMAND
 
 proc meas::benches {} {
-    return {resp sweep thd noise cmloop wake kick power pd codes}
+    return {resp sweep thd noise cmloop wake kick ring power pd codes}
 }
 
 # Figures of one bench run, as {figures failures}. A failure that voids the
