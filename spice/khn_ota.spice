@@ -217,30 +217,30 @@ xrlfn vdd lfn vss sky130_fd_pr__res_high_po w=0.69 l=217.6
 xlfn cn ib lfn vdd sky130_fd_pr__pfet_01v8_lvt w=21.5 l=10 ad=6.235 as=6.235 pd=44.08 ps=44.08
 xrlp7 vdd rlp7 vss sky130_fd_pr__res_high_po w=0.69 l=27.2
 xlp7 dlp7 ib rlp7 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xlsp7 cp bn7 dlp7 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlsp7 cp bn7 dlp7 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrlp6 vdd rlp6 vss sky130_fd_pr__res_high_po w=0.69 l=55.5
 xlp6 dlp6 ib rlp6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlsp6 cp bn6 dlp6 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlsp6 cp bn6 dlp6 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrlp5 vdd rlp5 vss sky130_fd_pr__res_high_po w=0.69 l=112.1
 xlp5 dlp5 ib rlp5 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlsp5 cp bn5 dlp5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlsp5 cp bn5 dlp5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrlp4 vdd rlp4 vss sky130_fd_pr__res_high_po w=0.69 l=225.4
 xlp4u mlp4 ib rlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; two in series, W=5 is another model bin
 xlp4 dlp4 ib mlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlsp4 cp bn4 dlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlsp4 cp bn4 dlp4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrln7 vdd rln7 vss sky130_fd_pr__res_high_po w=0.69 l=27.2
 xln7 dln7 ib rln7 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xlsn7 cn bn7 dln7 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlsn7 cn bn7 dln7 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrln6 vdd rln6 vss sky130_fd_pr__res_high_po w=0.69 l=55.5
 xln6 dln6 ib rln6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlsn6 cn bn6 dln6 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlsn6 cn bn6 dln6 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrln5 vdd rln5 vss sky130_fd_pr__res_high_po w=0.69 l=112.1
 xln5 dln5 ib rln5 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlsn5 cn bn5 dln5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlsn5 cn bn5 dln5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrln4 vdd rln4 vss sky130_fd_pr__res_high_po w=0.69 l=225.4
 xln4u mln4 ib rln4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; two in series, W=5 is another model bin
 xln4 dln4 ib mln4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlsn4 cn bn4 dln4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlsn4 cn bn4 dln4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclp outp vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; 0.25 V Vds at ss_hot and F = 0, its least
 xcln outn vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
