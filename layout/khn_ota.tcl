@@ -18,7 +18,7 @@ array set fingers {
     xm1a 16  xm1b 16  xm2a 16  xm2b 16
     xta 2  xtb 2
     xcp 2  xcn 2  xcda 2  xcdb 2
-    xclp 8  xcln 8  xlsp7 8  xlsn7 8  xlsp6 4  xlsn6 4  xlsp5 2  xlsn5 2
+    xclp 8  xcln 8  xlsp7 4  xlsn7 4  xlsp6 2  xlsn6 2
     xlp6 4  xln6 4  xlp5 2  xln5 2  xcmm 2
     xshp 2  xshn 2  xshda 2  xshdb 2
     xlbp 2  xlbn 2  xlbda 2  xlbdb 2

@@ -208,39 +208,45 @@ xpudb dbo pmdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * PMOS LOADS
 * One fixed unit of 1.25 uA on each output and the same four groups as the sinks,
 * switched in series by the upper bits, so the load follows the output bus's share.
-* The floor comes from the CMFB. The switches are lvt, because pfet_01v8 dropped
-* 0.19 V at ss_hot and F = 255 once vcp had come down. The fixed loads are long for
-* the same reason as the fixed sinks, and at L = 10 W is trimmed for 1.25 uA at tt.
+* The floor comes from the CMFB. The fixed loads are long for the same reason as
+* the fixed sinks, and at L = 10 W is trimmed for 1.25 uA at tt.
+* An off switch sits at Vgs = 0, because the idle load pulls its source up to VDD.
+* The switches are pfet_01v8 for that reason. As lvt devices they leaked 90 to
+* 240 nA each at ff and 125 C, which the load passed on to the output, and the
+* output common mode rose by up to 66 mV. At L = 0.3 they leak about 10 pA there,
+* and at L = 0.15 about 100 nA. Keep the switches small, because capacitance on
+* cp and cn raises Q at the top codes. At L = 0.5 and the same on drop the
+* switches raised Q at F = 255 from 2.72 to 2.89 at tt.
 xrlfp vdd lfp vss sky130_fd_pr__res_high_po w=0.69 l=217.6
 xlfp cp ib lfp vdd sky130_fd_pr__pfet_01v8_lvt w=21.5 l=10 ad=6.235 as=6.235 pd=44.08 ps=44.08 ; 1.25 uA
 xrlfn vdd lfn vss sky130_fd_pr__res_high_po w=0.69 l=217.6
 xlfn cn ib lfn vdd sky130_fd_pr__pfet_01v8_lvt w=21.5 l=10 ad=6.235 as=6.235 pd=44.08 ps=44.08
 xrlp7 vdd rlp7 vss sky130_fd_pr__res_high_po w=0.69 l=27.2
 xlp7 dlp7 ib rlp7 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xlsp7 cp bn7 dlp7 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xlsp7 cp bn7 dlp7 vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.3 ad=5.568 as=5.568 pd=38.98 ps=38.98 ; 2.4 um per unit
 xrlp6 vdd rlp6 vss sky130_fd_pr__res_high_po w=0.69 l=55.5
 xlp6 dlp6 ib rlp6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlsp6 cp bn6 dlp6 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlsp6 cp bn6 dlp6 vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78
 xrlp5 vdd rlp5 vss sky130_fd_pr__res_high_po w=0.69 l=112.1
 xlp5 dlp5 ib rlp5 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlsp5 cp bn5 dlp5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlsp5 cp bn5 dlp5 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.3 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xrlp4 vdd rlp4 vss sky130_fd_pr__res_high_po w=0.69 l=225.4
 xlp4u mlp4 ib rlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; two in series, W=5 is another model bin
 xlp4 dlp4 ib mlp4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlsp4 cp bn4 dlp4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlsp4 cp bn4 dlp4 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xrln7 vdd rln7 vss sky130_fd_pr__res_high_po w=0.69 l=27.2
 xln7 dln7 ib rln7 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xlsn7 cn bn7 dln7 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xlsn7 cn bn7 dln7 vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.3 ad=5.568 as=5.568 pd=38.98 ps=38.98 ; 2.4 um per unit
 xrln6 vdd rln6 vss sky130_fd_pr__res_high_po w=0.69 l=55.5
 xln6 dln6 ib rln6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlsn6 cn bn6 dln6 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlsn6 cn bn6 dln6 vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78
 xrln5 vdd rln5 vss sky130_fd_pr__res_high_po w=0.69 l=112.1
 xln5 dln5 ib rln5 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlsn5 cn bn5 dln5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlsn5 cn bn5 dln5 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.3 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xrln4 vdd rln4 vss sky130_fd_pr__res_high_po w=0.69 l=225.4
 xln4u mln4 ib rln4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; two in series, W=5 is another model bin
 xln4 dln4 ib mln4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlsn4 cn bn4 dln4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlsn4 cn bn4 dln4 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xclp outp vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; 0.25 V Vds at ss_hot and F = 0, its least
 xcln outn vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 

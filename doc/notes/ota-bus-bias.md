@@ -6,12 +6,12 @@ Each bus of khn_ota is biased in proportion to its share of the signal (the plan
 
 The PMOS loads follow the output bus. A fixed unit feeds each output, and four groups of the same sizes are switched in series by bn7 to bn4. The remaining unit, the floor, is the common-mode share of the CMFB (xcsp, xcsn) in the integrators Gm4 and Gm5, and the current that the sense pairs steer into the output buses in Gm1 to Gm3.
 
-| Group | Units | Sink (nfet_01v8_lvt, L=4) | Sink resistor (w=0.69) | Load (pfet_01v8_lvt, L=2.5) | Load resistor (w=0.69) | Load switch (pfet_01v8_lvt, L=0.5) |
+| Group | Units | Sink (nfet_01v8_lvt, L=4) | Sink resistor (w=0.69) | Load (pfet_01v8_lvt, L=2.5) | Load resistor (w=0.69) | Load switch (pfet_01v8, L=0.3) |
 |---|---|---|---|---|---|---|
-| b7 | 8 | W=30 | l=7.6 | W=40 | l=27.2 | W=8 |
-| b6 | 4 | W=15 | l=16.3 | W=20 | l=55.5 | W=4 |
-| b5 | 2 | W=7.5 | l=33.7 | W=10 | l=112.1 | W=2 |
-| b4 | 1 | two W=7.5 in series | l=68.6 | two W=10 in series | l=225.4 | W=1 |
+| b7 | 8 | W=30 | l=7.6 | W=40 | l=27.2 | W=19.2 |
+| b6 | 4 | W=15 | l=16.3 | W=20 | l=55.5 | W=9.6 |
+| b5 | 2 | W=7.5 | l=33.7 | W=10 | l=112.1 | W=4.8 |
+| b4 | 1 | two W=7.5 in series | l=68.6 | two W=10 in series | l=225.4 | W=2.4 |
 | NMOS reference | 4 | W=15 diode | l=16.45 | two W=10 (one cascoded at vcp) | l=55.5, shared | |
 
 Every resistor of n units is n·(l_1+1.11 um)-1.11 um long, where l_1 is the one-unit length. The 1.11 um is the 0.247 um length offset of res_high_po plus its contact head, which counts for about 0.87 um of body at w=0.69 um.
@@ -34,7 +34,7 @@ The first cut (07df6ef) moved the integrators' share from 1.28 to 1.92 uA betwee
 
 ## Fix
 
-- vcp is about 0.1 V lower (xrvcp 61 to 81 um in khn_bias), which gives the switched loads 0.31 V of Vds at tt and F = 255, and the load switches are lvt. With pfet_01v8 switches the lower vcp left 0.19 V across the b7 switch at ss_hot.
+- vcp is about 0.1 V lower (xrvcp 61 to 81 um in khn_bias), which gives the switched loads 0.31 V of Vds at tt and F = 255, and the load switches were made lvt. With pfet_01v8 switches the lower vcp left 0.19 V across the b7 switch at ss_hot. The switches are now pfet_01v8 again, at L = 0.3 um and 2.4 times the width, because the lvt switches leaked at 125 C (Transconductor: leakage of the load switches).
 - Every resistor length counts the head as above, and every group keeps w=0.69 um.
 - The 1-unit groups are two devices of the next group's width in series, so all sinks and all loads stay in one model bin each.
 - The NMOS reference is half a unit (5 uA, was 10 uA), fed by two PMOS quarters from one resistor. One quarter sees the loads' drain voltage through a cascode at vcp (xnc), the other the full drain voltage like the tails. The NMOS unit then sits between a load unit and a tail unit, so the two errors above cancel. xrnd is 1 % longer than two units, which moves the NMOS unit up by about 0.35 % and splits the remaining error between ss_hot and the cold corners.
