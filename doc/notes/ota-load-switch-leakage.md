@@ -75,3 +75,11 @@ Q from resp:
 | ff_cold_low | 2.50, 2.66, 8.08 | 2.51, 2.69, 8.46 |
 
 f0 at tt and F = 55 reads 1.005 MHz.
+
+Other rows, before (figures of the last CI run) and with the switches at L = 0.3:
+
+| Bench | Figure | Before | Switches at L = 0.3 |
+|---|---|---|---|
+| noise | vn at tt, ss_hot, ss_cold, ff_cold (uV rms) | 378, 439, 311, 382 | 378, 439, 311, 382 |
+| power | tt (mW) | 1.106 | 1.106 |
+| codes | smallest step at tt and ff_cold (LSB), steps down | 0.94, 0.90, 0 | 0.94, 0.90, 0 |
