@@ -103,7 +103,7 @@ plots:
 	-$(SIM) resp --corner tt --samples 0 --at fcode=6,28,55,110,167,255 -j 2 --out $(PLOTS)/codes
 	-$(SIM) resp --corner tt,ss_hot,ff_cold --samples 0 --at fcode=55 --at irefscale=0.8,1,1.2 -j 2 --out $(PLOTS)/iref
 	$(SIM) noise --corner tt --samples 0 --out $(PLOTS)/noise
-	$(SIM) wake --corner tt --samples 0 --at fcode=55 --at qcode=63 --at tstop=21u --out $(PLOTS)/wake
+	$(SIM) wake --corner tt --samples 0 --at fcode=55 --at qcode=64 --at tstop=21u --out $(PLOTS)/wake
 	-$(SIM) sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out $(PLOTS)/sweep
 	$(MAKE) --no-print-directory figures
 
@@ -114,7 +114,7 @@ figures:
 	    rev='$$(cat $(PLOTS)/revision)'; out='doc/img/response_tt.png'" doc/plots/response.gp
 	gnuplot -e "data='$(PLOTS)/noise/spec/noise/tt/noise.dat'; rev='$$(cat $(PLOTS)/revision)'; out='doc/img/noise_tt.png'" \
 	    doc/plots/noise.gp
-	gnuplot -e "data='$(PLOTS)/wake/spec/wake/tt_fcode_55.0_qcode_63.0_tstop_21u/wake.dat'; rev='$$(cat $(PLOTS)/revision)'; \
+	gnuplot -e "data='$(PLOTS)/wake/spec/wake/tt_fcode_55.0_qcode_64.0_tstop_21u/wake.dat'; rev='$$(cat $(PLOTS)/revision)'; \
 	    out='doc/img/wake_tt.png'" doc/plots/wake.gp
 	gnuplot -e "data='doc/records/f0_code_transistors.txt'; rev='$$(cat $(PLOTS)/revision)'; out='doc/img/f0_code.png'" \
 	    doc/plots/f0_code.gp

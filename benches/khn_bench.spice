@@ -3,8 +3,9 @@
 .include ../spice/khn_biquad.spice
 
 * CODES AND BENCH SETTINGS
-* fcode puts f0 near 1 MHz at tt, and qcode gives the Q nearest 2 that holds at the 1 MHz code at every corner, both read off resp
-.param fcode=55 qcode=63
+* fcode puts f0 near 1 MHz at tt, and qcode gives the Q nearest 2 that holds at the 1 MHz code at every corner, both read off resp.
+* qcode is a single bit, because the low ladder bits of the damping transconductor add lag that raises Q at the top codes.
+.param fcode=55 qcode=64
 .param cload=0.1p irefscale=1 vicm={0.36*vdd}
 .func bit(n,k) {floor(n/2**k) - 2*floor(n/2**(k+1))}
 

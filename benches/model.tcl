@@ -166,6 +166,14 @@ proc passives_deck {filter} {
         lappend lines "x$column $nodes [dict get $element device] w=[dict get $element w] l=[dict get $element l]"
         lappend measures "let $column = [expr {[string match r_* $column] ? {real} : {imag}}](-i(v$column))"
     }
+
+    # the MOS part of the lead in triode at the output common mode, gate at VDD
+    set element [filter_element $filter xmbpp]
+    set size "[dict get $element device] w=[dict get $element w] l=[dict get $element l]"
+    lappend lines "vgate gate 0 dc {vdd}" "vside side 0 dc {0.36*vdd}"
+    lappend lines "vr_mos a7 0 dc {0.36*vdd} ac 1" "xr_mos a7 gate side 0 $size"
+    lappend lines "vc_mos a8 0 dc {0.36*vdd} ac 1" "xc_mos a8 gate a8 0 $size"
+    lappend measures "let r_mos = real(-i(vr_mos))" "let c_mos = imag(-i(vc_mos))"
     return "filter passives at this corner
 .include $header
 [join $lines \n]
@@ -174,7 +182,7 @@ set wr_vecnames
 set wr_singlescale
 ac lin 1 1meg 1meg
 [join $measures \n]
-wrdata passives.dat r_sum c_sum r_lead c_lead c_int c_trim
+wrdata passives.dat r_sum c_sum r_lead c_lead r_mos c_mos c_int c_trim
 .endc
 .end
 "
@@ -315,12 +323,12 @@ if {[catch {
     meas::check_op_file $directory
     set idd [lindex [meas::column [meas::read_table [file join $directory supply.dat]] idd] 0]
 
-    set c_lead_half [expr {[dict get $passive c_lead] / 2}]
+    set c_lead_half [expr {([dict get $passive c_lead] + [dict get $passive c_mos]) / 2}]
     set parameters [dict create \
         gu $gu vlin $vlin \
         rout [dict get $small rout] cout [dict get $small cout] cin [dict get $small cin] tau [dict get $small tau] \
         rsum [expr {2 * [dict get $passive r_sum]}] \
-        rlead [dict get $passive r_lead] \
+        rlead [expr {[dict get $passive r_lead] + [dict get $passive r_mos]}] \
         cint [expr {[dict get $passive c_int] + $c_lead_half}] \
         chp [expr {[dict get $passive c_sum] / 2 + [filter_element $filter cwhpp]}] \
         cbp [expr {[dict get $passive c_trim] + $c_lead_half + [filter_element $filter cwbpp]}] \

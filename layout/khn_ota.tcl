@@ -111,7 +111,7 @@ foreach words $instances {
 # DIVIDER UNIT
 # Every khn_cdn element is this nfet_01v8. Its nets are local to one divider,
 # except in, out, dump, the bits, vdd and vss.
-set ladder_unit {n 0.84 4 1}
+set ladder_unit {n 0.6 2.8 1}
 set ladder {
     l7 {in vdd m7}  o7 {m7 b7 out}  d7 {m7 bn7 dump}  s7 {in vdd n6}
     l6 {n6 vdd m6}  o6 {m6 b6 out}  d6 {m6 bn6 dump}  s6 {n6 vdd n5}

@@ -133,7 +133,7 @@ proc meas::passive_values {table} {
             dict set values $column [expr {$current / $omega}]
         }
     }
-    foreach needed {r_sum c_sum r_lead c_lead c_int c_trim} {
+    foreach needed {r_sum c_sum r_lead c_lead r_mos c_mos c_int c_trim} {
         if {![dict exists $values $needed]} {
             fail "$name: no column $needed"
         }

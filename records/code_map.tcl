@@ -4,7 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set codes [integer_list 0 255]
-set q_code 63
+set q_code 64
 set sweep "dec 200 1k 40meg"
 set bench_codes {6 28 55 110 167 255}
 

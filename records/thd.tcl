@@ -4,7 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set f_code 55
-set q_code 63
+set q_code 64
 set amplitudes {25 50 100 200 400}                 ;# mVpp differential, at 100 kHz
 set frequencies {10e3 20e3 50e3 100e3 200e3 500e3 1e6}   ;# Hz, at 100 mVpp
 set points_per_period 2000

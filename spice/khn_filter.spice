@@ -33,14 +33,19 @@ xdetlp lpp lpn lcm vdd vss khn_cmdet
 xdetref vcm vcm vcmd vdd vss khn_cmdet
 
 * INTEGRATING CAPACITORS
-* 6.3 kOhm lead resistor in series with each MIM puts a zero near 8.7 MHz, a phase lead that grows with f0
-* as the integrators' excess phase does. Sized against the extracted transconductor, whose wiring on the
-* fold nodes adds lag that the schematic does not show. It costs the output-bus booster loops of Gm4 and
-* Gm5 at F = 255 their margin at ff_cold.
-xlbpp bpp cbpp vss sky130_fd_pr__res_high_po w=1 l=18
-xlbpn bpn cbpn vss sky130_fd_pr__res_high_po w=1 l=18
-xllpp lpp clpp vss sky130_fd_pr__res_high_po w=1 l=18
-xllpn lpn clpn vss sky130_fd_pr__res_high_po w=1 l=18
+* Each MIM is reached through a poly resistor and an nfet_01v8 in triode gated at VDD, 2.1 and about
+* 3.6 kOhm at tt. The integrators' excess phase follows the ladder unit's resistance over process, supply
+* and temperature, and the MOS part of the lead follows it too. The poly part keeps the lead from
+* falling too far at the cold, fast corners. A larger lead lifts the integrators' gain above f0 and
+* moves the top-code pole pair up into more lag.
+xlbpp bpp mbpp vss sky130_fd_pr__res_high_po w=1 l=6
+xmbpp mbpp vdd cbpp vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xlbpn bpn mbpn vss sky130_fd_pr__res_high_po w=1 l=6
+xmbpn mbpn vdd cbpn vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xllpp lpp mlpp vss sky130_fd_pr__res_high_po w=1 l=6
+xmlpp mlpp vdd clpp vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xllpn lpn mlpn vss sky130_fd_pr__res_high_po w=1 l=6
+xmlpn mlpn vdd clpn vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xcbpp cbpp vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 xcbpn cbpn vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 xclpp clpp vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5

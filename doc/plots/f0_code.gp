@@ -9,6 +9,6 @@ set xrange [0:256]
 set xtics 32
 set grid
 set key top left
-set title sprintf("Pole frequency over F, Q code 63, khn_ota extracted (revision %s)", rev)
+set title sprintf("Pole frequency over F, Q code 64, khn_ota extracted (revision %s)", rev)
 plot for [column = 2:5] data using 1:(column(column) * 1e3) with points pt 7 ps 0.35 \
     title columnhead(column)

@@ -3,7 +3,7 @@ set terminal pngcairo size 640,420 font ",9"
 set output out
 set datafile missing "none"
 corners = "tt ss\\_hot ss\\_cold ff\\_cold"
-set multiplot layout 2,1 title sprintf("Model over the frequency word, Q code 63 (make records at %s)", revision)
+set multiplot layout 2,1 title sprintf("Model over the frequency word, Q code 64 (make records at %s)", revision)
 set xrange [0:256]
 set grid
 set key top left

@@ -3,7 +3,7 @@ set terminal pngcairo size 640,420 font ",9"
 set output out
 set datafile missing "none"
 corners = "tt ss\\_hot ss\\_cold ff\\_cold"
-set multiplot layout 1,2 title sprintf("Model low-pass THD, F = 55, Q code 63 (make records at %s)", revision)
+set multiplot layout 1,2 title sprintf("Model low-pass THD, F = 55, Q code 64 (make records at %s)", revision)
 set logscale x
 set yrange [-90:-10]
 set ylabel "THD (dBc)"

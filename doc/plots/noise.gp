@@ -7,5 +7,5 @@ set xrange [1e3:10e6]
 set xlabel "frequency (Hz)"
 set ylabel "output noise density (nV/√Hz)"
 set grid xtics ytics mxtics mytics
-set title sprintf("Low-pass output noise, F = 55, Q code 63, tt, khn_ota extracted (revision %s)", rev)
+set title sprintf("Low-pass output noise, F = 55, Q code 64, tt, khn_ota extracted (revision %s)", rev)
 plot data every ::1 using 1:($2 * 1e9) with lines lw 1.5 notitle

@@ -10,7 +10,7 @@ set grid xtics ytics
 set key at screen 0.5, screen 0.91 center horizontal reverse samplen 2
 
 set multiplot layout 1,3 margins 0.09,0.98,0.12,0.86 spacing 0.025 \
-    title sprintf("Differential response at tt, Q code 63, khn_ota extracted (revision %s)", rev)
+    title sprintf("Differential response at tt, Q code 64, khn_ota extracted (revision %s)", rev)
 set xlabel "frequency (Hz)"
 codes = "6 55 167"
 do for [panel = 1:3] {

@@ -6,7 +6,7 @@ set lmargin 9
 set xrange [0:*]
 set autoscale xfixmax
 
-set multiplot title sprintf("Wake-up from PD, 100 mV DC input, F = 55, Q code 63, tt, khn_ota extracted (revision %s)", rev)
+set multiplot title sprintf("Wake-up from PD, 100 mV DC input, F = 55, Q code 64, tt, khn_ota extracted (revision %s)", rev)
 set size 1,0.28
 set origin 0,0.66
 set format x ""

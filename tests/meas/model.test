@@ -163,7 +163,8 @@ test model_ota_small_signal_fails_on_bad_input {
 proc write_passives {folder {overrides {}}} {
     set w [expr {2 * $support::pi * 1e6}]
     set values [dict create r_sum [expr {1 / 20.7e3}] c_sum [expr {$w * 6.8e-15}] \
-        r_lead [expr {1 / 6.2e3}] c_lead [expr {$w * 2.1e-15}] \
+        r_lead [expr {1 / 2.1e3}] c_lead [expr {$w * 0.7e-15}] \
+        r_mos [expr {1 / 3.6e3}] c_mos [expr {$w * 9.5e-15}] \
         c_int [expr {$w * 2.99e-12}] c_trim [expr {$w * 32e-15}]]
     set values [dict merge $values $overrides]
     write_rows [file join $folder passives.dat] [list frequency {*}[dict keys $values]] \
@@ -179,7 +180,9 @@ test model_passive_values_known {
     write_passives $folder
     set values [passive_figures $folder]
     expect_relative r_sum [dict get $values r_sum] 20.7e3 1e-9
-    expect_relative r_lead [dict get $values r_lead] 6.2e3 1e-9
+    expect_relative r_lead [dict get $values r_lead] 2.1e3 1e-9
+    expect_relative r_mos [dict get $values r_mos] 3.6e3 1e-9
+    expect_relative c_mos [dict get $values c_mos] 9.5e-15 1e-9
     expect_relative c_int [dict get $values c_int] 2.99e-12 1e-9
     expect_relative c_sum [dict get $values c_sum] 6.8e-15 1e-9
 }
@@ -189,12 +192,15 @@ test model_passive_values_fail_on_bad_input {
     write_passives $folder {r_lead -1e-4}
     expect_error "*r_lead is not positive*" {passive_figures $folder}
 
+    write_passives $folder {r_mos 0}
+    expect_error "*r_mos is not positive*" {passive_figures $folder}
+
     set w [expr {2 * $support::pi * 1e6}]
     write_passives $folder
     set table [meas::read_table [file join $folder passives.dat]]
     write_rows [file join $folder passives.dat] {frequency r_sum c_sum r_lead c_lead c_int} \
         [list [list 1e6 5e-5 [expr {$w * 6.8e-15}] 1.6e-4 [expr {$w * 2e-15}] [expr {$w * 3e-12}]]]
-    expect_error "*no column c_trim*" {passive_figures $folder}
+    expect_error "*no column r_mos*" {passive_figures $folder}
 }
 
 # POLE FREQUENCY AGREEMENT
