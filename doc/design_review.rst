@@ -345,6 +345,11 @@ and on the transconductor layout hold the trials.
        carries at the low codes, and the boosters at twice the gate area with a 100 fF MIM on each output-bus
        booster output for their margin. The offset at F = 1 is 34 nA by hand against about 15 nA.
      - monotonic_mismatch, and resp over ten samples at F = 1, 2 and 3 while designing
+   * - R-28
+     - ff, 125 C. F = 255 oscillates and Q at F = 55 spans 1.71 to 3.14.
+     - blocks stability
+     - Ladder unit W = 0.6 L = 2.8, lead of poly and nfet, Q code 64.
+     - ring and resp, crossings
 
 Status of the revision:
 

@@ -33,8 +33,8 @@ xdetlp lpp lpn lcm vdd vss khn_cmdet
 xdetref vcm vcm vcmd vdd vss khn_cmdet
 
 * INTEGRATING CAPACITORS
-* Each MIM is reached through a poly resistor and an nfet_01v8 in triode gated at VDD, 2.1 and about
-* 3.6 kOhm at tt. The integrators' excess phase follows the ladder unit's resistance over process, supply
+* Each MIM is reached through a poly resistor and an nfet_01v8 in triode gated at VDD, 2.3 and
+* 3.2 kOhm at tt. The integrators' excess phase follows the ladder unit's resistance over process, supply
 * and temperature, and the MOS part of the lead follows it too. The poly part keeps the lead from
 * falling too far at the cold, fast corners. A larger lead lifts the integrators' gain above f0 and
 * moves the top-code pole pair up into more lag.

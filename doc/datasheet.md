@@ -21,11 +21,11 @@ Every figure names the run that made it and says where it comes from:
 - model: the Verilog-A model model/khn_biquad.va with the parameters that the model bench took at the same
   corner (section Model)
 
-Most transistor figures come from the clean-clone CI run of 0867e03, the transconductor with the bus bias that
-follows the code. The plots and the tables of the response over F and of f0 against IREF come from the runs of
-`make plots` at 27054de, whose circuits are those of 0867e03, and the sweep over F from single runs at 8c591e3,
-whose figures equal the CI run's. The model's records (Q over the Q word, THD) are from before that bias and
-say so. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C, resistors and MIMs high), ss_cold (1.62 V, -40 C, high)
+Most transistor figures come from `signoff run signoff/khn_biquad.toml` at 6a1530c, run locally, with the
+ladder unit of W = 0.6, L = 2.8 and the lead that follows the ladder. The plots and the tables of the response
+over F and of f0 against IREF come from the runs of `make plots` at 27054de, on the revision before (ladder
+unit W = 0.84, L = 4, poly lead, Q code 63), and say so. The model's records (Q over the Q word, THD) are from
+before the bus bias that follows the code and say so. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C, resistors and MIMs high), ss_cold (1.62 V, -40 C, high)
 and ff_cold (1.98 V, -40 C, low).
 
 ## Pins
@@ -48,8 +48,8 @@ and ff_cold (1.98 V, -40 C, low).
 | Parameter | Value | Run |
 |---|---|---|
 | supply | 1.62 to 1.98 V | |
-| supply power in operation, F = 55, Q code 63 | 1.106 mW at tt (limit 1.2 mW) | CI of 0867e03, transistors |
-| supply current in power-down | 0.884 uA at ff, 1.98 V, 125 C (limit 10 uA) | CI of 0867e03, transistors |
+| supply power in operation, F = 55, Q code 64 | 1.106 mW at tt (limit 1.2 mW) | signoff run at 6a1530c, local, transistors |
+| supply current in power-down | 0.883 uA at ff, 1.98 V, 125 C (limit 10 uA) | signoff run at 6a1530c, local, transistors |
 | IREF | 10 uA at 27 C, PTAT, returned to VSS by its source | |
 | f0 at F = 55 with IREF at 0.8 and 1.2 times nominal | -9.2 % and +7.2 % at tt, -5.6 % and +3.3 % at ss_hot, -12.2 % and +10.1 % at ff_cold | the runs of `make plots` at 27054de, transistors (doc/records/f0_iref.txt) |
 
@@ -67,30 +67,34 @@ The pole frequency and Q follow
 where G_u is the full-scale transconductance of one transconductor, α_F = F/256 the division ratio of the F
 word, G2 = G_u/2 the low-pass feedback transconductor, G3 = α_Q·G_u the damping transconductor, R the summing
 resistor and C_n the whole integrating node (about 3.35 pF with its loads). The integrators' excess phase and
-the lead of the 6.3 kOhm resistor in series with each MIM move Q, which is why the Q = 2 code is 63 rather than
-64. Code 63 is the code that keeps Q at the 1 MHz code within 1.6 to 2.4 at every corner (design note on the
-Q = 2 code), and it reads Q = 2.11 there at tt. The low-pass and high-pass passband gains are 0 dB, and the band-pass peak gain is Q.
+the lead in series with each MIM move Q. The lead is poly in series with an nfet_01v8 in triode gated
+at VDD, 2.3 and 3.2 kOhm at tt (model bench), whose MOS part follows the ladder units that set most of the excess phase
+over process, supply and temperature. The Q = 2 code is 64, a single bit of the damping transconductor,
+because its low ladder bits add lag at the top F codes. Code 64 keeps Q at the 1 MHz code within 1.6 to 2.4
+at the four sign-off corners and at every crossing of the specified supply and temperature ranges (design
+note on the crossings). The low-pass and high-pass passband gains are 0 dB, and the band-pass peak gain is Q.
 
 ### Code map
 
 | F | f0 at tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 1 | 19.7 kHz | 14.0 kHz | 15.8 kHz | 26.2 kHz |
-| 6 | 110 kHz | 78.8 kHz | 87.4 kHz | 140 kHz |
-| 28 | 506 kHz | 363 kHz | 402 kHz | 635 kHz |
-| 55 | 1.006 MHz | 0.721 MHz | 0.798 MHz | 1.258 MHz |
-| 110 | 2.09 MHz | 1.49 MHz | 1.66 MHz | 2.59 MHz |
-| 167 | 3.35 MHz | 2.36 MHz | 2.66 MHz | 4.17 MHz |
-| 255 | 5.74 MHz | 3.99 MHz | 4.56 MHz | 7.22 MHz |
+| 1 | 19.7 kHz | 13.7 kHz | 15.6 kHz | 26.5 kHz |
+| 6 | 110 kHz | 77.5 kHz | 86.9 kHz | 140 kHz |
+| 28 | 506 kHz | 359 kHz | 399 kHz | 637 kHz |
+| 55 | 1.002 MHz | 0.714 MHz | 0.792 MHz | 1.25 MHz |
+| 110 | 2.07 MHz | 1.49 MHz | 1.65 MHz | 2.54 MHz |
+| 167 | 3.25 MHz | 2.39 MHz | 2.56 MHz | 3.94 MHz |
+| 255 | 5.46 MHz | 4.12 MHz | 4.39 MHz | 6.43 MHz |
 
-Q code 63, sweep bench at the four corners (`signoff sim signoff/khn_biquad.toml sweep --corner
-tt,ss_hot,ss_cold,ff_cold --samples 0` at 8c591e3, taken into `make figures`), transistors. Every code is in
-doc/records/f0_code_transistors.txt. The specified 110 kHz to 3 MHz lies inside the span at every corner, and
-the codes for 110 kHz and 1 MHz at tt are F = 6 and 55. F = 167, which the rows take as the 3 MHz code, gives
-3.35 MHz at tt, and 3.0 MHz lies at F = 152. The map steps down once, at F = 249 and ff_cold (Electrical
-characteristics).
+Q code 64, sweep bench at the four corners in `signoff run signoff/khn_biquad.toml` at 6a1530c, run locally,
+transistors. The specified 110 kHz to 3 MHz lies inside the span at every corner, and the codes for 110 kHz
+and 1 MHz at tt are F = 6 and 55. F = 167, which the rows take as the 3 MHz code, gives 3.25 MHz at tt, and
+3.0 MHz lies at F = 156. The map steps down at F = 128 at ss_cold and at F = 249 at ff_cold (Electrical
+characteristics). The plot below and doc/records/f0_code_transistors.txt, which holds every code, are from
+the sweep at 8c591e3 on the revision before (ladder unit W = 0.84, L = 4, poly lead, Q code 63) and were not
+made again for this revision.
 
-![Pole frequency over the F word at the four corners, Q code 63, sweep runs at 8c591e3, transistors](img/f0_code.png)
+![Pole frequency over the F word at the four corners, Q code 63, sweep runs at 8c591e3 on the revision before, transistors](img/f0_code.png)
 
 | Q code | Q at F = 55, tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -100,8 +104,8 @@ characteristics).
 | 248 | 0.486 | 0.491 | 0.495 | 0.502 |
 
 Model, `make records` at dbf27e2, before the bus bias that follows the code (doc/records/model_q_word.txt,
-which also holds F = 6 and 167). On the transistors of this revision, Q code 63 gives 2.11, 2.38, 2.08 and
-2.05 at F = 55 (CI of 0867e03). Q goes roughly as 130 over the Q code there. Q over the F word at Q code 62 and the model's
+which also holds F = 6 and 167). On the transistors of this revision, Q code 64 gives 2.02, 2.01, 2.00 and
+2.11 at F = 55 (signoff run at 6a1530c, local). Q goes roughly as 129 over the Q code there. Q over the F word at Q code 62 and the model's
 Q over the Q word, both from that model run, are plotted below. The model's records have not been made again
 for this revision.
 
@@ -114,8 +118,9 @@ for this revision.
 ![Low-pass, band-pass and high-pass response at F = 6, 55 and 167, Q code 63, tt, make plots at 27054de, transistors](img/response_tt.png)
 
 The high-pass output does not stay flat far above f0, and the low-pass stopband is shallower than that of an
-ideal Q = 2 section. Both come from the transconductors' bandwidth and from the zero of each MIM's lead resistor,
-which lies near 8.6 MHz at tt. Levels at tt, Q code 63, against the 0 dB passband:
+ideal Q = 2 section. Both come from the transconductors' bandwidth and from the zero of each MIM's lead,
+which lies near 9.3 MHz at tt. Levels at tt on the revision before (ladder unit W = 0.84, L = 4, poly lead,
+Q code 63), against the 0 dB passband; they were not measured again for this revision:
 
 | F | f0 | Q | HP at 10·f0 | LP at 5·f0 | LP at 10·f0 |
 |---|---|---|---|---|---|
@@ -131,14 +136,14 @@ Resp bench, the runs of `make plots` at 27054de, transistors (doc/records/respon
 
 ### Noise and linearity
 
-The integrated low-pass output noise from 1 kHz to 10 MHz at F = 55 is 378 uV rms at tt and 439 uV rms at
-ss_hot, over the 400 uV limit (CI of 0867e03, transistors). Most of it comes from the integrating
+The integrated low-pass output noise from 1 kHz to 10 MHz at F = 55 is 363 uV rms at tt and 408 uV rms at
+ss_hot, over the 400 uV limit (signoff run at 6a1530c, local, transistors). Most of it comes from the integrating
 transconductors' own devices whose current the code does not divide (design note on transconductor noise).
 
 ![Low-pass output noise density, F = 55, Q code 63, tt, make plots at 27054de, transistors](img/noise_tt.png)
 
-The low-pass THD for 100 mVpp differential at 100 kHz, F = 55, is -71.0 dBc at tt and -55.8 dBc at ss_hot, the
-worst corner, and -50.8 dBc in the worst of ten mismatch samples at tt (CI of 0867e03, transistors). The model
+The low-pass THD for 100 mVpp differential at 100 kHz, F = 55, is -70.5 dBc at tt and -54.4 dBc at ss_hot, the
+worst corner, and -53.4 dBc in the worst of ten mismatch samples at tt (signoff run at 6a1530c, local, transistors). The model
 of the transconductor before the bus bias that follows the code gave -62.2 dBc at tt for the same case, so its
 records of THD against amplitude and frequency below show the trend and not the macro's figure.
 
@@ -150,14 +155,14 @@ With PD high, IREF is shorted to VSS, every bias gate is clamped to its off rail
 VCM is pulled to VSS. The outputs are not driven and drift toward VDD. The reference source may stay on.
 
 After PD is released, with a 100 mV differential DC input and the Q = 2 code, every output settles to 1 % of
-its final value in the times below (wake bench, CI of 0867e03, transistors).
+its final value in the times below (wake bench, signoff run at 6a1530c, local, transistors).
 
 | F | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 55 (1 MHz) | 5.75 us | 6.62 us | 5.56 us | 5.41 us |
-| 167 (3 MHz) | 4.44 us | 4.41 us | 5.38 us | 4.69 us |
-| 255 | 4.94 us | 4.86 us | 5.94 us | 4.90 us |
-| 6 (110 kHz) | 29.4 us | 40.2 us | 32.7 us | 23.0 us |
+| 55 (1 MHz) | 5.65 us | 6.58 us | 7.13 us | 5.54 us |
+| 167 (3 MHz) | 4.47 us | 4.42 us | 5.44 us | 4.73 us |
+| 255 | 4.97 us | 4.92 us | 6.09 us | 4.95 us |
+| 6 (110 kHz) | 29.2 us | 42.0 us | 33.5 us | 22.8 us |
 
 At F = 6 a healthy Q = 2 response alone needs about 27 us to settle to 1 %, and the outputs come back from VDD,
 where they drift while powered down. A power-down state that parks the outputs near their common mode is the
@@ -171,12 +176,14 @@ Each bus of a transconductor sinks a bias that follows its share of the signal, 
 integrators and of the damping transconductor keep conducting through an overload. Each output bus also has a
 shunt that turns on only once its cascode has cut off, which now happens only in Gm1 and Gm2 under a kick at
 the input. The kick bench applies an 0.8 V differential kick of 0.5 us on a 100 mV DC input. With the Q = 2
-code every output is back within 1 % after 1.38, 1.28 and 1.31 us at F = 167, 239 and 255 at tt, and within 2.07 us (F = 167, ss_cold)
-at worst, with no swing in a late window (CI of 0867e03, transistors). At F = 6 the recovery takes 19.1 to 22.0 us, set by the
+code every output is back within 1 % after 1.36, 1.27 and 1.30 us at F = 167, 239 and 255 at tt, and within 1.80 us (F = 167 and 255, ss_cold)
+at worst, with no swing in a late window (signoff run at 6a1530c, local, transistors). At F = 6 the recovery takes 17.9 to 21.7 us, set by the
 settling of the Q = 2 response there.
 
-At F = 255 and ff_cold, the fastest case, Q codes 40, 48, 128 and 210 recover in 1.16, 1.11, 1.02 and 1.10 us (CI of 0867e03, transistors),
-with no swing in the late window. The scan over 134 Q codes in doc/records/kick_q_ff_cold.txt (`make
+At F = 255 and ff_cold, the fastest case, Q codes 40, 48, 128 and 210 recover in 1.73, 1.28, 1.00 and 1.00 us (signoff run at 6a1530c, local, transistors),
+with no swing in the late window. At the crossings of the specified ranges the pole pair at the Q = 2 code is
+stable at F = 127 to 255, and a 10 mV step with no DC input rings down at F = 255 at ff and 125 C (design
+note on the crossings). The scan over 134 Q codes in doc/records/kick_q_ff_cold.txt (`make
 record-kick-q` at 1c68c80) was made on the transconductor before the bus bias that follows the code, where
 single codes between 48 and 244 still cycled, and it has not been made again. No Q range is therefore given as
 scanned for this revision beyond those four codes and the Q = 2 code.
@@ -197,18 +204,19 @@ transistor filter's at F = 6, 28, 55, 110, 167 and 255.
 
 | | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| model f0 against transistors, largest error (limit 5 %) | 2.67 % | 0.91 % | 1.69 % | 4.46 % |
-| G_u | 98.1 uS | 80.1 uS | 87.5 uS | 112.1 uS |
+| model f0 against transistors, largest error (limit 5 %) | 1.08 % | 2.89 % | 2.09 % | 1.80 % |
+| G_u | 98.8 uS | 79.8 uS | 87.7 uS | 113.3 uS |
 | division ratio at code 128 | 0.5001 | 0.5001 | 0.5001 | 0.5003 |
-| excess phase as a delay | 6.55 ns | 11.36 ns | 7.60 ns | 4.28 ns |
-| output resistance per side | 43.2 MOhm | 45.3 MOhm | 36.4 MOhm | 36.8 MOhm |
-| tanh range | 363 mV | 172 mV | 210 mV | 394 mV |
+| excess phase as a delay | 5.64 ns | 10.18 ns | 6.74 ns | 3.65 ns |
+| output resistance per side | 44.2 MOhm | 64.7 MOhm | 39.8 MOhm | 36.9 MOhm |
+| tanh range | 359 mV | 163 mV | 203 mV | 390 mV |
 
-The model bench at 9c9839d (`signoff sim signoff/khn_biquad.toml model --corner tt,ss_hot,ss_cold,ff_cold
---samples 0`), on the extracted khn_ota of this revision. With the bus bias that follows the code the tanh range
-at full code grows at tt and ff_cold (211 and 149 mV before), which we take to come from the output bus now
-carrying its share of the full swing (not traced further), and the output resistance at code 128 falls by about a
-third, with about twice the old fixed bias on the output bus there. signoff's own table calls these runs
+The model bench in `signoff run signoff/khn_biquad.toml` at 6a1530c, run locally, on the extracted khn_ota of
+this revision. It takes the lead as its poly part in series with the MOS part, each read at the corner, the
+MOS part in triode at 0.36·VDD with its gate at VDD. The shorter ladder unit lowers the excess phase that the
+model reads at code 128 by 10 to 15 %, against the revision before (6.55, 11.36, 7.60 and 4.28 ns). With the
+bus bias that follows the code the tanh range at full code grew at tt and ff_cold (211 and 149 mV before),
+which we take to come from the output bus carrying its share of the full swing (not traced further). signoff's own table calls these runs
 schematic, because khn_bias and khn_cmdet have no layout. The
 model tracks f0 over the word, and it does not show what depends on the code beyond the division ratio: it
 has no backward f0 steps, its Q at the top codes differs from the transistors', and its THD is worse. The
@@ -216,48 +224,49 @@ design note on the model's excess phase gives the comparison.
 
 ## Electrical characteristics
 
-Every row of the specification with its limit, at the four corners. Transistor figures from the clean-clone CI
-run of 0867e03, the model's agreement from the model bench in the same run. Missed limits are marked and are on
-the open list.
+Every row of the specification with its limit, at the four corners. Transistor figures from
+`signoff run signoff/khn_biquad.toml` at 6a1530c, run locally, the model's agreement from the model bench in
+the same run. Missed limits are marked and are on the open list. Q at the 1 MHz code and stability at the
+crossings of the specified ranges are in the design note on the crossings.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| lowest f0 over F (span_low) | 110 kHz or less | 19.7 kHz | 14.0 kHz | 15.8 kHz | 26.2 kHz |
-| highest f0 over F (span_high) | 3 MHz or more | 5.74 MHz | 3.99 MHz | 4.56 MHz | 7.22 MHz |
-| backward f0 steps over F (monotonic) | 0 | 0 | 0 | 0 | 1, at F = 249 (missed) |
+| lowest f0 over F (span_low) | 110 kHz or less | 19.7 kHz | 13.7 kHz | 15.6 kHz | 26.5 kHz |
+| highest f0 over F (span_high) | 3 MHz or more | 5.46 MHz | 4.12 MHz | 4.39 MHz | 6.43 MHz |
+| backward f0 steps over F (monotonic) | 0 | 0 | 0 | 1, at F = 128 (missed) | 1, at F = 249 (missed) |
 | backward f0 steps, ten mismatch samples at tt (monotonic_mismatch) | 0 | 0 in every sample | | | |
-| f0 at the 1 MHz code (pole_1mhz_typ, pole_1mhz) | 0.98 to 1.02 MHz at tt, 0.663 to 1.323 MHz | 1.006 MHz | 0.723 MHz | 0.800 MHz | 1.259 MHz |
-| Q at the Q = 2 code (q2) | 1.6 to 2.4 | 2.11 | 2.38 | 2.08 | 2.05 |
-| Q, ten mismatch samples at tt (q2_mismatch) | 1.6 to 2.4 | 2.08 to 2.12 | | | |
-| passband and band-pass peak gain error (function_typ, function) | 1 dB at tt, 2 dB | 0.64 dB | 1.56 dB | 0.71 dB | 0.38 dB |
-| LP THD, 100 mVpp at 100 kHz (thd) | -40 dBc | -71.0 dBc | -55.8 dBc | -62.1 dBc | -72.6 dBc |
-| LP THD, ten mismatch samples at tt (thd_mismatch) | -40 dBc | -71.0 to -50.8 dBc | | | |
-| LP THD, stretch (thd_stretch) | -46 dBc | -71.0 dBc | -55.8 dBc | -62.1 dBc | -72.6 dBc |
-| LP output noise, 1 kHz to 10 MHz (noise) | 400 uV rms | 378 uV | 439 uV (missed) | 311 uV | 382 uV |
-| common-mode loop margin, HP, BP, LP (cm_pm_hp, cm_pm_bp, cm_pm_lp) | 45 deg | 78.2, 72.8, 72.7 deg | 76.4, 73.8, 73.7 deg | 77.8, 76.6, 76.5 deg | 78.3, 70.9, 70.7 deg |
-| bus booster loop margin (bus_pm) | 45 deg | 52.7 deg | 52.4 deg | 55.3 deg | 52.5 deg |
-| wake-up at the 1 MHz code (wake) | 8 us | 5.75 us | 6.62 us | 5.56 us | 5.41 us |
+| f0 at the 1 MHz code (pole_1mhz_typ, pole_1mhz) | 0.98 to 1.02 MHz at tt, 0.663 to 1.323 MHz | 1.002 MHz | 0.715 MHz | 0.793 MHz | 1.254 MHz |
+| Q at the Q = 2 code (q2) | 1.6 to 2.4 | 2.02 | 2.01 | 2.00 | 2.11 |
+| Q, ten mismatch samples at tt (q2_mismatch) | 1.6 to 2.4 | 2.00 to 2.03 | | | |
+| passband and band-pass peak gain error (function_typ, function) | 1 dB at tt, 2 dB | 0.60 dB | 1.21 dB | 0.71 dB | 0.54 dB |
+| LP THD, 100 mVpp at 100 kHz (thd) | -40 dBc | -70.5 dBc | -54.4 dBc | -61.2 dBc | -72.4 dBc |
+| LP THD, ten mismatch samples at tt (thd_mismatch) | -40 dBc | -68.6 to -53.4 dBc | | | |
+| LP THD, stretch (thd_stretch) | -46 dBc | -70.5 dBc | -54.4 dBc | -61.2 dBc | -72.4 dBc |
+| LP output noise, 1 kHz to 10 MHz (noise) | 400 uV rms | 363 uV | 408 uV (missed) | 299 uV | 379 uV |
+| common-mode loop margin, HP, BP, LP (cm_pm_hp, cm_pm_bp, cm_pm_lp) | 45 deg | 80.4, 72.6, 72.5 deg | 78.3, 74.6, 74.6 deg | 79.8, 76.5, 76.4 deg | 80.7, 70.4, 70.3 deg |
+| bus booster loop margin (bus_pm) | 45 deg | 52.8 deg | 52.6 deg | 55.4 deg | 52.6 deg |
+| wake-up at the 1 MHz code (wake) | 8 us | 5.65 us | 6.58 us | 7.13 us | 5.54 us |
 | power (power) | 1.2 mW at tt | 1.106 mW | | | |
-| power-down current at ff, 125 C (pd_current) | 10 uA | | | | 0.884 uA |
-| model f0 against transistors (model_fp) | 5 % | 2.67 % | 0.91 % | 1.69 % | 4.46 % |
+| power-down current at ff, 125 C (pd_current) | 10 uA | | | | 0.883 uA |
+| model f0 against transistors (model_fp) | 5 % | 1.08 % | 2.89 % | 2.09 % | 1.80 % |
 
 The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Q at the 110 kHz code (q2_110k) | 1.6 to 2.4 | 2.01 | 2.08 | 2.03 | 1.99 |
-| Q at F = 4 and 6, ten mismatch samples at tt (q2_lowcode_mismatch) | 1.6 to 2.4 | 2.00 to 2.03 | | | |
-| gain error at F = 4 and 6, ten mismatch samples at tt (function_lowcode_mismatch) | 2 dB | 0.12 to 0.26 dB | | | |
-| Q at the 3 MHz code (q2_3mhz) | 1.6 to 2.4 | 1.73 | 2.52 (missed) | 1.63 | 1.61 |
-| common-mode margin, pins unloaded, HP, BP, LP (cm_pm_*_unloaded) | 45 deg | 74.8, 72.4, 72.3 deg | 72.6, 73.4, 73.3 deg | 74.5, 76.3, 76.2 deg | 75.0, 70.3, 70.2 deg |
-| output common mode from VCM (cm_offset) | 50 mV | 6.9 mV | 4.5 mV | 6.4 mV | 11.1 mV |
+| Q at the 110 kHz code (q2_110k) | 1.6 to 2.4 | 1.98 | 2.04 | 2.00 | 1.96 |
+| Q at F = 4 and 6, ten mismatch samples at tt (q2_lowcode_mismatch) | 1.6 to 2.4 | 1.97 to 2.00 | | | |
+| gain error at F = 4 and 6, ten mismatch samples at tt (function_lowcode_mismatch) | 2 dB | 0.21 to 0.31 dB | | | |
+| Q at the 3 MHz code (q2_3mhz) | 1.6 to 2.4 | 1.72 | 1.55 (missed) | 1.65 | 2.05 |
+| common-mode margin, pins unloaded, HP, BP, LP (cm_pm_*_unloaded) | 45 deg | 78.1, 72.2, 72.1 deg | 75.5, 74.3, 74.3 deg | 77.3, 76.2, 76.1 deg | 78.4, 69.9, 69.7 deg |
+| output common mode from VCM (cm_offset) | 50 mV | 6.8 mV | 2.0 mV | 5.7 mV | 11.0 mV |
 | backward DC steps of one khn_ota (code_steps) | 0 | 0 | 0 | 0 | 0 |
 | smallest DC step of one khn_ota (code_min_step) | 0.6 LSB | 0.94 LSB | 0.95 LSB | 0.93 LSB | 0.90 LSB |
-| kick recovery, F = 167, 239 and 255 (kick_3mhz, kick_top) | 8 us | 1.38, 1.28, 1.31 us | 1.53, 1.47, 1.49 us | 2.07, 1.54, 1.71 us | 1.17, 1.05, 1.07 us |
+| kick recovery, F = 167, 239 and 255 (kick_3mhz, kick_top) | 8 us | 1.36, 1.27, 1.30 us | 1.55, 1.46, 1.48 us | 1.80, 1.68, 1.80 us | 1.18, 1.06, 1.08 us |
 | late swing after the kick (kick_late_swing) | 2 mV | under 0.001 mV | under 0.001 mV | under 0.001 mV | under 0.001 mV |
-| kick recovery at F = 255, Q codes 40, 48, 128, 210 (kick_q_range, with its late swing) | 8 us, 2 mV | | | | 1.16, 1.11, 1.02, 1.10 us, under 0.001 mV |
-| wake-up at F = 167 and 255 (wake_3mhz, wake_top) | 8 us | 4.44, 4.94 us | 4.41, 4.86 us | 5.38, 5.94 us | 4.69, 4.90 us |
-| kick recovery and wake-up at F = 6 (kick_110k, wake_110k) | none (stretch) | 22.0, 29.4 us | 21.4, 40.2 us | 20.2, 32.7 us | 19.1, 23.0 us |
+| kick recovery at F = 255, Q codes 40, 48, 128, 210 (kick_q_range, with its late swing) | 8 us, 2 mV | | | | 1.73, 1.28, 1.00, 1.00 us, under 0.001 mV |
+| wake-up at F = 167 and 255 (wake_3mhz, wake_top) | 8 us | 4.47, 4.97 us | 4.42, 4.92 us | 5.44, 6.09 us | 4.73, 4.95 us |
+| kick recovery and wake-up at F = 6 (kick_110k, wake_110k) | none (stretch) | 21.7, 29.2 us | 17.9, 42.0 us | 20.4, 33.5 us | 18.8, 22.8 us |
 | division ratio at code 128 in the model (model_half_scale) | 0.49 to 0.51 | 0.5001 | 0.5001 | 0.5001 | 0.5003 |
 
 ## Area and what is drawn

@@ -1,40 +1,114 @@
-# Biquad: Q at the crossings of the specified ranges
+# Biquad: Q and stability at the crossings of the specified ranges
 
-## Run
+## Corners
 
-`make crossings` runs the resp bench, the shortest bench of the biquad, at three corners that the sign-off set
-does not hold. Slow and cold is the sign-off corner ss_cold. The transconductor's own shortest bench, codes,
-was run at the same corners with `signoff sim crossings/khn_biquad.toml codes --corner
-ff_hot_low,ss_fast_rc,ff_slow_rc --samples 0`. Figures are from the schematic netlists, boosters at
-W = 30 um, Q code 62.
+crossings/khn_biquad.toml holds every crossing of the supply (1.62 and 1.98 V) and temperature (-40 and
+125 C) ranges with tt, ss and ff transistors, the passives following the transistors, except the three that
+are sign-off corners (ss_hot, ss_cold and ff_cold). Two more corners put the passives against the
+transistors (ss_fast_rc: ss, 1.62 V, 27 C, low passives; ff_slow_rc: ff, 1.98 V, 27 C, high passives).
+`make crossings` runs the resp bench at all of them and the ring bench at the three fast corners that the
+sign-off set lacks. Both run outside CI.
 
-| Corner | Process, supply, temperature, passives | f0 at F = 55 | Q at F = 6, 55, 167 | resp_err at F = 55 |
-|---|---|---|---|---|
-| ff_hot_low | ff, 1.62 V, 125 C, low | 0.976 MHz | 2.15, 2.83, 6.15 | 2.36 dB |
-| ss_fast_rc | ss, 1.62 V, 27 C, low | 1.023 MHz | 2.15, 2.79, 5.11 | 2.19 dB |
-| ff_slow_rc | ff, 1.98 V, 27 C, high | 0.940 MHz | 1.75, 1.66, 1.43 | 1.29 dB |
-
-The codes bench finds no backward DC step at any of the three, and a smallest step of 0.77, 0.81 and
-0.63 LSB.
+The ring bench is the kick deck with a 10 mV differential step and no DC input. Its row reads the largest
+peak-to-peak swing of any output in the last 4 us, against 2 mV, at F = 255 and at the code where f0 first
+passes 3 MHz at each fast corner. The kick rows could not show the fault below, because their 100 mV DC
+input moves the operating point enough that an unstable pair at ff and 125 C rings down.
 
 ## Failure
 
-Q at the 1 MHz code is out of its 1.6 to 2.4 band at ff_hot_low and ss_fast_rc, and Q at the 3 MHz code
-at all three. The gain error at the 1 MHz code is over 2 dB at the first two. f0 at ff_slow_rc lies below the
-0.98 MHz that the typical row asks, which that row holds at tt only.
+With the 6.3 kOhm poly lead in series with each integrating MIM, ladder units of W = 0.84 and L = 4 and the
+Q = 2 code 63, extracted khn_ota:
 
-With the boosters at W = 180 um and Q code 61 the same runs read Q 3.28 and 2.67 at the 1 MHz code, and at
-ff_hot_low and F = 167 the poles had crossed into the right half plane (+19.8 dB low-pass peak at 2.64 MHz).
-The lighter buses took the 3 MHz code back to a stable, if high, Q.
+| Corner | Q at F = 55 | Q at F = 167 | F = 255 |
+|---|---|---|---|
+| tt | 2.11 | 1.73 | Q 2.72 |
+| ss_hot | 2.38 | 2.52 | Q 10.5 |
+| ff, 1.62 V, 125 C | 3.14 | 7.76 | limit cycle, 318 mV late swing |
+| ff, 1.98 V, 125 C | 2.57 | 3.68 | limit cycle, 378 mV late swing |
+| ff, 1.62 V, -40 C | 2.50 | 2.66 | Q 8.08 |
+| ss, 1.98 V, -40 C | 1.71 | 1.06 | Q 0.87 |
+
+Q at the 1 MHz code spread from 1.71 to 3.14 over tt and the crossings, against 1.6 to 2.4, so no Q code
+could hold it. The common mode at ff and 125 C also sat 54 mV high, which the design note on the leakage of
+the load switches covers, and resp refused those runs. The Q figures there were read from the same runs with
+that check set aside.
 
 ## Cause
 
-Not traced device by device. The pattern fits the excess phase of the integrators seen at ss_hot (see the
-notes on excess phase and on Q rising with code). It grows where the supply is low and the devices are hot
-or slow, and the phase lead of the MIM lead resistors shrinks where the passives are fast. At ff_slow_rc the
-lead gives too much phase lead and Q falls.
+The integrators' excess phase is close to a delay (about 10 ns at tt in Gm4 at F = 55). It follows the
+resistance of the ladder unit, an nfet_01v8 in triode gated at VDD, which reads 30 kOhm at tt, 17 kOhm at
+ff_cold, 56 kOhm at ss_hot and 32 to 47 kOhm at ff and 125 C. Supply and temperature move it by a factor of
+3.3. A probe of one biquad at F = 255 gave the lag at the pole frequency stage by stage:
+
+| Stage | tt, 5.8 MHz | ff, 1.98 V, 125 C, 6.0 MHz |
+|---|---|---|
+| Gm4 fold node | 7.9 deg | 10.5 deg |
+| Gm4 ladder at code 255 | 9.8 deg | 9.8 deg |
+| Gm4 cascode and output | 2.1 deg | 2.4 deg |
+| MIM with its lead and the output's shunt capacitance | -28.6 deg | -23.7 deg |
+| Gm3 at code 63 | 24.9 deg | 27.8 deg |
+
+The poly lead gives a lead of G·R at f0, a ratio of two poly resistors, so it is the same at every corner
+while the lag is not. A series lead also flattens each integrator's gain above its zero, so a longer lead
+moves the top-code pole pair up to where the fixed lags are larger: with an ideal resistor at F = 255, Q had
+a minimum in the resistance at each corner and no one value served them all. Gm3 at code 63 carries its
+current through the low ladder bits only, which lag most.
+
+## Attempts
+
+1. A PMOS cascode between each input device and its fold node, gate from a divider at 0.22·VDD. It cut the
+   fold node's shunt conductance from about 7 to 1.6 uS at tt and passed DRC and LVS, but Q at F = 55 still
+   spread from 1.75 to 3.29, ten top-code cases were unstable, and noise rose to 451 uV at ss_hot. Gm4's
+   phase at 1 MHz did not move (-3.74 deg at tt), so the fold node is not what follows the ladder. Not kept.
+2. The lead as one nfet_01v8 W = 1.5 L = 1 in triode gated at VDD, with Q code 64. Q at F = 55 read 1.76 to
+   2.26 over tt and the twelve crossings and every top code was stable, but Q at the 3 MHz code fell to 1.51
+   at tt, 0.81 at ss_hot and 1.27 at ss_cold, where the row held before. Not kept.
+3. Ladder units of W = 0.6 and L = 2.8, the same resistance with half the RC, and each lead as 2.1 kOhm of
+   poly (w = 1, l = 6) in series with an nfet_01v8 W = 3 L = 1 gated at VDD, Q code 64, xrs at l = 43.0 for
+   f0 at tt. Kept. A lead of MOS alone (W = 2) with this ladder gave 1.99 to 2.35 at F = 55 but 2.79 at the
+   3 MHz code at ff_cold, and poly l = 9 with W = 4 gave 2.46 at F = 55 at ff, 1.62 V, 125 C.
+
+The kept lead follows the ladder in its MOS part, and its poly part holds the lead up at the cold, fast
+corners where the MOS part alone over-corrected.
+
+## Result
+
+Extracted khn_ota, Q code 64. Q at F = 6, 55 and 167 at the sign-off corners from `signoff run
+signoff/khn_biquad.toml` at 6a1530c (local), at the crossings from `make crossings` at 6a1530c. Q at F = 255
+is from scratch runs of resp on the same circuit with xrs still at l = 43.7, before f0 was trimmed (0.990 MHz
+at tt, F = 55).
+
+| Corner | Q at F = 6 | Q at F = 55 | Q at F = 167 | Q at F = 255 | Ring at F = 255 |
+|---|---|---|---|---|---|
+| tt | 1.98 | 2.02 | 1.72 | 1.68 | |
+| ss_hot | 2.04 | 2.01 | 1.55 | 1.74 | |
+| ss_cold | 2.00 | 2.00 | 1.65 | 1.32 | |
+| ff_cold | 1.96 | 2.11 | 2.05 | 2.25 | |
+| tt, 1.62 V, 125 C | 2.10 | 2.16 | 1.79 | 2.48 | |
+| tt, 1.98 V, 125 C | 1.98 | 2.07 | 1.87 | 2.54 | |
+| tt, 1.62 V, -40 C | 2.04 | 2.10 | 1.83 | 1.66 | |
+| tt, 1.98 V, -40 C | 1.91 | 1.97 | 1.75 | 1.66 | |
+| ss, 1.98 V, 125 C | 1.93 | 1.93 | 1.58 | 1.66 | |
+| ss, 1.98 V, -40 C | 1.87 | 1.86 | 1.55 | 1.32 | |
+| ff, 1.62 V, 125 C | 2.18 | 2.37 | 2.21 | 4.13 | under 0.001 mV |
+| ff, 1.98 V, 125 C | 2.05 | 2.27 | 2.41 | 5.18 | under 0.001 mV |
+| ff, 1.62 V, -40 C | 2.10 | 2.25 | 2.11 | 2.25 | under 0.001 mV |
+| ss_fast_rc | 2.21 | 2.45 | 2.52 | | |
+| ff_slow_rc | 1.84 | 1.80 | 1.41 | | |
+
+The sign-off rows at the four corners are in the datasheet. In the same scratch runs the pole pair is stable
+at F = 127, 128, 167, 191, 223, 239 and 255 at tt and the twelve crossings, with Q at most 5.18. The ring-down also holds at the codes
+where f0 first passes 3 MHz (F = 160, 138 and 146 at the three fast corners).
 
 ## Status
 
-Open, listed with the open items. The three recorded attempts on Q at ss_hot (see the note on excess
-phase) are also the attempts on these corners.
+Q at the 1 MHz code holds 1.6 to 2.4 at tt and every crossing of the specified ranges. Still open, with the
+passives against the transistors: Q at F = 55 reads 2.45 at ss_fast_rc. The 3 MHz code reads 1.55 to 1.58
+at ss and 1.98 V, 1.55 at ss_hot, 2.41 at ff, 1.98 V, 125 C, 1.41 at ff_slow_rc and 2.52 at ss_fast_rc. The
+gain error at the 1 MHz code reads 2.24 dB at ff, 1.62 V, 125 C and 2.32 dB at ss_fast_rc, against 2 dB
+(high-pass gain). These are on the open list.
+
+The sweep now finds f0 at the low-pass -90 degree point stepping down at F = 128 at ss_cold (1.25 %), where
+it rose before. The band-pass peak falls at that carry on both revisions, by less on this one (1.915 to 1.890
+MHz at ss_cold and 2.430 to 2.417 MHz at tt, against 1.971 to 1.938 and 2.494 to 2.470 MHz). That step
+comes from the bias that follows the code and stays open under monotonic.
