@@ -19,11 +19,11 @@ linear in its code while the input pair keeps a fixed bias and its distortion do
 ## Results
 
 Figures from `signoff run signoff/khn_biquad.toml` and `signoff run signoff/khn_ota.toml` at 6a1530c, run
-locally on 8 cores. The first met 36 of 39 specification items, with every miss on the open list, and its
-fault runs were stopped before they ended, so the planted faults of the filter are judged by the CI run of
-this revision alone. The second ended SIGNOFF PASS. khn_ota is simulated from its extracted layout
+locally on 8 cores. The first ended SIGNOFF OPEN, with 36 of 39 specification items met, every miss on the open
+list and both planted faults caught, and the second SIGNOFF PASS. khn_ota is simulated from its extracted layout
 (capacitance only), and the bias, the detectors and the filter's passives from their schematics. The worst
-corner is over tt, ss_hot, ss_cold and ff_cold. The filter's rows took 33 minutes (1988 s). The clean-clone CI run of 0867e03,
+corner is over tt, ss_hot, ss_cold and ff_cold. The filter's rows took 33 minutes (1988 s) and its two fault runs 16 minutes (969 s), because under
+the swapped sense pair the common-mode bench at ff_cold needs source stepping to find its operating point. The clean-clone CI run of 0867e03,
 on the revision before, took 47 minutes (2842 s) on 8 cores, over the 45 minutes aimed at.
 
 | Figure | Limit | tt | Worst corner | Status |
