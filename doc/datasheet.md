@@ -51,7 +51,7 @@ and ff_cold (1.98 V, -40 C, low).
 | supply power in operation, F = 55, Q code 64 | 1.106 mW at tt (limit 1.2 mW) | signoff run at 6a1530c, local, transistors |
 | supply current in power-down | 0.883 uA at ff, 1.98 V, 125 C (limit 10 uA) | signoff run at 6a1530c, local, transistors |
 | IREF | 10 uA at 27 C, PTAT, returned to VSS by its source | |
-| f0 at F = 55 with IREF at 0.8 and 1.2 times nominal | -9.2 % and +7.2 % at tt, -5.6 % and +3.3 % at ss_hot, -12.2 % and +10.1 % at ff_cold | the runs of `make plots` at 27054de, transistors (doc/records/f0_iref.txt) |
+| f0 at F = 55 with IREF at 0.8 and 1.2 times nominal | -9.2 % and +7.2 % at tt, -5.6 % and +3.3 % at ss_hot, -12.2 % and +10.1 % at ff_cold | the runs of `make plots` at 27054de on the revision before, transistors (doc/records/f0_iref.txt) |
 
 f0 follows the reference current, so IREF must be held to its nominal value for the code map below to hold. At
 ff_cold with IREF 20 % high, f0 at F = 55 reads 1.387 MHz, above the 1.323 MHz that the untrimmed window
@@ -115,7 +115,7 @@ for this revision.
 
 ### Response
 
-![Low-pass, band-pass and high-pass response at F = 6, 55 and 167, Q code 63, tt, make plots at 27054de, transistors](img/response_tt.png)
+![Low-pass, band-pass and high-pass response at F = 6, 55 and 167, Q code 63, tt, make plots at 27054de on the revision before, transistors](img/response_tt.png)
 
 The high-pass output does not stay flat far above f0, and the low-pass stopband is shallower than that of an
 ideal Q = 2 section. Both come from the transconductors' bandwidth and from the zero of each MIM's lead,
@@ -140,7 +140,7 @@ The integrated low-pass output noise from 1 kHz to 10 MHz at F = 55 is 363 uV rm
 ss_hot, over the 400 uV limit (signoff run at 6a1530c, local, transistors). Most of it comes from the integrating
 transconductors' own devices whose current the code does not divide (design note on transconductor noise).
 
-![Low-pass output noise density, F = 55, Q code 63, tt, make plots at 27054de, transistors](img/noise_tt.png)
+![Low-pass output noise density, F = 55, Q code 63, tt, make plots at 27054de on the revision before, transistors](img/noise_tt.png)
 
 The low-pass THD for 100 mVpp differential at 100 kHz, F = 55, is -70.5 dBc at tt and -54.4 dBc at ss_hot, the
 worst corner, and -53.4 dBc in the worst of ten mismatch samples at tt (signoff run at 6a1530c, local, transistors). The model
@@ -168,7 +168,7 @@ At F = 6 a healthy Q = 2 response alone needs about 27 us to settle to 1 %, and 
 where they drift while powered down. A power-down state that parks the outputs near their common mode is the
 next revision.
 
-![Wake-up from power-down, F = 55, Q code 63, tt, make plots at 27054de, transistors](img/wake_tt.png)
+![Wake-up from power-down, F = 55, Q code 63, tt, make plots at 27054de on the revision before, transistors](img/wake_tt.png)
 
 ## Overload and stable Q codes
 
