@@ -23,8 +23,9 @@ locally on 8 cores. The first ended SIGNOFF OPEN, with 36 of 39 specification it
 list and both planted faults caught, and the second SIGNOFF PASS. khn_ota is simulated from its extracted layout
 (capacitance only), and the bias, the detectors and the filter's passives from their schematics. The worst
 corner is over tt, ss_hot, ss_cold and ff_cold. The filter's rows took 33 minutes (1988 s) and its two fault runs 16 minutes (969 s), because under
-the swapped sense pair the common-mode bench at ff_cold needs source stepping to find its operating point. The clean-clone CI run of 0867e03,
-on the revision before, took 47 minutes (2842 s) on 8 cores, over the 45 minutes aimed at.
+the swapped sense pair the common-mode bench at ff_cold needs source stepping to find its operating point. The clean-clone CI run of 192255f, the same
+circuits, ended with exit 0 and the same verdicts and figures, and took 62 minutes (3726 s) on 8 cores, over the
+45 minutes aimed at (47 minutes at 0867e03, before this revision).
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
