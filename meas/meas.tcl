@@ -1100,6 +1100,17 @@ proc meas::kick_edges {times vin name} {
     return [list $start $end]
 }
 
+# Peak-to-peak of the values from late_from to the end of the record
+proc meas::late_swing {times values late_from} {
+    set late {}
+    foreach time $times value $values {
+        if {$time >= $late_from} {
+            lappend late $value
+        }
+    }
+    return [expr {[tcl::mathfunc::max {*}$late] - [tcl::mathfunc::min {*}$late]}]
+}
+
 proc meas::bench_kick {directory} {
     variable settle_band
     variable wake_gain_tolerance
@@ -1140,13 +1151,7 @@ proc meas::bench_kick {directory} {
                 set latest $crossing
             }
         }
-        set late {}
-        foreach time $times value $values {
-            if {$time >= $late_from} {
-                lappend late $value
-            }
-        }
-        set swing [expr {max($swing, [tcl::mathfunc::max {*}$late] - [tcl::mathfunc::min {*}$late])}]
+        set swing [expr {max($swing, [late_swing $times $values $late_from])}]
     }
     if {$latest eq ""} {
         fail "$name: outputs never leave their band after the kick"
@@ -1193,13 +1198,7 @@ proc meas::bench_ring {directory} {
     set late_from [expr {$stop - $late_window}]
     set swing 0.0
     foreach output $outputs {
-        set late {}
-        foreach time $times value [column $table $output] {
-            if {$time >= $late_from} {
-                lappend late $value
-            }
-        }
-        set swing [expr {max($swing, [tcl::mathfunc::max {*}$late] - [tcl::mathfunc::min {*}$late])}]
+        set swing [expr {max($swing, [late_swing $times [column $table $output] $late_from])}]
     }
     return [list late_swing_mv [expr {$swing * 1e3}]]
 }
