@@ -46,7 +46,7 @@ xt2b s2 ib dt2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.
 * short channel both cost G_u (gm 330 uS at gm/Id 16, 2Rs 11.0 kOhm).
 xm1 f1 inp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xm2 f2 inn s2 s2 sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=43.0 ; trimmed for G_u at tt, f0 near 1.01 MHz at the 1 MHz code
+xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=43.0 ; trimmed for G_u at tt, f0 near 1.00 MHz at the 1 MHz code
 
 * FOLDING SINKS
 * Two NMOS units each, so the ladders carry signal current only.
