@@ -366,11 +366,9 @@ proc meas::pole_frequency_near {freqs lp_deg} {
     return [pole_frequency $freqs $lp_deg $dc]
 }
 
-# Band-pass peak and half-power points. The peak is refined by a parabola
-# through the three highest points in log frequency.
-proc meas::bandpass {freqs bp_db} {
-    variable half_power_db
-
+# Band-pass peak, refined by a parabola through the three highest points in
+# log frequency: {peak_db peak_f index}, index that of the highest point
+proc meas::bandpass_peak {freqs bp_db} {
     set peak 0
     set count [llength $bp_db]
     for {set index 1} {$index < $count} {incr index} {
@@ -397,7 +395,15 @@ proc meas::bandpass {freqs bp_db} {
         set peak_db $y1
         set peak_f [lindex $freqs $peak]
     }
+    return [list $peak_db $peak_f $peak]
+}
 
+# Band-pass peak and half-power points
+proc meas::bandpass {freqs bp_db} {
+    variable half_power_db
+
+    lassign [bandpass_peak $freqs $bp_db] peak_db peak_f peak
+    set count [llength $bp_db]
     set level [expr {$peak_db - $half_power_db}]
     set low {}
     for {set index $peak} {$index > 0} {incr index -1} {
@@ -523,26 +529,32 @@ proc meas::bench_sweep {directory} {
         set previous $code
     }
 
+    # The pole frequency is the band-pass peak. The low-pass -90 degree point
+    # moves with Q as well as with the pole, so it is written beside it only.
     set poles {}
+    set quadratures {}
     foreach code $codes {
         set table [read_table [file join $directory [format sweep_%03d.dat $code]]]
         set freqs [frequencies $table]
-        if {[catch {pole_frequency_near $freqs [column $table lp_deg]} f0]} {
-            fail "[dict get $table name]: $f0"
+        if {[catch {
+            lappend poles [lindex [bandpass_peak $freqs [column $table bp_db]] 1]
+            lappend quadratures [pole_frequency_near $freqs [column $table lp_deg]]
+        } message]} {
+            fail "[dict get $table name]: $message"
         }
-        lappend poles $f0
     }
 
     set rows {}
-    foreach code $codes f0 $poles {
-        lappend rows [list $code $f0]
+    foreach code $codes f0 $poles quadrature $quadratures {
+        lappend rows [list $code $f0 $quadrature]
     }
-    write_table [file join $directory sweep_f0.dat] {code f0_hz} $rows
+    write_table [file join $directory sweep_f0.dat] {code f0_hz lp90_hz} $rows
 
     return [list \
         fp_min_khz [expr {[tcl::mathfunc::min {*}$poles] / 1e3}] \
         fp_max_mhz [expr {[tcl::mathfunc::max {*}$poles] / 1e6}] \
-        steps_down [backward_steps $poles]]
+        steps_down [backward_steps $poles] \
+        lp90_steps_down [backward_steps $quadratures]]
 }
 
 # Integral of density^2 between flow and fhigh, taking density^2 as a

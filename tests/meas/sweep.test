@@ -1,14 +1,24 @@
 # POLE FREQUENCY SWEEP
 
-proc write_sweep {folder first poles} {
+# One file a code, as the bench writes them, at 60 points a decade. delays
+# gives each code a pure delay in seconds, which moves the low-pass -90
+# degree point down and leaves the band-pass magnitude alone.
+proc write_sweep {folder first poles {delays {}}} {
     write_op $folder
     set code $first
-    foreach f0 $poles {
-        set rows {}
-        foreach f [log_grid 1e3 100e6 20] {
-            lappend rows [list $f [lindex [biquad_point $f $f0 2.0] 1]]
+    foreach f0 $poles delay $delays {
+        if {$f0 eq ""} {
+            break
         }
-        write_rows [file join $folder [format sweep_%03d.dat $code]] {frequency lp_deg} $rows
+        if {$delay eq ""} {
+            set delay 0.0
+        }
+        set rows {}
+        foreach f [log_grid 1e3 100e6 60] {
+            lassign [biquad_point $f $f0 2.0] lp_db lp_deg bp_db
+            lappend rows [list $f [expr {$lp_deg - 360.0 * $f * $delay}] $bp_db]
+        }
+        write_rows [file join $folder [format sweep_%03d.dat $code]] {frequency lp_deg bp_db} $rows
         incr code
     }
 }
@@ -25,12 +35,37 @@ test sweep_rising_codes {
     expect_relative fp_max_mhz [dict get $figures fp_max_mhz] [expr {[lindex $poles end] / 1e6}] 0.005
     expect_equal steps_down [dict get $figures steps_down] 0
 
+    expect_equal lp90_steps_down [dict get $figures lp90_steps_down] 0
+
     set table [meas::read_table [file join $folder sweep_f0.dat]]
-    expect_equal columns [dict get $table names] {code f0_hz}
+    expect_equal columns [dict get $table names] {code f0_hz lp90_hz}
     expect_equal codes [meas::column $table code] {1.0 2.0 3.0 4.0 5.0 6.0 7.0 8.0 9.0 10.0 11.0 12.0}
-    foreach f0 [meas::column $table f0_hz] expected $poles {
-        expect_relative f0 $f0 $expected 0.005
+    foreach f0 [meas::column $table f0_hz] lp90 [meas::column $table lp90_hz] expected $poles {
+        expect_relative f0 $f0 $expected 0.0005
+        expect_relative lp90 $lp90 $expected 0.005
     }
+}
+
+# The pole frequency is the band-pass peak. A code whose pole falls while its
+# excess phase falls more has a rising -90 degree point, and the step counts
+# against the pole only; the same two codes the other way round count
+# against the -90 degree point only.
+test sweep_counts_the_band_pass_peak {
+    set folder [scratch_folder]
+    write_sweep $folder 127 {1.0e6 0.99e6} {20e-9 0.0}
+    set figures [post_figures sweep $folder]
+    expect_equal steps_down [dict get $figures steps_down] 1
+    expect_equal lp90_steps_down [dict get $figures lp90_steps_down] 0
+    expect_relative fp_max_mhz [dict get $figures fp_max_mhz] 1.0 0.0005
+    expect_relative fp_min_khz [dict get $figures fp_min_khz] 990.0 0.0005
+    set table [meas::read_table [file join $folder sweep_f0.dat]]
+    expect_relative "lp90 at 127" [lindex [meas::column $table lp90_hz] 0] 0.97e6 0.01
+
+    set folder [scratch_folder]
+    write_sweep $folder 127 {0.99e6 1.0e6} {0.0 20e-9}
+    set figures [post_figures sweep $folder]
+    expect_equal steps_down [dict get $figures steps_down] 0
+    expect_equal lp90_steps_down [dict get $figures lp90_steps_down] 1
 }
 
 test sweep_extremes_inside_and_steps_down {
@@ -80,8 +115,17 @@ test sweep_fails_on_bad_input {
     expect_post_fails sweep $folder "*sweep_002.dat: no column lp_deg*"
 
     set folder [scratch_folder]
-    write_sweep $folder 1 {100e3 200e3 400e3 500e6}
+    write_sweep $folder 1 {100e3 200e3 400e3}
+    corrupt_field [file join $folder sweep_003.dat] 0 2 bp_mag
+    expect_post_fails sweep $folder "*sweep_003.dat: no column bp_db*"
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3 50e6} {0.0 0.0 0.0 -5e-9}
     expect_post_fails sweep $folder "*sweep_004.dat: low-pass phase never falls*"
+
+    set folder [scratch_folder]
+    write_sweep $folder 1 {100e3 200e3 400e3 500e6}
+    expect_post_fails sweep $folder "*sweep_004.dat: band-pass peak lies at the edge*"
 
     set folder [scratch_folder]
     write_sweep $folder 1 {100e3 200e3}
