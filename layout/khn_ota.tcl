@@ -13,13 +13,18 @@ file mkdir $out/cells
 set schematic spice/khn_ota.spice
 set divider_schematic spice/khn_cdn.spice
 
-# fingers where one per 10 um would make a row taller or the input pair wider
+# fingers where one per 10 um would make a row taller or the input pair wider.
+# The switched sinks and loads keep one finger width each, 7.5 um for the sinks
+# (as the NMOS reference) and 10 um for the loads (as the PMOS reference),
+# because the simulator picks the model bin by finger width. With 5 um fingers
+# the loads of bits 6 and 5 ran 4 % strong, the integrators' common mode fell
+# by 29 mV from F = 127 to 128, and the pole frequency fell with it.
 array set fingers {
     xm1a 16  xm1b 16  xm2a 16  xm2b 16
     xta 2  xtb 2
     xcp 2  xcn 2  xcda 2  xcdb 2
     xclp 8  xcln 8  xlsp7 4  xlsn7 4  xlsp6 2  xlsn6 2
-    xlp6 4  xln6 4  xlp5 2  xln5 2  xcmm 2
+    xssa7 4  xssb7 4  xcmm 2
     xshp 2  xshn 2  xshda 2  xshdb 2
     xlbp 2  xlbn 2  xlbda 2  xlbdb 2
     xsfp 1  xsfn 1  xlfp 1  xlfn 1
