@@ -127,6 +127,7 @@ set ladder {
     l1 {n1 vdd m1}  o1 {m1 b1 out}  d1 {m1 bn1 dump}  s1 {n1 vdd n0}
     l0 {n0 vdd m0}  o0 {m0 b0 out}  d0 {m0 bn0 dump}
     lt {n0 vdd mt}  dt {mt vdd dump}
+    c7a {m7 vdd m7}  c7b {m7 vdd m7}  c7c {m7 vdd m7}
 }
 
 # PROBES
@@ -163,7 +164,7 @@ set ladder_rows {
     {d1 o1 l1 s2 d2 o2}
     {d4 s4 l3 o3 d3 s3 l2}
     {o4 l4 s5 d5 o5 l5 s6}
-    {o7 d7 l7 s7 l6 o6 d6}
+    {o7 d7 c7a c7b c7c l7 s7 l6 o6 d6}
 }
 
 # GEOMETRY RULES

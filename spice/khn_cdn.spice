@@ -58,4 +58,16 @@ xd0 m0 bn0 dump vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 
 xlt n0 vdd mt vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xdt mt vdd dump vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
+* LAG OF BIT 7
+* Current for the lower bits crosses more of the ladder's RC than the MSB leg's, so the
+* integrator lags more at F = 127 than at 128, and Q and the pole frequency fall across
+* that carry. Three units with drain and source on m7, their channel to the gate at VDD
+* as in every ladder unit, give the MSB leg about 45 fF and a lag that follows the
+* ladder's over the corners. The pole then rises by 0.27 to 0.74 % at that carry at the
+* four corners; without them it fell by 0.30 % at ss_hot. Two units, with the lead of
+* khn_filter at L = 1.25, left it 0.01 % there.
+xc7a m7 vdd m7 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xc7b m7 vdd m7 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xc7c m7 vdd m7 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
+
 .ends khn_cdn

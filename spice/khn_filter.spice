@@ -34,18 +34,20 @@ xdetref vcm vcm vcmd vdd vss khn_cmdet
 
 * INTEGRATING CAPACITORS
 * Each MIM is reached through a poly resistor and an nfet_01v8 in triode gated at VDD, 2.3 and
-* 3.2 kOhm at tt. The integrators' excess phase follows the ladder unit's resistance over process, supply
+* 4.2 kOhm at tt. The integrators' excess phase follows the ladder unit's resistance over process, supply
 * and temperature, and the MOS part of the lead follows it too. The poly part keeps the lead from
 * falling too far at the cold, fast corners. A larger lead lifts the integrators' gain above f0 and
-* moves the top-code pole pair up into more lag.
+* moves the top-code pole pair up into more lag. The MOS part is L = 1.3 rather than 1 to take back
+* the lag of the MSB leg's units in khn_cdn: with L = 1.15 they left Q at the 3 MHz code at 3.19 at ss,
+* 1.62 V, 27 C with fast passives, against 2.52 without them.
 xlbpp bpp mbpp vss sky130_fd_pr__res_high_po w=1 l=6
-xmbpp mbpp vdd cbpp vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xmbpp mbpp vdd cbpp vss sky130_fd_pr__nfet_01v8 w=3 l=1.3 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xlbpn bpn mbpn vss sky130_fd_pr__res_high_po w=1 l=6
-xmbpn mbpn vdd cbpn vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xmbpn mbpn vdd cbpn vss sky130_fd_pr__nfet_01v8 w=3 l=1.3 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xllpp lpp mlpp vss sky130_fd_pr__res_high_po w=1 l=6
-xmlpp mlpp vdd clpp vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xmlpp mlpp vdd clpp vss sky130_fd_pr__nfet_01v8 w=3 l=1.3 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xllpn lpn mlpn vss sky130_fd_pr__res_high_po w=1 l=6
-xmlpn mlpn vdd clpn vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.870 as=0.870 pd=6.58 ps=6.58
+xmlpn mlpn vdd clpn vss sky130_fd_pr__nfet_01v8 w=3 l=1.3 ad=0.870 as=0.870 pd=6.58 ps=6.58
 xcbpp cbpp vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 xcbpn cbpn vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
 xclpp clpp vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
