@@ -326,7 +326,7 @@ if {[catch {
     set c_lead_half [expr {([dict get $passive c_lead] + [dict get $passive c_mos]) / 2}]
     set parameters [dict create \
         gu $gu vlin $vlin \
-        rout [dict get $small rout] cout [dict get $small cout] cin [dict get $small cin] tau [dict get $small tau] \
+        rout [dict get $small rout] cout [dict get $small cout] cin [dict get $small cin] tau [dict get $small tau] taup [dict get $small taup] \
         rsum [expr {2 * [dict get $passive r_sum]}] \
         rlead [expr {[dict get $passive r_lead] + [dict get $passive r_mos]}] \
         cint [expr {[dict get $passive c_int] + $c_lead_half}] \
@@ -349,6 +349,7 @@ if {[catch {
         fp_err_pct $error_pct \
         f0_1mhz_mhz [expr {[lindex $model_poles [lsearch $sampled_codes 55]] / 1e6}] \
         tau_ns [expr {[dict get $small tau] * 1e9}] \
+        taup_ns [expr {[dict get $small taup] * 1e9}] \
         rout_mohm [expr {[dict get $small rout] / 1e6}]]
 } message options] && [measurement_failed $message $options]} {
     set model_figures {}

@@ -78,9 +78,12 @@ proc meas::tanh_range {table gm} {
 # for a unit differential input (gm_re, gm_im, outputs held), the current
 # into one input for a unit differential input (yin_re, yin_im), and the
 # current into one output for a unit differential output (yout_re,
-# yout_im). The phase of gm is taken against its value at the lowest
-# frequency, and the lag at the model frequency becomes the delay tau of a
-# first-order all-pass, whose phase is 2*atan(omega*tau/2).
+# yout_im). gm at the model frequency is taken against its value at the
+# lowest frequency. Its fall in magnitude, 1/sqrt(1 + (omega*taup)^2), gives
+# the pole taup, and the lag that the pole leaves becomes the delay tau of a
+# first-order all-pass, whose phase is 2*atan(omega*tau/2). A gm that does not
+# fall gives no pole, and a lag short of the pole's by under a microradian is
+# rounding and leaves no delay.
 proc meas::ota_small_signal {table} {
     variable model_frequency
     variable pi
@@ -102,11 +105,20 @@ proc meas::ota_small_signal {table} {
         fail [format "%s: phase lag %.3f degrees at %.3g Hz is not between 0 and 90" \
             $name [expr {$lag * 180 / $pi}] $model_frequency]
     }
+    set droop [expr {hypot($low_re, $low_im) / hypot($value(gm_re), $value(gm_im))}]
+    set omega_low [expr {2 * $pi * [lindex $freqs 0]}]
+    set taup [expr {$droop > 1 ? sqrt(($droop ** 2 - 1) / ($omega ** 2 - $droop ** 2 * $omega_low ** 2)) : 0.0}]
+    set rest [expr {$lag - atan($omega * $taup) + atan($omega_low * $taup)}]
+    if {$rest < -1e-6} {
+        fail [format "%s: gm falls by %.3g %% at %.3g Hz, more than a pole with its %.3f degrees of lag" \
+            $name [expr {100 * (1 - 1 / $droop)}] $model_frequency [expr {$lag * 180 / $pi}]]
+    }
     if {$value(yout_re) <= 0} {
         fail "$name: output conductance is not positive"
     }
     return [dict create \
-        tau [expr {2 * tan($lag / 2) / $omega}] \
+        tau [expr {2 * tan(max($rest, 0.0) / 2) / $omega}] \
+        taup $taup \
         rout [expr {1.0 / $value(yout_re)}] \
         cout [expr {max(0.0, $value(yout_im) / $omega)}] \
         cin [expr {max(0.0, $value(yin_im) / $omega)}]]

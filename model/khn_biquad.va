@@ -14,8 +14,9 @@ module khn_biquad(inp, inn, hpp, hpn, bpp, bpn, lpp, lpn,
 
     // MIM plates behind the lead resistors
     electrical mbpp, mbpn, mlpp, mlpn;
-    // all-pass state of Gm1 to Gm5
+    // all-pass and pole states of Gm1 to Gm5
     electrical x1, x2, x3, x4, x5;
+    electrical y1, y2, y3, y4, y5;
 
     // TRANSCONDUCTOR
     parameter real gu = 97e-6 from (0:inf);       // full-scale transconductance, S
@@ -23,7 +24,8 @@ module khn_biquad(inp, inn, hpp, hpn, bpp, bpn, lpp, lpn,
     parameter real rout = 10e6 from (0:inf);      // output resistance per side
     parameter real cout = 0.0 from [0:inf);       // output capacitance per side
     parameter real cin = 0.0 from [0:inf);        // input capacitance per side
-    parameter real tau = 0.0 from [0:inf);        // lumped excess phase as a delay, s
+    parameter real tau = 0.0 from [0:inf);        // excess phase as a delay, s
+    parameter real taup = 0.0 from [0:inf);       // pole of gm's fall in magnitude, s
     parameter integer code_fixed = 128 from [0:255];   // Gm1 and Gm2
 `include "alpha_params.vams"
 
@@ -75,8 +77,9 @@ module khn_biquad(inp, inn, hpp, hpn, bpp, bpn, lpp, lpn,
         on = 0.5 * (1 - tanh((V(pd, vss) - half) / 0.05));
 
         // INPUT STAGES
-        // The excess phase is a first-order all-pass, 2*x - u with x lagging u by tau/2, so it
-        // delays the drive by about tau and leaves its magnitude alone. A plain lag of tau also
+        // Each drive u passes a first-order all-pass, 2*x - u with x lagging u by tau/2, which
+        // delays it by about tau and leaves its magnitude alone, then a first-order pole y of
+        // taup, which gives gm's fall in magnitude. A pole alone that gave all the excess phase
         // cut the loop gain near 5 MHz and put the top codes 4 to 8 % low.
         vin = V(inp, inn);
         vhp = V(hpp, hpn);
@@ -92,16 +95,21 @@ module khn_biquad(inp, inn, hpp, hpn, bpp, bpn, lpp, lpn,
         I(x3) <+ V(x3) - u3 + tau / 2 * ddt(V(x3));
         I(x4) <+ V(x4) - u4 + tau / 2 * ddt(V(x4));
         I(x5) <+ V(x5) - u5 + tau / 2 * ddt(V(x5));
+        I(y1) <+ V(y1) - (2 * V(x1) - u1) + taup * ddt(V(y1));
+        I(y2) <+ V(y2) - (2 * V(x2) - u2) + taup * ddt(V(y2));
+        I(y3) <+ V(y3) - (2 * V(x3) - u3) + taup * ddt(V(y3));
+        I(y4) <+ V(y4) - (2 * V(x4) - u4) + taup * ddt(V(y4));
+        I(y5) <+ V(y5) - (2 * V(x5) - u5) + taup * ddt(V(y5));
 
         // OUTPUT CURRENTS
         // Gm1 input, Gm2 low-pass feedback and Gm3 damping sum on HP; Gm4 and Gm5 integrate.
         // Gm2 and Gm3 have their inputs crossed, so their drives are negative.
         ifs = on * gu;
-        i1 = ifs * alpha_fixed * (2 * V(x1) - u1);
-        i2 = ifs * alpha_fixed * (2 * V(x2) - u2);
-        i3 = ifs * alpha_q * (2 * V(x3) - u3);
-        i4 = ifs * alpha_f * (2 * V(x4) - u4);
-        i5 = ifs * alpha_f * (2 * V(x5) - u5);
+        i1 = ifs * alpha_fixed * V(y1);
+        i2 = ifs * alpha_fixed * V(y2);
+        i3 = ifs * alpha_q * V(y3);
+        i4 = ifs * alpha_f * V(y4);
+        i5 = ifs * alpha_f * V(y5);
         I(hpp, hpn) <+ -(i1 + i2 + i3) / 2;
         I(bpp, bpn) <+ -i4 / 2;
         I(lpp, lpn) <+ -i5 / 2;

@@ -113,14 +113,16 @@ test model_tanh_range_fails_on_bad_input {
     expect_error "*not symmetric about zero*" {large_range $folder 97e-6}
 }
 
-# ota_ac.dat of a transconductor with a delay of tau (all-pass), output
-# conductance gout and capacitance cout, and input capacitance cin
-proc write_ota_ac {folder gm tau gout cout cin} {
+# ota_ac.dat of a transconductor with a delay of tau (all-pass) and a pole
+# of taup, output conductance gout and capacitance cout, and input
+# capacitance cin
+proc write_ota_ac {folder gm tau gout cout cin {taup 0.0}} {
     set rows {}
     foreach f [log_grid 1e3 10e6 10] {
         set w [expr {2 * $support::pi * $f}]
-        set phase [expr {-2 * atan($w * $tau / 2)}]
-        lappend rows [list $f [expr {$gm * cos($phase)}] [expr {$gm * sin($phase)}] \
+        set phase [expr {-2 * atan($w * $tau / 2) - atan($w * $taup)}]
+        set magnitude [expr {$gm / sqrt(1 + ($w * $taup) ** 2)}]
+        lappend rows [list $f [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}] \
             0.0 [expr {$w * $cin}] $gout [expr {$w * $cout}]]
     }
     write_rows [file join $folder ota_ac.dat] {frequency gm_re gm_im yin_re yin_im yout_re yout_im} $rows
@@ -139,7 +141,31 @@ test model_ota_small_signal_known {
         expect_relative "rout $gout" [dict get $figures rout] [expr {1.0 / $gout}] 1e-6
         expect_relative "cout $cout" [dict get $figures cout] $cout 1e-6
         expect_relative "cin $cin" [dict get $figures cin] $cin 1e-6
+        expect_close "no pole" [dict get $figures taup] 0.0 1e-12
     }
+}
+
+test model_ota_small_signal_pole_and_delay {
+    set folder [scratch_folder]
+    # either part the larger, and each alone
+    foreach {tau taup} {3.5e-9 9e-9 9e-9 3.5e-9 0.0 6e-9} {
+        write_ota_ac $folder 48e-6 $tau 1.5e-8 61e-15 160e-15 $taup
+        set figures [ota_figures $folder]
+        expect_relative "taup $taup" [dict get $figures taup] $taup 1e-2
+        expect_close "tau $tau" [dict get $figures tau] $tau 5e-11
+    }
+    # a gm that rises with frequency has no pole, and its lag is all delay
+    set rows {}
+    foreach f [log_grid 1e3 10e6 10] {
+        set w [expr {2 * $support::pi * $f}]
+        set phase [expr {-2 * atan($w * 5e-9 / 2)}]
+        set magnitude [expr {48e-6 * (1 + ($w * 20e-9) ** 2)}]
+        lappend rows [list $f [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}] 0.0 1e-9 1.5e-8 1e-9]
+    }
+    write_rows [file join $folder ota_ac.dat] {frequency gm_re gm_im yin_re yin_im yout_re yout_im} $rows
+    set figures [ota_figures $folder]
+    expect_close "rising gm" [dict get $figures taup] 0.0 1e-15
+    expect_relative "rising gm delay" [dict get $figures tau] 5e-9 3e-3
 }
 
 test model_ota_small_signal_fails_on_bad_input {
@@ -153,6 +179,15 @@ test model_ota_small_signal_fails_on_bad_input {
 
     write_ota_ac $folder 48e-6 5e-9 -1.5e-8 61e-15 160e-15
     expect_error "*output conductance is not positive*" {ota_figures $folder}
+
+    # a fall in magnitude with no lag to go with it
+    set rows {}
+    foreach f [log_grid 1e3 10e6 10] {
+        set magnitude [expr {48e-6 / sqrt(1 + (2 * $support::pi * $f * 9e-9) ** 2)}]
+        lappend rows [list $f $magnitude 0.0 0.0 1e-9 1.5e-8 1e-9]
+    }
+    write_rows [file join $folder ota_ac.dat] {frequency gm_re gm_im yin_re yin_im yout_re yout_im} $rows
+    expect_error "*gm falls by*more than a pole with its*" {ota_figures $folder}
 
     write_ota_ac $folder 48e-6 5e-9 1.5e-8 61e-15 160e-15
     corrupt_field [file join $folder ota_ac.dat] 0 5 y_out
