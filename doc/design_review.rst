@@ -350,6 +350,11 @@ and on the transconductor layout hold the trials.
      - blocks stability
      - Ladder unit W = 0.6 L = 2.8, lead of poly and nfet, Q code 64.
      - ring and resp, crossings
+   * - R-29
+     - tt, ss_hot, ss_cold: f0 falls 0.5 to 1.3 % at F = 128; strong 5 um load fingers, less lag on the MSB leg.
+     - blocks monotonic
+     - Reference finger widths, three ladder units on m7, lead L = 1.3.
+     - sweep
 
 Status of the revision:
 
@@ -361,8 +366,7 @@ Status of the revision:
   under 0.001 mV of late swing, and at ff_cold and F = 255 the Q codes 40, 48, 128 and 210 recover in 1.02 to
   1.16 us (9c9839d). kick_q_range is met. Wake at F = 55, 167 and 255 takes 4.4 to 7.0 us.
 - R-25: the smallest DC step of one transconductor is 0.90 LSB at ff_cold and 0.93 to 0.95 LSB at the other
-  corners, so code_min_step is met. The sweep leaves one backward step at ff_cold (F = 249, 0.07 %), none at
-  tt and ss_hot, against 27 at ff_cold before. monotonic stays open with that figure.
+  corners, so code_min_step is met.
 - R-26: power reads 1.106 mW at tt with the overload shunts kept (0.943 mW before the revision), within the
   plan's 1.15 mW.
 - R-27: every sample responds at F = 1, 2 and 3 on the schematic (26e6446), but the integrators still sit up to

@@ -34,7 +34,7 @@ xdetref vcm vcm vcmd vdd vss khn_cmdet
 
 * INTEGRATING CAPACITORS
 * Each MIM is reached through a poly resistor and an nfet_01v8 in triode gated at VDD, 2.3 and
-* 4.2 kOhm at tt. The integrators' excess phase follows the ladder unit's resistance over process, supply
+* 4.0 kOhm at tt (model bench). The integrators' excess phase follows the ladder unit's resistance over process, supply
 * and temperature, and the MOS part of the lead follows it too. The poly part keeps the lead from
 * falling too far at the cold, fast corners. A larger lead lifts the integrators' gain above f0 and
 * moves the top-code pole pair up into more lag. The MOS part is L = 1.3 rather than 1 to take back

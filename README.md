@@ -18,38 +18,38 @@ linear in its code while the input pair keeps a fixed bias and its distortion do
 
 ## Results
 
-Figures from `signoff run signoff/khn_biquad.toml` and `signoff run signoff/khn_ota.toml` at 6a1530c, run
-locally on 8 cores. The first ended SIGNOFF OPEN, with 36 of 39 specification items met, every miss on the open
-list and both planted faults caught, and the second SIGNOFF PASS. khn_ota is simulated from its extracted layout
+Figures from `signoff run signoff/khn_biquad.toml` and `signoff run signoff/khn_ota.toml` at 07cdabc, run
+locally on 8 cores, and the model's row from the model bench at 4ccc986, which changed only the model. The
+first run ended SIGNOFF FAIL with 35 of 40 items passed and both planted faults caught: model_fp read 9.28 % at
+ss_hot, which the model of 4ccc986 brings to 4.63 % at worst, and the open list still held the monotonic row,
+which that run met. The second ended SIGNOFF PASS. khn_ota is simulated from its extracted layout
 (capacitance only), and the bias, the detectors and the filter's passives from their schematics. The worst
-corner is over tt, ss_hot, ss_cold and ff_cold. The filter's rows took 33 minutes (1988 s) and its two fault runs 16 minutes (969 s), because under
-the swapped sense pair the common-mode bench at ff_cold needs source stepping to find its operating point. The clean-clone CI run of 192255f, the same
-circuits, ended with exit 0 and the same verdicts and figures, and took 62 minutes (3726 s) on 8 cores, over the
-45 minutes aimed at (47 minutes at 0867e03, before this revision).
+corner is over tt, ss_hot, ss_cold and ff_cold. The filter's rows took 45 minutes (2715 s) and its two fault
+runs 5 minutes (316 s). CI_PLACEHOLDER
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| f0 at the 1 MHz code (F = 55) | 0.98 to 1.02 MHz at tt, ±35 % | 1.002 MHz | 0.715 MHz (ss_hot) | met |
-| Q at the Q = 2 code (Q = 64) | 1.6 to 2.4 | 2.02 | 2.11 (ff_cold), 2.37 at the crossings | met |
-| Q over ten mismatch samples at tt | 1.6 to 2.4 | 2.00 to 2.03 | | met |
-| Q over ten mismatch samples at F = 4 and 6 | 1.6 to 2.4 | 1.97 to 2.00 | | met |
-| Q at the 3 MHz code (F = 167) | 1.6 to 2.4 | 1.72 | 1.55 (ss_hot) | missed at ss_hot |
-| LP, HP and BP peak gain error | 1 dB at tt, 2 dB | 0.60 dB | 1.21 dB (ss_hot), 0.31 dB (F = 4 and 6, mismatch) | met |
-| LP THD, 100 mVpp at 100 kHz | -40 dBc (stretch -46) | -70.5 dBc | -54.4 dBc (ss_hot), -53.4 dBc (mismatch) | met |
-| LP output noise, 1 kHz to 10 MHz | 400 uV rms | 363 uV | 408 uV (ss_hot) | missed at ss_hot |
-| common-mode loop margin | 45 deg | 72.1 deg | 69.7 deg (LP, pins unloaded, ff_cold) | met |
-| bus booster loop margin | 45 deg | 52.8 deg | 52.6 deg (ff_cold) | met |
-| wake-up time (F = 55, 167, 255) | 8 us | 5.6 us | 7.1 us (F = 55, ss_cold) | met |
-| overload recovery (F = 167, 239, 255, Q = 64) | 8 us | 1.4 us | 1.8 us (F = 255, ss_cold) | met |
-| overload recovery at F = 255, Q codes 40, 48, 128 and 210, ff_cold | 8 us | | 1.73 us (Q code 40) | met |
+| f0 at the 1 MHz code (F = 55) | 0.98 to 1.02 MHz at tt, ±35 % | 1.001 MHz | 0.716 MHz (ss_hot) | met |
+| Q at the Q = 2 code (Q = 64) | 1.6 to 2.4 | 1.96 | 2.07 (ff_cold), 2.37 at the crossings | met |
+| Q over ten mismatch samples at tt | 1.6 to 2.4 | 1.92 to 1.97 | | met |
+| Q over ten mismatch samples at F = 4 and 6 | 1.6 to 2.4 | 1.95 to 1.99 | | met |
+| Q at the 3 MHz code (F = 167) | 1.6 to 2.4 | 1.65 | 1.44 (ss_hot) | missed at ss_hot |
+| LP, HP and BP peak gain error | 1 dB at tt, 2 dB | 0.69 dB | 1.37 dB (ss_hot), 0.38 dB (F = 4 and 6, mismatch) | met |
+| LP THD, 100 mVpp at 100 kHz | -40 dBc (stretch -46) | -70.2 dBc | -54.2 dBc (ss_hot), -50.7 dBc (mismatch) | met |
+| LP output noise, 1 kHz to 10 MHz | 400 uV rms | 360 uV | 404 uV (ss_hot) | missed at ss_hot |
+| common-mode loop margin | 45 deg | 73.2 deg | 71.2 deg (LP, pins unloaded, ff_cold) | met |
+| bus booster loop margin | 45 deg | 52.3 deg | 52.1 deg (ff_cold) | met |
+| wake-up time (F = 55, 167, 255) | 8 us | 5.6 us | 7.0 us (F = 55, ss_cold) | met |
+| overload recovery (F = 167, 239, 255, Q = 64) | 8 us | 1.5 us | 2.1 us (F = 255, ss_cold) | met |
+| overload recovery at F = 255, Q codes 40, 48, 128 and 210, ff_cold | 8 us | | 1.81 us (Q code 40) | met |
 | power | 1.2 mW at tt | 1.106 mW | | met |
 | power-down current | 10 uA at ff, 125 C | | 0.88 uA | met |
-| f0 span over F | 110 kHz to 3 MHz | 19.7 kHz to 5.46 MHz | 26.5 kHz (ff_cold) and 4.12 MHz (ss_hot) | met |
-| backward f0 steps over F | 0 | 0 | 1 (ss_cold, F = 128, and ff_cold, F = 249) | missed at ss_cold and ff_cold |
-| backward f0 steps over ten mismatch samples at tt | 0 | 0 in every sample | | met |
+| f0 span over F | 110 kHz to 3 MHz | 19.6 kHz to 6.09 MHz | 26.2 kHz (ff_cold) and 4.54 MHz (ss_cold) | met |
+| backward f0 steps over F (band-pass peak) | 0 | 0 | 0 at every corner | met |
+| backward f0 steps over ten mismatch samples at tt | 0 | 1 (F = 192) in 7 samples | | missed |
 | smallest DC step of one transconductor | 0.6 LSB | 0.94 LSB | 0.90 LSB (ff_cold) | met |
-| model f0 against transistors, F = 6 to 255 | 5 % | 1.08 % | 2.89 % (ss_hot) | met (model bench) |
-| khn_ota area | 0.028 mm² in the plan | 0.0485 mm² | | over the plan |
+| model f0 against transistors, F = 6 to 255 | 5 % | 0.35 % | 4.63 % (ss_cold) | met (model bench at 4ccc986) |
+| khn_ota area | 0.028 mm² in the plan | 0.0489 mm² | | over the plan |
 
 The rows missed here, the sweep bench's run time and the parts not built yet are on the open list,
 signoff/pending, with their best figures.
@@ -58,9 +58,12 @@ The transconductor biases its output and dump buses in proportion to their share
 integrators correct their common mode through one node (datasheet, design review and the design notes on the
 bus bias that follows the code, on the offset at the low codes and on the Q = 2 code). The ladder unit is
 W = 0.6, L = 2.8, and each integrating MIM is reached through a lead of poly and an nfet in triode that follows
-the ladder, so Q at the 1 MHz code holds 1.86 to 2.37 at every crossing of the specified supply and
-temperature ranges and the pole pair is stable at the top F codes checked there, 127 to 255 (`make crossings` at 6a1530c, design note
-on the crossings). The Q = 2 code is 64.
+the ladder, so Q at the 1 MHz code holds 1.83 to 2.24 at every crossing of the specified supply and
+temperature ranges (1.75 and 2.37 at the two corners whose passives go against the transistors), and a 10 mV
+step rings down at F = 138 to 255 at the three fast crossings (`make crossings` at 4ccc986, design note on the
+crossings). The Q = 2 code is 64. Three ladder units on the MSB leg of each divider give that leg the lag
+that the ladder gives the lower bits, so the pole frequency, read as the band-pass peak, rises across the
+major carry F = 127 to 128 (design note on f0 stepping down).
 
 The model bench takes 68, 70, 51 and 185 s of CPU at tt, ss_hot, ss_cold and ff_cold in single `signoff sim`
 runs of the transconductor before the bus bias that follows the code, against 240 s. It was not timed again.

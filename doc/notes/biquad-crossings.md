@@ -73,28 +73,29 @@ corners where the MOS part alone over-corrected.
 
 ## Result
 
-Extracted khn_ota, Q code 64. Q at F = 6, 55 and 167 at the sign-off corners from `signoff run
-signoff/khn_biquad.toml` at 6a1530c (local), at the crossings from `make crossings` at 6a1530c. Q at F = 255
-is from scratch runs of resp on the same circuit with xrs still at l = 43.7, before f0 was trimmed (0.990 MHz
-at tt, F = 55).
+Extracted khn_ota, Q code 64, three ladder units on the MSB leg of each divider and the lead's MOS part at
+L = 1.3. Q at F = 6, 55 and 167 at the sign-off corners from `signoff run signoff/khn_biquad.toml` at 07cdabc
+(local), at the crossings and the ring-down from `make crossings` at 4ccc986, which has the same circuits. Q at
+F = 255 is from scratch runs of resp on an earlier circuit, before those two changes and with xrs still at
+l = 43.7 (0.990 MHz at tt, F = 55).
 
 | Corner | Q at F = 6 | Q at F = 55 | Q at F = 167 | Q at F = 255 | Ring at F = 255 |
 |---|---|---|---|---|---|
-| tt | 1.98 | 2.02 | 1.72 | 1.68 | |
-| ss_hot | 2.04 | 2.01 | 1.55 | 1.74 | |
-| ss_cold | 2.00 | 2.00 | 1.65 | 1.32 | |
-| ff_cold | 1.96 | 2.11 | 2.05 | 2.25 | |
-| tt, 1.62 V, 125 C | 2.10 | 2.16 | 1.79 | 2.48 | |
-| tt, 1.98 V, 125 C | 1.98 | 2.07 | 1.87 | 2.54 | |
-| tt, 1.62 V, -40 C | 2.04 | 2.10 | 1.83 | 1.66 | |
-| tt, 1.98 V, -40 C | 1.91 | 1.97 | 1.75 | 1.66 | |
-| ss, 1.98 V, 125 C | 1.93 | 1.93 | 1.58 | 1.66 | |
-| ss, 1.98 V, -40 C | 1.87 | 1.86 | 1.55 | 1.32 | |
-| ff, 1.62 V, 125 C | 2.18 | 2.37 | 2.21 | 4.13 | under 0.001 mV |
-| ff, 1.98 V, 125 C | 2.05 | 2.27 | 2.41 | 5.18 | under 0.001 mV |
-| ff, 1.62 V, -40 C | 2.10 | 2.25 | 2.11 | 2.25 | under 0.001 mV |
-| ss_fast_rc | 2.21 | 2.45 | 2.52 | | |
-| ff_slow_rc | 1.84 | 1.80 | 1.41 | | |
+| tt | 1.96 | 1.96 | 1.65 | 1.68 | |
+| ss_hot | 2.02 | 1.93 | 1.44 | 1.74 | |
+| ss_cold | 1.98 | 1.96 | 1.65 | 1.32 | |
+| ff_cold | 1.95 | 2.07 | 2.01 | 2.25 | |
+| tt, 1.62 V, 125 C | 2.07 | 2.06 | 1.68 | 2.48 | |
+| tt, 1.98 V, 125 C | 1.96 | 1.98 | 1.77 | 2.54 | |
+| tt, 1.62 V, -40 C | 2.02 | 2.05 | 1.83 | 1.66 | |
+| tt, 1.98 V, -40 C | 1.90 | 1.93 | 1.71 | 1.66 | |
+| ss, 1.98 V, 125 C | 1.91 | 1.86 | 1.48 | 1.66 | |
+| ss, 1.98 V, -40 C | 1.86 | 1.83 | 1.52 | 1.32 | |
+| ff, 1.62 V, 125 C | 2.15 | 2.24 | 2.10 | 4.13 | under 0.001 mV |
+| ff, 1.98 V, 125 C | 2.03 | 2.17 | 2.30 | 5.18 | under 0.001 mV |
+| ff, 1.62 V, -40 C | 2.08 | 2.19 | 2.11 | 2.25 | under 0.001 mV |
+| ss_fast_rc | 2.18 | 2.37 | 2.69 | | |
+| ff_slow_rc | 1.83 | 1.75 | 1.33 | | |
 
 The sign-off rows at the four corners are in the datasheet. In the same scratch runs the pole pair is stable
 at F = 127, 128, 167, 191, 223, 239 and 255 at tt and the twelve crossings, with Q at most 5.18. The ring-down also holds at the codes
@@ -102,13 +103,10 @@ where f0 first passes 3 MHz (F = 160, 138 and 146 at the three fast corners).
 
 ## Status
 
-Q at the 1 MHz code holds 1.6 to 2.4 at tt and every crossing of the specified ranges. Still open, with the
-passives against the transistors: Q at F = 55 reads 2.45 at ss_fast_rc. The 3 MHz code reads 1.55 to 1.58
-at ss and 1.98 V, 1.55 at ss_hot, 2.41 at ff, 1.98 V, 125 C, 1.41 at ff_slow_rc and 2.52 at ss_fast_rc. The
-gain error at the 1 MHz code reads 2.24 dB at ff, 1.62 V, 125 C and 2.32 dB at ss_fast_rc, against 2 dB
-(high-pass gain). These are on the open list.
-
-The sweep now finds f0 at the low-pass -90 degree point stepping down at F = 128 at ss_cold (1.25 %), where
-it rose before. The band-pass peak falls at that carry on both revisions, by less on this one (1.915 to 1.890
-MHz at ss_cold and 2.430 to 2.417 MHz at tt, against 1.971 to 1.938 and 2.494 to 2.470 MHz). That step
-comes from the bias that follows the code and stays open under monotonic.
+Q at the 1 MHz code holds 1.6 to 2.4 at tt and every crossing of the specified ranges, and at both corners
+whose passives go against the transistors (2.37 at ss_fast_rc). Still open: the 3 MHz code reads 1.48 and 1.52
+at ss and 1.98 V, 1.44 at ss_hot, 1.33 at ff_slow_rc and 2.69 at ss_fast_rc, and the gain error at the 1 MHz
+code reads 2.39 dB at ff, 1.62 V, 125 C and 2.53 dB at ss_fast_rc, against 2 dB (high-pass gain). These are on
+the open list. The finger widths, the three ladder units on the MSB leg and the longer lead moved Q at the 3 MHz
+code by -0.11 to +0.17 against the circuit before them (1.55 to 1.44 at ss_hot, 2.52 to 2.69 at ss_fast_rc, 2.41 to 2.30 at ff, 1.98 V, 125 C),
+and the pole frequency's fall at the major carry F = 128 is mended (design note on f0 stepping down).

@@ -15,12 +15,11 @@ for 60 degrees at about 16 MHz, so on a scratch bench of one transconductor at t
 gives 8 backward steps at 2 %. The ladder's own delay (see the note on Q rising with code) adds a
 code-dependent phase on top.
 
-## Status
+## Earlier attempts, with f0 read as the low-pass -90 degree point
 
-Open. With the 4.2 kOhm lead resistors and the Q code at 61 (see the note on Q rising with code) the sweep at tt
+With the 4.2 kOhm lead resistors and the Q code at 61 (see the note on Q rising with code) the sweep at tt
 on the schematic finds four backward codes, 225, 233, 241 and 249, all above 4.38 MHz and each below 0.4 %. The other
-corners find 3 (ss_hot), 5 (ss_cold) and 20 (ff_cold), all above 3.5 MHz. The monotonic row counts every
-code, so it is still missed. A faster bus (lower ladder capacitance on the bus, or
+corners find 3 (ss_hot), 5 (ss_cold) and 20 (ff_cold), all above 3.5 MHz. A faster bus (lower ladder capacitance on the bus, or
 more cascode current) or a higher ladder R relative to the bus impedance are the candidates. The noise work
 showed that a higher ladder R alone costs transconductance at the folding node (see the transconductor noise
 note).
@@ -97,3 +96,60 @@ was made for the overload limit cycle and for Q over mismatch, and was not tuned
 With the degeneration resistor shortened from 45 to 43.7 um, which raises G_u and centres f0 at the 1 MHz code
 near 1.006 MHz at tt, the clean-clone CI run of 65b937b counts 9, 2, 10 and 27 backward codes at tt, ss_hot,
 ss_cold and ff_cold.
+
+## At the major carry, with f0 read as the band-pass peak
+
+### Failure
+
+The low-pass -90 degree point is the pole frequency only while the section's phase stays the same from code
+to code. Read as the band-pass peak (sweep bench at `ac dec 60`, khn_ota extracted, single `signoff sim` runs
+at 3f07c3a), the pole fell across the major carry, F = 127 to 128: -0.53 % at tt, -0.95 % at ss_hot and
+-1.29 % at ss_cold (and -0.07 % at F = 240 at ss_cold), none at ff_cold, where one LSB adds +0.78 %. Q fell
+there too, so the -90 degree point rose at every corner and hid the step.
+
+### Cause
+
+Found on scratch decks of the filter at F = 127 and 128 run with signoff's ngspice settings.
+
+- The upper four bits switch the load and sink groups of each bus. The switched loads of bits 6 and 5 were
+  drawn as 5 um fingers and the sinks of bit 7 as 10 um fingers, against 10 and 7.5 um in their
+  references. signoff's ngspice picks each model bin by finger width, so the 5 um loads ran 4 % strong
+  (5.096 against 4.894 uA). At F = 127 the integrators' common-mode share read 1.07 against 1.35 uA at
+  F = 128, and their output common mode sat 29 mV higher.
+- Current for the lower bits crosses more of the ladder's RC than the MSB leg's current, so the integrators
+  lag more at F = 127, whose current is all in the lower bits, than at 128. With the fingers mended the pole
+  still fell by 0.30 % at ss_hot.
+
+### Attempts
+
+Carries below are the band-pass peak from F = 127 to 128 in single `signoff sim` resp runs, khn_ota extracted.
+
+1. Every switched load and sink drawn with the finger width of its reference. Carry +0.07 % at tt, -0.30 % at
+   ss_hot, +0.20 % at ss_cold, +0.52 % at ff_cold. Kept.
+2. Two ladder units on the MSB leg, drain and source on m7 and gate at VDD as in every unit, so that the MSB
+   current lags as the ladder's does. The carry rose at every corner (+0.19 % at ss_hot), but Q at the 3 MHz
+   code rose from 2.52 to 3.31 at ss, 1.62 V, 27 C with fast passives and from 2.41 to 2.84 at ff, 1.98 V,
+   125 C, over a tenth worse. Not kept. With the lead's MOS part at L = 1.25 the ss_hot carry fell to
+   +0.01 %, and at L = 1.5 to -0.19 %.
+3. Three such units (about 45 fF), with the lead's MOS part at L = 1.3 in place of 1 to take back the added
+   lag at the top codes. Carry +0.47 % at tt, +0.27 % at ss_hot, +0.62 % at ss_cold, +0.74 % at ff_cold.
+   Q at the 3 MHz code at the crossings reads 1.33 to 2.69 (2.69 at ss, 1.62 V, 27 C with fast passives,
+   +7 %). Kept. With three units, L = 1.15 and 1.25 gave 3.19 and 2.84 there, and four units raised Q at
+   the 3 MHz code by 15 to 24 %.
+
+Tried for diagnosis and not kept: the bias groups of F = 127 held at 128 (carry +0.06 % at tt), a zero network
+on the dump-bus boosters (-0.74 %), and whole classes of parasitics taken out (without the ladder's
+capacitance, +0.33 %).
+
+### Status
+
+The pole frequency, read as the band-pass peak, rises at every step of F at the four corners in `signoff run
+signoff/khn_biquad.toml` at 07cdabc (local, extracted khn_ota), so monotonic is met. Across the major carry it
+rises by 0.47 % at tt, 0.27 % at ss_hot, 0.63 % at ss_cold and 0.74 % at ff_cold. The smallest step is now at
+F = 192 at tt and ss_hot, 0.12 and 0.13 LSB, and in seven of ten mismatch samples at tt the pole steps down
+there, by 0.05 to 0.34 %, so monotonic_mismatch is missed and stays on the open list. It was not run with the
+band-pass peak on the revision before. At F = 192 the lower six bits hand their current to bit 6, and we take
+the small step to come from bit 6's leg lagging less than theirs, as the MSB leg did at F = 128 (not traced
+further). The other rows keep their status (Electrical characteristics of the datasheet): Q at the 3 MHz code
+reads 1.44 at ss_hot against 1.55 before, and noise at ss_hot 404 against 408 uV. The model needed a pole
+beside its delay to keep model_fp (design note on the model's excess phase).

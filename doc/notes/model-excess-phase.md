@@ -76,3 +76,40 @@ division ratios of the DC code sweep as a stage of their own, and a failed measu
 stage withholds only that stage's figures. Under the fault the ratio at code 128 reads 9e-11, 2e-10, -3e-11
 and 0 at tt, ss_hot, ss_cold and ff_cold, which fails model_half_scale, and model_fp gives no figure (a
 scratch copy with the patch, `signoff sim signoff/khn_biquad.toml model` at the four corners).
+
+## The pole that the all-pass left out
+
+### Symptom
+
+With three ladder units on the MSB leg of each divider and the lead's MOS part at L = 1.3 (design note on f0
+stepping down), the model bench in `signoff run signoff/khn_biquad.toml` at 07cdabc read model_fp 9.28 % at
+ss_hot and 7.44 % at ss_cold, the model high at F = 255 (4.70 against 4.30 MHz at ss_hot). Before those two
+changes it read 4.52 % at ss_hot (`signoff sim` of the model bench at tt and ss_hot at 71acfb5).
+
+### Cause
+
+On scratch copies of the model deck at ss_hot, F = 255 moved from 4.21 to 4.70 MHz as the lead went from 8.67
+to 10.0 kOhm (the two revisions' values), and by under 2 % as tau went from 10 to 15 ns. The top code sits where
+the lead's zero and the transconductors' lag nearly cancel, so a small error in either moves it far. The
+all-pass kept gm's magnitude flat, but khn_ota's gm falls as a first-order pole would: in the model bench's AC
+run at ss_hot and code 128, the fall against 1 kHz gives a pole of 8.8 to 9.0 ns at every frequency from 1 to
+10 MHz, and the lag left after the pole is a delay of 3.5 to 3.7 ns over the same range. At code 255 the same
+fit gives 9.0 and 4.3 to 4.4 ns.
+
+### Fix
+
+The model runs each drive through the all-pass and then a first-order pole, and the bench reads the pole from
+gm's fall in magnitude at 1 MHz and gives the lag left over to the all-pass. `signoff sim
+signoff/khn_biquad.toml model` at the four corners at 4ccc986:
+
+| | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| fp_err_pct | 0.35 % | 0.74 % | 4.63 % | 1.10 % |
+| worst code | F = 110 | F = 255 | F = 255 | F = 255 |
+| delay tau | 2.55 ns | 3.48 ns | 2.81 ns | 1.47 ns |
+| pole taup | 4.41 ns | 9.03 ns | 5.66 ns | 2.93 ns |
+
+Fitting at 5 MHz in place of 1 MHz, tried on scratch copies, gave 5.60 % at ss_cold and no fit at ff_cold,
+where gm's magnitude no longer falls there. ss_cold keeps the least margin. The model still takes the excess
+phase of code 128 for every code; at ss_hot the lag at 1 MHz is 4.43 degrees at code 64, 4.50 at 128, 5.07 at
+127 and 4.81 at 255 (scratch AC runs of khn_ota).

@@ -29,7 +29,7 @@ The steering switches are mirrored with their sinks, so every bit line b4 to b7 
 
 ## Area
 
-The cell as built measures 183.3 x 264.5 um, 0.0485 mm2 (printed by `make all` at 7629aa7), against the 0.028 mm2 planned after the revision, 73 % over. The first drawn cell measured 133.3 x 187.9 um (25,044 um2). The plan's budget is missed, and the reasons follow.
+The cell as built measures 183.3 x 266.8 um, 0.0489 mm2 (printed by `make all` at 07cdabc), against the 0.028 mm2 planned after the revision, 75 % over. The three ladder units on the MSB leg of each divider sit in the top ladder row and made the cell 2.3 um taller. Every switched load and sink is drawn in fingers of its reference's width (10 um for the loads, 7.5 um for the sinks of bit 7), because signoff's ngspice picks the model bin by finger width: drawn in 5 um fingers, the loads of bits 6 and 5 ran 4 % strong (design note on f0 stepping down). The first drawn cell measured 133.3 x 187.9 um (25,044 um2). The plan's budget is missed, and the reasons follow.
 
 The sizes that the offset at the low codes and the tracking of loads and sinks need came after the placement below was made (design notes on the offset at the low codes and on the bus bias that follows the code). The output-bus fixed sinks are 25.5 by 16 um, the fixed loads 21.5 by 10 um, the 1-unit sinks and loads are two devices in series so that every unit stays in one model bin, and every switched load keeps w = 0.69 um resistors whose length counts the head (up to 225 um). With one finger per 10 um of W the fixed sinks alone made row 3 248 um wide and the cell 0.0595 mm2. Drawn in one finger each, beside the folding sinks and the tails, with their resistors in the source-resistor row, they bring the cell to 0.0485 mm2, with rows 1, 10, 12 and 16 now 147 to 183 um wide and rows 9 and 12 taller (27 and 23 um). Narrower resistors on the matched sources (w = 0.35 um at a quarter of the area) would double their mismatch, which the hand budget at F = 6 can take (47.6 to about 48 nA), but the resistors are a small part of the excess. Reaching 0.028 mm2 needs a denser style than rows of guard-ringed devices with a channel above each. Neither was tried.
 
