@@ -25,7 +25,7 @@ ss_hot, which the model of 4ccc986 brings to 4.63 % at worst, and the open list 
 which that run met. The second ended SIGNOFF PASS. khn_ota is simulated from its extracted layout
 (capacitance only), and the bias, the detectors and the filter's passives from their schematics. The worst
 corner is over tt, ss_hot, ss_cold and ff_cold. The filter's rows took 45 minutes (2715 s) and its two fault
-runs 5 minutes (316 s). CI_PLACEHOLDER
+runs 5 minutes (316 s).
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ runs 5 minutes (316 s). CI_PLACEHOLDER
 | Q at the 3 MHz code (F = 167) | 1.6 to 2.4 | 1.65 | 1.44 (ss_hot) | missed at ss_hot |
 | LP, HP and BP peak gain error | 1 dB at tt, 2 dB | 0.69 dB | 1.37 dB (ss_hot), 0.38 dB (F = 4 and 6, mismatch) | met |
 | LP THD, 100 mVpp at 100 kHz | -40 dBc (stretch -46) | -70.2 dBc | -54.2 dBc (ss_hot), -50.7 dBc (mismatch) | met |
-| LP output noise, 1 kHz to 10 MHz | 400 uV rms | 360 uV | 404 uV (ss_hot) | missed at ss_hot |
+| LP output noise, 1 kHz to 10 MHz | 400 uV rms | 360 uV | 404 uV (ss_hot), 486 uV (ff, 1.62 V, 125 C) | missed at ss_hot. Noise is also over the limit at ff and tt, 125 C at both supplies and at ss, 1.62 V, 27 C with low passives |
 | common-mode loop margin | 45 deg | 73.2 deg | 71.2 deg (LP, pins unloaded, ff_cold) | met |
 | bus booster loop margin | 45 deg | 52.3 deg | 52.1 deg (ff_cold) | met |
 | wake-up time (F = 55, 167, 255) | 8 us | 5.6 us | 7.0 us (F = 55, ss_cold) | met |

@@ -143,8 +143,12 @@ Resp bench, the runs of `make plots` at 4ccc986, transistors (doc/records/respon
 ### Noise and linearity
 
 The integrated low-pass output noise from 1 kHz to 10 MHz at F = 55 is 360 uV rms at tt and 404 uV rms at
-ss_hot, over the 400 uV limit (signoff run at 07cdabc, local, transistors). Most of it comes from the integrating
-transconductors' own devices whose current the code does not divide (design note on transconductor noise).
+ss_hot, over the 400 uV limit (signoff run at 07cdabc, local, transistors). Noise is also over the limit at ff
+and tt, 125 C at both supplies and at ss, 1.62 V, 27 C with low passives: 486 and 465 uV at ff, 1.62 and
+1.98 V, 125 C, 438 and 419 uV at tt, 1.62 and 1.98 V, 125 C, and 416 uV at ss_fast_rc (`signoff sim crossings/khn_biquad.toml noise` at the eleven crossings at 4f9ec9b, local,
+transistors). It reads 385 uV at ss, 1.98 V, 125 C and 303 to 360 uV at the other crossings. Most of it comes
+from the integrating transconductors' own devices whose current the code does not divide (design note on
+transconductor noise).
 
 ![Low-pass output noise density, F = 55, Q code 64, tt, make plots at 4ccc986, transistors](img/noise_tt.png)
 
@@ -194,6 +198,15 @@ at F = 127 to 255 at every crossing (design note on the crossings). The scan ove
 record-kick-q` at 1c68c80) was made on the transconductor before the bus bias that follows the code, where
 single codes between 48 and 244 still cycled, and it has not been made again. No Q range is therefore given as
 scanned for this revision beyond those four codes and the Q = 2 code.
+
+The filter oscillates at Q codes 0 and 1 at the 1 MHz code, and at Q code 8 at F = 255. The range of Q codes
+that is stable over the F word at every corner is not given. In resp runs at 4f9ec9b (`signoff sim` at the
+four corners and the eleven crossings, transistors), the low-pass phase rises through the band-pass peak,
+which puts the pole pair in the right half plane: at F = 55 with Q code 0 at ff_cold, and with Q codes 0 and 1
+at ff and 125 C at both supplies, at ff, 1.62 V, -40 C, at tt, 1.98 V, 125 C and at ss_fast_rc, and with Q
+code 0 at tt, 1.62 V, 125 C; at F = 255 with Q code 8 at ss_hot and ff_cold and at seven of the eleven
+crossings. At tt the pair stays in the left half plane in all three cases, with a band-pass peak of 32 to 33 dB at F = 55
+and 48.5 dB at F = 255.
 
 ## Model
 
@@ -254,7 +267,7 @@ crossings of the specified ranges are in the design note on the crossings.
 | LP THD, 100 mVpp at 100 kHz (thd) | -40 dBc | -70.2 dBc | -54.2 dBc | -60.5 dBc | -72.3 dBc |
 | LP THD, ten mismatch samples at tt (thd_mismatch) | -40 dBc | -69.3 to -50.7 dBc | | | |
 | LP THD, stretch (thd_stretch) | -46 dBc | -70.2 dBc | -54.2 dBc | -60.5 dBc | -72.3 dBc |
-| LP output noise, 1 kHz to 10 MHz (noise) | 400 uV rms | 360 uV | 404 uV (missed) | 298 uV | 376 uV |
+| LP output noise, 1 kHz to 10 MHz (noise); also over the limit at ff and tt, 125 C at both supplies and at ss, 1.62 V, 27 C with low passives (Noise and linearity) | 400 uV rms | 360 uV | 404 uV (missed) | 298 uV | 376 uV |
 | common-mode loop margin, HP, BP, LP (cm_pm_hp, cm_pm_bp, cm_pm_lp) | 45 deg | 80.5, 73.7, 73.6 deg | 78.3, 75.5, 75.5 deg | 80.0, 78.0, 77.9 deg | 81.0, 71.9, 71.7 deg |
 | bus booster loop margin (bus_pm) | 45 deg | 52.3 deg | 52.2 deg | 54.9 deg | 52.1 deg |
 | wake-up at the 1 MHz code (wake) | 8 us | 5.65 us | 6.66 us | 6.95 us | 5.46 us |
