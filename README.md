@@ -25,7 +25,11 @@ ss_hot, which the model of 4ccc986 brings to 4.63 % at worst, and the open list 
 which that run met. The second ended SIGNOFF PASS. khn_ota is simulated from its extracted layout
 (capacitance only), and the bias, the detectors and the filter's passives from their schematics. The worst
 corner is over tt, ss_hot, ss_cold and ff_cold. The filter's rows took 45 minutes (2715 s) and its two fault
-runs 5 minutes (316 s).
+runs 5 minutes (316 s). The clean-clone CI run of c4f99ce, whose circuits, benches and model are
+those of this revision, exited 0 after 106 minutes: signoff/khn_biquad.toml ended SIGNOFF OPEN with 36 of 39
+spec items passed and both planted faults caught, its three misses (monotonic_mismatch, noise at 403.8 uV and
+q2_3mhz at 1.44, both at ss_hot) all on the open list, and signoff/khn_ota.toml ended SIGNOFF PASS. There the
+filter's rows took 77 minutes (4640 s) and its fault runs 8 minutes (485 s).
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
