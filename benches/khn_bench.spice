@@ -2,6 +2,13 @@
 
 .include ../spice/khn_biquad.spice
 
+* SOLVER
+* KLU: the extracted filter has about 6700 equations. On the THD deck at tt it gave the same THD and gain
+* to six digits as Sparse 1.3 in 234 s against 442 s, and the sweep's nodeset loads take half the time
+* (design note on the sweep run time). The noise bench goes back to Sparse 1.3, since ngspice has no noise
+* analysis with KLU.
+.options klu
+
 * CODES AND BENCH SETTINGS
 * fcode puts f0 near 1 MHz at tt, and qcode gives the Q nearest 2 that holds at the 1 MHz code at every corner, both read off resp.
 * qcode is a single bit, because the low ladder bits of the damping transconductor add lag that raises Q at the top codes.

@@ -28,6 +28,7 @@ proc spice {name text} {
 # Bias, input and held outputs as in the codes bench
 
 set ota_fixture {
+.options klu
 vdd vdd 0 {vdd}
 biref 0 iref i=10u*(temper+273.15)/300.15
 riref iref 0 10meg

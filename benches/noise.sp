@@ -1,5 +1,7 @@
 KHN biquad low-pass output noise at the 1 MHz, Q=2 code
 .include khn_bench.spice
+* ngspice has no noise analysis with KLU, which the fixture selects
+.options sparse
 
 vdd vdd 0 {vdd}
 vsp sp 0 dc {vicm} ac 0.5

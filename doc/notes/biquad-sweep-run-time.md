@@ -134,3 +134,38 @@ is linear. On codes 140 to 159 at ss_hot this cut the gmin fallbacks from 16 to 
 The script counts both new groups too: 90 nodes of the switched loads (the drain, source and stack node of each
 group in five copies) and 228 resistor nodes, and the sweep and cmloop measurements fail on any other count.
 The sweep bench's run limit is 60 minutes.
+
+## Nodeset loads, and KLU with the held nodes left out
+
+In the clean-clone CI run of c4f99ce, with the bus bias that follows the code, 1140 transistors and 447
+nodesets, each of the 14 sweep runs took 1661 to 2439 s of wall time with eight runs on eight cores, and the
+whole CI run took 106 minutes. ngspice's own `rusage all` on the tt deck cut to four codes (codes 100 to 103,
+run alone) gave 36 Newton iterations for the four codes and 10.7 s of matrix load, 0.30 s a load, while a
+deck of 1000 of the kit's nfets loads in 6 ms. `perf` put most of the time in the sparse package's walk down a
+matrix column. While nodesets hold (the first iterations of each operating point), ngspice's load clears
+the row of every nodeset node by looking up that row's entry in the column of every node of the circuit,
+internal nodes included: 447 rows by about 6700 columns at each of those iterations. Eight such runs at once
+also slow each other, since the walk misses the cache at nearly every step.
+
+Tried on the same four codes (ngspice on the deck that `signoff sim` wrote, one thread; the time is that of
+the whole deck, about 20 s of it parsing, with the other trial runs that were on the machine at once):
+
+| Deck | Nodesets | Iterations | Time | Runs at once |
+|---|---|---|---|---|
+| as it stood | 447 | 44 | 40 s; 55 s | 1; 4 |
+| no nodesets in the transconductors | 107 | 2012 | 82 s | 3 |
+| no transconductor, bias or source-held nodesets | 47 | 381 | 53 s | 3 |
+| no nodesets | 0 | 4271 | 75 s | 3 |
+| ladder, load and resistor nodes held too | 835 | 52 | 79 s | 4 |
+| each transistor's `ic=` set to its voltages at the first operating point, no nodesets | 0 | 3687 | 77 s | 2 |
+| the same `ic=` with the 447 nodesets | 447 | 52 | 45 s | 2 |
+| KLU, without the nodes held to ground by a voltage source | 424 | 44 | 25 s | 1 |
+
+The `ic=` values let the reloaded operating point converge in 3 iterations, but every code changes the gates
+of the ladder switches, so a code started from them needed gmin stepping. KLU had been dropped before because
+it aborts on nodesets. It aborts only on nodes with no diagonal entry in the matrix, the nodes held to ground
+by a voltage source: the supply, the inputs, the code sources and the tail probes, which need no guess. The
+warm start now leaves them out, and the bench fixture selects KLU. With KLU the four codes took 8.1 s of
+analysis against 23.0 s, with 0.14 s a load, and the band-pass magnitude agreed to 1e-9 dB.
+
+The noise bench keeps Sparse 1.3, because ngspice has no noise analysis with KLU.
