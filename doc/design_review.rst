@@ -252,7 +252,10 @@ schematic or a single `signoff sim` run is named. What is still open is also on 
   that point, leaving out the ladder nodes and code bits. In single `signoff sim` runs it took 228 s of CPU at
   tt, 231 s at ss_hot, 294 s at ff_cold and 410 s at ss_cold (622 s at tt before), against 240 s. In the CI
   run each sweep took 286 to 441 s of wall time with eight runs on eight cores, and the whole CI run 27
-  minutes. Open.
+  minutes. With the bus bias that follows the code the clean-clone CI run of c4f99ce took 106 minutes, most of
+  each sweep code going to ngspice's nodeset loads. Since 0984560 the benches solve with KLU, the warm start
+  leaves out the nodes held by a source, and the CI run took 72 minutes, each sweep 630 to 889 s (design note
+  on the sweep run time). Open.
 - R-15 and R-16: no fold-node clamp and no load-gate common-mode path were added. pole_1mhz and thd moved
   by under 0.3 % and 0.1 dB with the shunts, and cm_pm_hp reads 80 to 82 degrees.
 - R-17: noise reads 435 uV at ss_hot against 400, open after sixteen attempts.

@@ -25,11 +25,13 @@ ss_hot, which the model of 4ccc986 brings to 4.63 % at worst, and the open list 
 which that run met. The second ended SIGNOFF PASS. khn_ota is simulated from its extracted layout
 (capacitance only), and the bias, the detectors and the filter's passives from their schematics. The worst
 corner is over tt, ss_hot, ss_cold and ff_cold. The filter's rows took 45 minutes (2715 s) and its two fault
-runs 5 minutes (316 s). The clean-clone CI run of c4f99ce, whose circuits, benches and model are
-those of this revision, exited 0 after 106 minutes: signoff/khn_biquad.toml ended SIGNOFF OPEN with 36 of 39
+runs 5 minutes (316 s). The clean-clone CI run of 0984560, whose circuits, benches and model are
+those of this revision, exited 0 after 72 minutes: signoff/khn_biquad.toml ended SIGNOFF OPEN with 36 of 39
 spec items passed and both planted faults caught, its three misses (monotonic_mismatch, noise at 403.8 uV and
 q2_3mhz at 1.44, both at ss_hot) all on the open list, and signoff/khn_ota.toml ended SIGNOFF PASS. There the
-filter's rows took 77 minutes (4640 s) and its fault runs 8 minutes (485 s).
+filter's rows took 45 minutes (2686 s), its fault runs 10 minutes (622 s) and khn_ota's rows 10 minutes (586 s).
+The benches solve with KLU since 0984560 (the noise bench with Sparse 1.3), which gave the same figures as the
+CI run of c4f99ce, where the filter's rows had taken 77 minutes (design note on the sweep run time).
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -70,7 +72,8 @@ that the ladder gives the lower bits, so the pole frequency, read as the band-pa
 major carry F = 127 to 128 (design note on f0 stepping down).
 
 The model bench takes 68, 70, 51 and 185 s of CPU at tt, ss_hot, ss_cold and ff_cold in single `signoff sim`
-runs of the transconductor before the bus bias that follows the code, against 240 s. It was not timed again.
+runs of the transconductor before the bus bias that follows the code, against 240 s. In the CI run of 0984560
+it took 152 to 676 s of wall time a corner with eight runs on eight cores; its CPU time was not taken.
 
 `signoff run --release` was run once on each configuration, in the clone of the CI run of cba279c, before this
 revision. signoff/khn_ota.toml ended SIGNOFF PASS. signoff/khn_biquad.toml ended SIGNOFF FAIL, with 31 of 37 spec
@@ -86,7 +89,7 @@ The macro's pins, the design and the figures at every corner are in the datashee
 | `make all` | draws khn_ota into build/layout/, writes the reduced extraction that the filter benches simulate, and compiles the Verilog-A model with OpenVAF into build/model/ |
 | `make sim` | the biquad at tt on the schematic: f0, Q, gains, noise, THD, power and wake-up time |
 | `make check` | the project's own tests, then `signoff run` on every configuration in signoff/, then the open items |
-| `make plots` | remakes the datasheet's PNG plots and the tables in doc/records/ from fresh transistor runs (needs Debian's gnuplot-nox). The sweep at four corners takes most of the time, 11 to 18 minutes a corner with other runs on the machine |
+| `make plots` | remakes the datasheet's PNG plots and the tables in doc/records/ from fresh transistor runs (needs Debian's gnuplot-nox). The sweep at four corners takes most of the time, 9 to 15 minutes a corner with other runs on the machine (534 s at tt and 735 s at ss_hot in single `signoff sim` runs at 0984560's benches, 630 to 889 s in its CI run) |
 | `make figures` | remakes the same plots and tables from the runs already in build/plots/ |
 | `make picture` | remakes the layout's PNG in doc/img/ (needs $PYTHON_EXE with the klayout module) |
 | `make records` | runs the model bench at the four corners, then the long records from the model (f0 and Q over the F word, Q over the Q word, low-pass THD) into doc/records/ and their PNGs (needs gnuplot-nox) |

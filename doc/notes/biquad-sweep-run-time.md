@@ -169,3 +169,13 @@ warm start now leaves them out, and the bench fixture selects KLU. With KLU the 
 analysis against 23.0 s, with 0.14 s a load, and the band-pass magnitude agreed to 1e-9 dB.
 
 The noise bench keeps Sparse 1.3, because ngspice has no noise analysis with KLU.
+
+In the clean-clone CI run of 0984560 the 14 sweep runs took 630 to 889 s each, eight at a time, against 1252
+to 2439 s at c4f99ce, and the whole CI run 72 minutes against 106. The figures of every row were those of
+c4f99ce.
+
+Also tried and not kept: the codes bench with the code word as one swept source and each bit a behavioural
+source that reads it (`dc vdiff -0.01 0.01 0.02 vcode 0 255 1`), so that each code would start from the last
+one's solution. The currents agreed to 5e-8, but nearly every code fell back from Newton to gmin stepping, and
+the run at ff_cold (khn_ota's configuration) took 555 s against 490 s for the bench as it is, each with other
+runs on the machine.
