@@ -30,8 +30,9 @@ those of this revision, exited 0 after 72 minutes: signoff/khn_biquad.toml ended
 spec items passed and both planted faults caught, its three misses (monotonic_mismatch, noise at 403.8 uV and
 q2_3mhz at 1.44, both at ss_hot) all on the open list, and signoff/khn_ota.toml ended SIGNOFF PASS. There the
 filter's rows took 45 minutes (2686 s), its fault runs 10 minutes (622 s) and khn_ota's rows 10 minutes (586 s).
-The benches solve with KLU since 0984560 (the noise bench with Sparse 1.3), which gave the same figures as the
-CI run of c4f99ce, where the filter's rows had taken 77 minutes (design note on the sweep run time).
+The benches solve with KLU since 0984560 (the noise bench with Sparse 1.3); every row's worst figure agrees
+with the CI run of c4f99ce to the fifth digit, and there the filter's rows had taken 77 minutes (design note on
+the sweep run time).
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|

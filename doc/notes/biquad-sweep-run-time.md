@@ -171,8 +171,9 @@ analysis against 23.0 s, with 0.14 s a load, and the band-pass magnitude agreed 
 The noise bench keeps Sparse 1.3, because ngspice has no noise analysis with KLU.
 
 In the clean-clone CI run of 0984560 the 14 sweep runs took 630 to 889 s each, eight at a time, against 1252
-to 2439 s at c4f99ce, and the whole CI run 72 minutes against 106. The figures of every row were those of
-c4f99ce.
+to 2439 s at c4f99ce, and the whole CI run 72 minutes against 106. Of the filter's 39 rows, 35 printed the
+same worst figure as at c4f99ce, and bus_pm, pd_current, wake_top and kick_q_range_late_swing differed in the
+sixth digit (52.0843 against 52.0845 degrees for bus_pm, for one).
 
 Also tried and not kept: the codes bench with the code word as one swept source and each bit a behavioural
 source that reads it (`dc vdiff -0.01 0.01 0.02 vcode 0 255 1`), so that each code would start from the last
