@@ -454,6 +454,34 @@ proc meas::bench_resp {directory} {
         bp_f_mhz [expr {[dict get $bp peak_f] / 1e6}]]
 }
 
+# Pole frequency, as the band-pass peak, at the code of the run (upper) and
+# the code below it (lower), both read on one grid; step_pct is the rise
+# from lower to upper in percent of the lower.
+proc meas::bench_carry {directory} {
+    check_op_file $directory
+    check_operating_point [read_table [file join $directory op_lower.dat]]
+    set peaks {}
+    set grid {}
+    foreach side {lower upper} {
+        set table [read_table [file join $directory carry_$side.dat]]
+        set freqs [frequencies $table]
+        if {$grid ne "" && $freqs ne $grid} {
+            fail "carry_lower.dat and carry_upper.dat are not on one frequency grid"
+        }
+        set grid $freqs
+        if {[catch {lindex [bandpass_peak $freqs [column $table bp_db]] 1} peak]} {
+            fail "[dict get $table name]: $peak"
+        }
+        dict set peaks $side $peak
+    }
+    set lower [dict get $peaks lower]
+    set upper [dict get $peaks upper]
+    return [list \
+        f_lower_mhz [expr {$lower / 1e6}] \
+        f_upper_mhz [expr {$upper / 1e6}] \
+        step_pct [expr {100.0 * ($upper - $lower) / $lower}]]
+}
+
 # The sweep and cmloop benches read their own expanded netlist again for a
 # warm start. The operating point after that must be the first one, to
 # within 1 mV, or the bench ran on another circuit (temperature or mismatch
@@ -1300,7 +1328,7 @@ proc meas::bench_codes {directory} {
 # COMMAND
 
 proc meas::benches {} {
-    return {resp sweep thd noise cmloop wake kick ring power pd codes}
+    return {resp carry sweep thd noise cmloop wake kick ring power pd codes}
 }
 
 # Figures of one bench run, as {figures failures}. A failure that voids the
