@@ -13,13 +13,14 @@
 * fcode puts f0 near 1 MHz at tt, and qcode gives the Q nearest 2 that holds at the 1 MHz code at every corner, both read off resp.
 * qcode is a single bit, because the low ladder bits of the damping transconductor add lag that raises Q at the top codes.
 .param fcode=55 qcode=64
-.param cload=0.1p irefscale=1 vicm={0.36*vdd}
+* rsrc and cload span the datasheet's drive (0 to 1 kOhm per input pin) and load (0 to 0.1 pF per output pin)
+.param cload=0.1p rsrc=1k irefscale=1 vicm={0.36*vdd}
 .func bit(n,k) {floor(n/2**k) - 2*floor(n/2**(k+1))}
 
 * DRIVE AND LOAD
 .subckt khn_drive sp sn pds inp inn pd iref f7 f6 f5 f4 f3 f2 f1 f0 q7 q6 q5 q4 q3 q2 q1 q0 hpp hpn bpp bpn lpp lpn
-rsp sp inp 1k
-rsn sn inn 1k
+rsp sp inp {rsrc}
+rsn sn inn {rsrc}
 rpd pds pd 1k
 
 * the frequency code as a voltage, so control scripts can scale their sweeps
