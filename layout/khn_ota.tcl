@@ -128,7 +128,6 @@ set ladder {
     l0 {n0 vdd m0}  o0 {m0 b0 out}  d0 {m0 bn0 dump}
     lt {n0 vdd mt}  dt {mt vdd dump}
     c7a {m7 vdd m7}  c7b {m7 vdd m7}  c7c {m7 vdd m7}
-    c6a {m6 vdd m6}  c6b {m6 vdd m6}  c6c {m6 vdd m6}
 }
 
 # PROBES
@@ -165,7 +164,7 @@ set ladder_rows {
     {d1 o1 l1 s2 d2 o2}
     {d4 s4 l3 o3 d3 s3 l2}
     {o4 l4 s5 d5 o5 l5 s6}
-    {o7 d7 c7a c7b c7c l7 s7 l6 o6 d6 c6a c6b c6c}
+    {o7 d7 c7a c7b c7c l7 s7 l6 o6 d6}
 }
 
 # GEOMETRY RULES

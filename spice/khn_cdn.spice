@@ -58,20 +58,16 @@ xd0 m0 bn0 dump vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 
 xlt n0 vdd mt vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xdt mt vdd dump vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
-* LAG OF BITS 7 AND 6
-* Current for the lower bits crosses more of the ladder's RC than the current of
-* the leg above them, so the integrators lag more at F = 127 than at 128, and at
-* 191 than at 192, and Q and the pole frequency fall across those carries. Three
-* units with drain and source on m7, and three on m6, their channel to the gate at
-* VDD as in every ladder unit, give each of those legs about 45 fF and a lag that
-* follows the ladder's over the corners. Without them the pole fell by 0.30 % at
-* ss_hot across the major carry, and by 0.32 % from 191 to 192 with the outputs
-* unloaded; two units on m6 left that step at +0.12 % at tt, four widened the cell.
+* LAG OF BIT 7
+* Current for the lower bits crosses more of the ladder's RC than the MSB leg's, so the
+* integrator lags more at F = 127 than at 128, and Q and the pole frequency fall across
+* that carry. Three units with drain and source on m7, their channel to the gate at VDD
+* as in every ladder unit, give the MSB leg about 45 fF and a lag that follows the
+* ladder's over the corners. The pole then rises by 0.27 to 0.74 % at that carry at the
+* four corners; without them it fell by 0.30 % at ss_hot. Two units, with the lead of
+* khn_filter at L = 1.25, left it 0.01 % there.
 xc7a m7 vdd m7 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xc7b m7 vdd m7 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xc7c m7 vdd m7 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xc6a m6 vdd m6 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xc6b m6 vdd m6 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xc6c m6 vdd m6 vss sky130_fd_pr__nfet_01v8 w=0.6 l=2.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 .ends khn_cdn
