@@ -358,6 +358,11 @@ and on the transconductor layout hold the trials.
      - blocks monotonic
      - Reference finger widths, three ladder units on m7, lead L = 1.3.
      - sweep
+   * - R-30
+     - tt and ss_hot, outputs unloaded: f0 falls 0.18 and 0.32 % at F = 192; bit 6's leg lags less.
+     - blocks monotonic
+     - Open: units on m6 made F = 255 ring on at ss_fast_rc.
+     - carry
 
 Status of the revision:
 

@@ -32,7 +32,8 @@ q2_3mhz at 1.44, both at ss_hot) all on the open list, and signoff/khn_ota.toml 
 filter's rows took 45 minutes (2686 s), its fault runs 10 minutes (622 s) and khn_ota's rows 10 minutes (586 s).
 The benches solve with KLU since 0984560 (the noise bench with Sparse 1.3); every row's worst figure agrees
 with the CI run of c4f99ce to the fifth digit, and there the filter's rows had taken 77 minutes (design note on
-the sweep run time).
+the sweep run time). Since aa2de04 the filter's configuration also holds the row carry_192_unloaded, the rise of
+the pole frequency from F = 191 to 192 with the output pins unloaded, which is missed and on the open list.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -52,7 +53,8 @@ the sweep run time).
 | power | 1.2 mW at tt | 1.106 mW | | met |
 | power-down current | 10 uA at ff, 125 C | | 0.88 uA | met |
 | f0 span over F | 110 kHz to 3 MHz | 19.6 kHz to 6.09 MHz | 26.2 kHz (ff_cold) and 4.54 MHz (ss_cold) | met |
-| backward f0 steps over F (band-pass peak) | 0 | 0 | 0 at every corner | met |
+| backward f0 steps over F (band-pass peak), 0.1 pF per output pin | 0 | 0 | 0 at every corner | met |
+| the same with the output pins unloaded (sweep with `--at cload=0` at 15f9009) | 0 | 1 (F = 192, -0.17 %) | 1 (F = 192, -0.31 %, ss_hot); also F = 192 at ss, 1.98 V, 125 C with 0.1 pF | missed |
 | backward f0 steps over ten mismatch samples at tt | 0 | 1 (F = 192) in 7 samples | | missed |
 | smallest DC step of one transconductor | 0.6 LSB | 0.94 LSB | 0.90 LSB (ff_cold) | met |
 | model f0 against transistors, F = 6 to 255 | 5 % | 0.35 % | 4.63 % (ss_cold) | met (model bench at 4ccc986) |
@@ -70,7 +72,9 @@ temperature ranges (1.75 and 2.37 at the two corners whose passives go against t
 step rings down at F = 138 to 255 at the three fast crossings (`make crossings` at 4ccc986, design note on the
 crossings). The Q = 2 code is 64. Three ladder units on the MSB leg of each divider give that leg the lag
 that the ladder gives the lower bits, so the pole frequency, read as the band-pass peak, rises across the
-major carry F = 127 to 128 (design note on f0 stepping down).
+major carry F = 127 to 128. It still falls from F = 191 to 192 with the output pins unloaded at tt and ss_hot,
+where bit 6's leg lags less than the lower bits' legs; the three recorded attempts at that carry each broke a row
+that holds, and the circuit is unchanged (design note on f0 stepping down).
 
 The model bench takes 68, 70, 51 and 185 s of CPU at tt, ss_hot, ss_cold and ff_cold in single `signoff sim`
 runs of the transconductor before the bus bias that follows the code, against 240 s. In the CI run of 0984560

@@ -92,10 +92,13 @@ note on the crossings). The low-pass and high-pass passband gains are 0 dB, and 
 The pole frequency here is the band-pass peak. Q code 64, sweep bench at the four corners in `signoff run
 signoff/khn_biquad.toml` at 07cdabc, run locally, transistors. The specified 110 kHz to 3 MHz lies inside the
 span at every corner, and the codes nearest 110 kHz and 1 MHz at tt are F = 6 and 55. F = 167, which the rows
-take as the 3 MHz code, gives 3.30 MHz at tt, and 3.0 MHz lies between F = 154 and 155. The map rises at every
-step of F at the four corners. Its smallest step is 0.12 LSB at tt (F = 192), 0.13 LSB at ss_hot (192),
-0.23 LSB at ss_cold (240) and 0.10 LSB at ff_cold (249), where one LSB is the step of an exact ladder. In
-seven of ten mismatch samples at tt it steps down at F = 192, by 0.05 to 0.34 % (Electrical characteristics).
+take as the 3 MHz code, gives 3.30 MHz at tt, and 3.0 MHz lies between F = 154 and 155. With 0.1 pF on every
+output pin the map rises at every step of F at the four corners. Its smallest step is 0.12 LSB at tt (F = 192),
+0.13 LSB at ss_hot (192), 0.23 LSB at ss_cold (240) and 0.10 LSB at ff_cold (249), where one LSB is the step of
+an exact ladder. With the output pins unloaded, which the pin table allows, f0 falls from F = 191 to 192, by
+0.17 % at tt and 0.31 % at ss_hot (sweep bench with `--at cload=0` at 15f9009; the only backward step of the word
+at both, none at ss_cold and ff_cold). It also falls there at ss, 1.98 V, 125 C with 0.1 pF, and in seven of ten
+mismatch samples at tt. Monotonic is missed (Electrical characteristics).
 The sweep also writes the low-pass -90 degree point beside the peak. At the top codes, where Q departs from
 2, the two differ: at F = 255 the -90 degree point reads 5.55 MHz at tt and 4.30 MHz at ss_hot. The plot below
 and doc/records/f0_code_transistors.txt, which holds every code, are from the sweep of `make plots` at 4ccc986.
@@ -258,7 +261,8 @@ crossings of the specified ranges are in the design note on the crossings.
 |---|---|---|---|---|---|
 | lowest f0 over F (span_low) | 110 kHz or less | 19.6 kHz | 13.7 kHz | 15.6 kHz | 26.2 kHz |
 | highest f0 over F (span_high) | 3 MHz or more | 6.09 MHz | 4.95 MHz | 4.54 MHz | 6.81 MHz |
-| backward f0 steps over F (monotonic) | 0 | 0 | 0 | 0 | 0 |
+| backward f0 steps over F, 0.1 pF per output pin (monotonic) | 0 | 0 | 0 | 0 | 0 |
+| the same with the output pins unloaded, sweep bench with `--at cload=0` at 15f9009 (missed; f0 also falls at F = 192 at ss, 1.98 V, 125 C with 0.1 pF, and unloaded at tt, 1.98 V, 125 C and ff_slow_rc: design note on f0 stepping down) | 0 | 1, at F = 192, -0.17 % (missed) | 1, at F = 192, -0.31 % (missed) | 0 | 0 |
 | backward f0 steps, ten mismatch samples at tt (monotonic_mismatch) | 0 | 1, at F = 192, in 7 samples (missed) | | | |
 | f0 at the 1 MHz code (pole_1mhz_typ, pole_1mhz) | 0.98 to 1.02 MHz at tt, 0.663 to 1.323 MHz | 1.001 MHz | 0.716 MHz | 0.789 MHz | 1.251 MHz |
 | Q at the Q = 2 code (q2) | 1.6 to 2.4 | 1.96 | 1.93 | 1.96 | 2.07 |
@@ -292,6 +296,7 @@ The project's own rows, from the same run:
 | kick recovery at F = 255, Q codes 40, 48, 128, 210 (kick_q_range, with its late swing) | 8 us, 2 mV | | | | 1.81, 1.43, 1.26, 1.24 us, under 0.001 mV |
 | wake-up at F = 167 and 255 (wake_3mhz, wake_top) | 8 us | 4.55, 5.25 us | 4.45, 5.03 us | 5.56, 6.54 us | 4.87, 5.42 us |
 | kick recovery and wake-up at F = 6 (kick_110k, wake_110k) | none (stretch) | 21.6, 29.8 us | 17.9, 42.3 us | 20.2, 34.1 us | 18.9, 24.2 us |
+| rise of f0 from F = 191 to 192, output pins unloaded (carry_192_unloaded), carry bench at 15f9009 | above 0 | -0.176 % (missed) | -0.319 % (missed) | | |
 | division ratio at code 128 in the model (model_half_scale) | 0.49 to 0.51 | 0.5001 | 0.5001 | 0.5001 | 0.5003 |
 
 ## Area and what is drawn

@@ -6,8 +6,9 @@ crossings/khn_biquad.toml holds every crossing of the supply (1.62 and 1.98 V) a
 125 C) ranges with tt, ss and ff transistors, the passives following the transistors, except the three that
 are sign-off corners (ss_hot, ss_cold and ff_cold). Two more corners put the passives against the
 transistors (ss_fast_rc: ss, 1.62 V, 27 C, low passives; ff_slow_rc: ff, 1.98 V, 27 C, high passives).
-`make crossings` runs the resp bench at all of them and the ring bench at the three fast corners that the
-sign-off set lacks. Both run outside CI.
+`make crossings` runs the resp bench at all of them, the ring bench at the three fast corners that the
+sign-off set lacks and at F = 255 at ss_fast_rc, and the carry bench at ss, 1.98 V, 125 C (design note on f0
+stepping down). All run outside CI.
 
 The ring bench is the kick deck with a 10 mV differential step and no DC input. Its row reads the largest
 peak-to-peak swing of any output in the last 4 us, against 2 mV, at F = 255 and at the code where f0 first
@@ -98,7 +99,9 @@ l = 43.7 (0.990 MHz at tt, F = 55).
 | ff_slow_rc | 1.83 | 1.75 | 1.33 | | |
 
 The sign-off rows at the four corners are in the datasheet. In the same scratch runs the pole pair is stable
-at F = 127, 128, 167, 191, 223, 239 and 255 at tt and the twelve crossings, with Q at most 5.18. The ring-down also holds at the codes
+at F = 127, 128, 167, 191, 223, 239 and 255 at tt and the twelve crossings, with Q at most 5.18. Later resp and
+ring runs at aa2de04, whose circuits are those of 4ccc986 (design note on f0 stepping down), read Q = 12.1 at
+F = 255 at ss_fast_rc; a 10 mV step there, at F = 239 and at F = 223 rings down to under 0.001 mV. The ring-down also holds at the codes
 where f0 first passes 3 MHz (F = 160, 138 and 146 at the three fast corners).
 
 ## Status

@@ -143,13 +143,93 @@ capacitance, +0.33 %).
 
 ### Status
 
-The pole frequency, read as the band-pass peak, rises at every step of F at the four corners in `signoff run
-signoff/khn_biquad.toml` at 07cdabc (local, extracted khn_ota), so monotonic is met. Across the major carry it
-rises by 0.47 % at tt, 0.27 % at ss_hot, 0.63 % at ss_cold and 0.74 % at ff_cold. The smallest step is now at
-F = 192 at tt and ss_hot, 0.12 and 0.13 LSB, and in seven of ten mismatch samples at tt the pole steps down
-there, by 0.05 to 0.34 %, so monotonic_mismatch is missed and stays on the open list. It was not run with the
-band-pass peak on the revision before. At F = 192 the lower six bits hand their current to bit 6, and we take
-the small step to come from bit 6's leg lagging less than theirs, as the MSB leg did at F = 128 (not traced
-further). The other rows keep their status (Electrical characteristics of the datasheet): Q at the 3 MHz code
-reads 1.44 at ss_hot against 1.55 before, and noise at ss_hot 404 against 408 uV. The model needed a pole
-beside its delay to keep model_fp (design note on the model's excess phase).
+The pole frequency, read as the band-pass peak, rises across the major carry at the four corners in `signoff run
+signoff/khn_biquad.toml` at 07cdabc (local, extracted khn_ota), by 0.47 % at tt, 0.27 % at ss_hot, 0.63 % at
+ss_cold and 0.74 % at ff_cold. The step at F = 192 is the subject of the next section. The other rows kept
+their status then (Electrical characteristics of the datasheet): Q at the 3 MHz code read 1.44 at ss_hot against
+1.55 before, and noise at ss_hot 404 against 408 uV. The model needed a pole beside its delay to keep model_fp
+(design note on the model's excess phase).
+
+## At the carry of bit 6, F = 191 to 192
+
+### Failure
+
+The carry bench (benches/carry.sp) reads the band-pass peak at F = 191 and 192 on one AC window at 1000 points
+a decade, khn_ota extracted, Q code 64. Single `signoff sim ... carry --at fcode=192` runs at 15f9009, whose
+circuits are those of aa2de04 and are kept, give the step from 191 to 192:
+
+| Corner | outputs unloaded | 0.1 pF on every output pin |
+|---|---|---|
+| tt | -0.176 % | +0.061 % |
+| ss_hot | -0.319 % | +0.060 % |
+| ss_cold | +0.095 % | +0.277 % |
+| ff_cold | +0.192 % | +0.355 % |
+| ss, 1.98 V, 125 C | -0.310 % | -0.020 % |
+| tt, 1.98 V, 125 C | -0.088 % | +0.216 % |
+| ff_slow_rc | -0.018 % | +0.099 % |
+| other eight crossings | +0.029 to +0.469 % | +0.217 to +0.704 % |
+
+One LSB is 0.52 % there. The input drive does not matter: with 1 mOhm in place of 1 kOhm per input pin the
+steps moved by less than 0.001 % at every corner (carry runs of attempt 1 below, at 822f356). In the CI run of e21c2c7 the sweep bench, which
+loads every output pin with 0.1 pF, finds no backward step at the four corners, and in seven of ten mismatch
+samples at tt it finds the step down at F = 192.
+
+### Cause
+
+At F = 192 the lower six bits hand their current to bit 6. Taken section by section, current for bit k crosses
+7 - k series units of the ladder before its leg. Weighted by current, bits 0 to 6 cross about 1.9 sections more
+than the MSB, and bits 0 to 5 about 1.9 more than bit 6, so bit 6's leg lags less than the current that it
+takes over, Q falls across the carry (as at F = 128 before the MSB leg had its units) and the peak moves
+back. We take the three units on m7 to stand for those 1.9 sections. Lag given to bit 6 also adds to the lower
+bits at F = 127 (bit 6 carries half their current), so on this count the MSB leg then needs about 1.5 units more.
+
+### Attempts
+
+Single `signoff sim` runs, khn_ota extracted. None was kept.
+
+1. Three ladder units on m6, as on m7 (822f356). The step at F = 192 rose at all fifteen corners with both
+   loads, by +0.178 % (ss, 1.98 V, 125 C, unloaded) to +0.80 %, +0.204 and +0.336 % at tt and ss_hot unloaded,
+   and by +0.088 to +0.582 % over ten mismatch samples at tt with 0.1 pF. Two units gave +0.123 and +0.227 % at tt and
+   ss_hot unloaded, four +0.301 and +0.453 % with the cell 1.8 um wider. Two faults left it out:
+   - The major carry fell: -0.165 % at ss_hot in the sweep (+0.27 % before) and +0.145 % at tt (+0.47 %);
+     three of three mismatch sweeps at tt stepped down at F = 128, by 0.03 to 0.13 %. With two units the
+     carry read -0.052 % at ss_hot.
+   - A 10 mV step rang on at ss, 1.62 V, 27 C with low passives at F = 255 (ring bench, row ring_top): 29.3 mV
+     of late swing with three units and 7.2 mV with two, against 2 mV, and 1.3e-6 mV without them.
+2. More units on m7 with units on m6 (m7 and m6: 4 and 2, 4 and 3, 5 and 3, 5 and 3 with the m6 units in the
+   MSB row, 6 and 3). Both carries rose at tt and ss_hot:
+
+   | m7, m6 | 128, tt | 128, ss_hot | 192, tt | 192, ss_hot | Q at F = 167, ss_hot | at ss_fast_rc |
+   |---|---|---|---|---|---|---|
+   | 3, 0 (kept) | +0.373 % | +0.154 % | -0.176 % | -0.319 % | 1.44 | 2.69 |
+   | 4, 2 | +0.253 % | +0.008 % | +0.101 % | +0.220 % | 1.58 | 3.24 |
+   | 4, 3 | +0.122 % | -0.173 % | +0.256 % | +0.442 % | 1.59 | 3.32 |
+   | 5, 3 | +0.288 % | +0.069 % | +0.280 % | +0.482 % | 1.68 | 3.68 |
+   | 5, 3, MSB row | +0.352 % | +0.155 % | +0.300 % | +0.497 % | 1.71 | 3.85 |
+   | 6, 3 | +0.416 % | +0.252 % | +0.330 % | +0.543 % | 1.80 | 4.23 |
+
+   All steps with the outputs unloaded; the first row is aa2de04, the others its circuit with the units
+   changed. Q from resp at F = 167 (1.443 at ss_hot at 15f9009, 2.691 at ss_fast_rc at aa2de04). The F = 255 step at ss_fast_rc rang on with 216.7 mV (4 and 2) and
+   269.8 mV (5 and 3) of late swing, and Q at the 3 MHz code there rose by 20 to 57 %. Not kept.
+3. Three units on m6 with the lead's MOS part at L = 1.45 and 1.6 in place of 1.3, to take back the lag at the
+   top codes. The ring at ss_fast_rc, F = 255, died out (0.27 and 0.006 mV), but the major carry fell by
+   0.346 and 0.528 % at ss_hot with 0.1 pF, and Q at the 3 MHz code fell from 1.44 to 1.29 and 1.11 at ss_hot,
+   a listed miss worse by over a tenth. Not kept.
+
+Every unit that evens the lags adds lag at the top codes, where ss, 1.62 V, 27 C with low passives (slow ladder,
+fast passives) already reads Q = 12.1 at F = 255 (resp at aa2de04); a longer lead that
+takes the lag back costs the major carry and Q at ss_hot. Less lag in the ladder itself (a shorter unit, within
+code_min_step) was not tried.
+
+Seen on the way and not followed: in the mismatch runs of the carry bench at F = 192, two or three of ten samples
+with two or four units on m6, and with five on m7 and three on m6, had an output common mode 52 to 101 mV from
+VCM (low-pass or band-pass), over the bench's 50 mV check. The samples differ from circuit to circuit, because
+the draw follows the device count. None did at aa2de04 or with three units on m6.
+
+### Status
+
+Missed. With the outputs unloaded the pole frequency falls from F = 191 to 192 at tt, ss_hot, ss and tt at
+1.98 V and 125 C, and ff_slow_rc; with 0.1 pF at ss, 1.98 V, 125 C; and in seven of ten mismatch samples at tt.
+The sweep with the outputs unloaded (`--at cload=0` at 15f9009) finds F = 192 as the only backward step at tt
+(-0.173 %) and ss_hot (-0.309 %), and none at ss_cold and ff_cold.
+The rows carry_192_unloaded and monotonic_mismatch stay on the open list with these figures.
