@@ -32,8 +32,7 @@ q2_3mhz at 1.44, both at ss_hot) all on the open list, and signoff/khn_ota.toml 
 filter's rows took 45 minutes (2686 s), its fault runs 10 minutes (622 s) and khn_ota's rows 10 minutes (586 s).
 The benches solve with KLU since 0984560 (the noise bench with Sparse 1.3); every row's worst figure agrees
 with the CI run of c4f99ce to the fifth digit, and there the filter's rows had taken 77 minutes (design note on
-the sweep run time). Since aa2de04 the filter's configuration also holds the row carry_192_unloaded, the rise of
-the pole frequency from F = 191 to 192 with the output pins unloaded, which is missed and on the open list.
+the sweep run time).
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -72,9 +71,9 @@ temperature ranges (1.75 and 2.37 at the two corners whose passives go against t
 step rings down at F = 138 to 255 at the three fast crossings (`make crossings` at 4ccc986, design note on the
 crossings). The Q = 2 code is 64. Three ladder units on the MSB leg of each divider give that leg the lag
 that the ladder gives the lower bits, so the pole frequency, read as the band-pass peak, rises across the
-major carry F = 127 to 128. It still falls from F = 191 to 192 with the output pins unloaded at tt and ss_hot,
-where bit 6's leg lags less than the lower bits' legs; the three recorded attempts at that carry each broke a row
-that holds, and the circuit is unchanged (design note on f0 stepping down).
+major carry F = 127 to 128. Bit 6's leg lags less than the lower bits' legs, so the pole frequency falls from
+F = 191 to 192 with the output pins unloaded; lag units on that leg made F = 255 ring on at ss, 1.62 V, 27 C
+with low passives (design note on f0 stepping down).
 
 The model bench takes 68, 70, 51 and 185 s of CPU at tt, ss_hot, ss_cold and ff_cold in single `signoff sim`
 runs of the transconductor before the bus bias that follows the code, against 240 s. In the CI run of 0984560

@@ -95,10 +95,8 @@ span at every corner, and the codes nearest 110 kHz and 1 MHz at tt are F = 6 an
 take as the 3 MHz code, gives 3.30 MHz at tt, and 3.0 MHz lies between F = 154 and 155. With 0.1 pF on every
 output pin the map rises at every step of F at the four corners. Its smallest step is 0.12 LSB at tt (F = 192),
 0.13 LSB at ss_hot (192), 0.23 LSB at ss_cold (240) and 0.10 LSB at ff_cold (249), where one LSB is the step of
-an exact ladder. With the output pins unloaded, which the pin table allows, f0 falls from F = 191 to 192, by
-0.17 % at tt and 0.31 % at ss_hot (sweep bench with `--at cload=0` at 15f9009; the only backward step of the word
-at both, none at ss_cold and ff_cold). It also falls there at ss, 1.98 V, 125 C with 0.1 pF, and in seven of ten
-mismatch samples at tt. Monotonic is missed (Electrical characteristics).
+an exact ladder. With the output pins unloaded, which the pin table allows, f0 falls from F = 191 to 192 at tt
+and ss_hot, and monotonic is missed (Electrical characteristics).
 The sweep also writes the low-pass -90 degree point beside the peak. At the top codes, where Q departs from
 2, the two differ: at F = 255 the -90 degree point reads 5.55 MHz at tt and 4.30 MHz at ss_hot. The plot below
 and doc/records/f0_code_transistors.txt, which holds every code, are from the sweep of `make plots` at 4ccc986.
