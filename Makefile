@@ -56,16 +56,14 @@ signoff: all
 	done; exit $$status
 
 # CROSSINGS
-# the response at every crossing of the specified ranges, the ring-down at the fast ones and at F = 255 with slow
-# transistors and fast passives, where Q at that code reads 12.1, and the carry of bit 6 at ss, 1.98 V, 125 C, outside CI;
+# the response at every crossing of the specified ranges, the ring-down at the fast ones and with slow transistors
+# and fast passives, where Q at F = 255 reads 12.1, and the carry of bit 6 at ss, 1.98 V, 125 C, outside CI;
 # misses go to signoff/pending
 CROSSINGS := tt_hot_low,tt_hot_hv,tt_cold_low,tt_cold_hv,ss_hot_hv,ss_cold_hv,ff_hot_low,ff_hot_hv,ff_cold_low,ss_fast_rc,ff_slow_rc
 crossings: all
 	-$(SIGNOFF) sim crossings/khn_biquad.toml resp --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/resp
-	-$(SIGNOFF) sim crossings/khn_biquad.toml ring --corner ff_hot_low,ff_hot_hv,ff_cold_low --samples 0 -j 3 \
+	-$(SIGNOFF) sim crossings/khn_biquad.toml ring --corner ff_hot_low,ff_hot_hv,ff_cold_low,ss_fast_rc --samples 0 -j 3 \
 	    --out build/crossings/ring
-	-$(SIGNOFF) sim crossings/khn_biquad.toml ring --corner ss_fast_rc --samples 0 --at fcode=255 --at qcode=64 \
-	    --at vdc=0 --at vkick=0.01 --at vafter=0.01 --out build/crossings/ring_ss_fast_rc
 	-$(SIGNOFF) sim crossings/khn_biquad.toml carry --corner ss_hot_hv --samples 0 --out build/crossings/carry
 
 # LONG RECORDS

@@ -1,18 +1,23 @@
 # POLE FREQUENCY ACROSS ONE CODE STEP
 
+# One file of the carry bench: the band-pass magnitude of an ideal section
+# with pole f0 and the given Q over grid
+proc write_carry_side {folder side grid f0 q} {
+    set rows {}
+    foreach f $grid {
+        lappend rows [list $f [lindex [biquad_point $f $f0 $q] 2]]
+    }
+    write_rows [file join $folder carry_$side.dat] {frequency bp_db} $rows
+}
+
 # The two files of the carry bench, at 1000 points a decade over one window,
 # for ideal sections with poles lower and upper and the given Q
 proc write_carry {folder lower upper {q 2.0} {start 1.4e6} {stop 9e6}} {
     write_op $folder
     file copy -force [file join $folder op.dat] [file join $folder op_lower.dat]
     set grid [log_grid $start $stop 1000]
-    foreach side {lower upper} f0 [list $lower $upper] {
-        set rows {}
-        foreach f $grid {
-            lappend rows [list $f [lindex [biquad_point $f $f0 $q] 2]]
-        }
-        write_rows [file join $folder carry_$side.dat] {frequency bp_db} $rows
-    }
+    write_carry_side $folder lower $grid $lower $q
+    write_carry_side $folder upper $grid $upper $q
 }
 
 test carry_rising_step {
@@ -71,12 +76,7 @@ test carry_garbled_value_fails {
 test carry_other_grids_fail {
     set folder [scratch_folder]
     write_carry $folder 4.0e6 4.002e6
-    set grid [log_grid 1.5e6 9e6 1000]
-    set rows {}
-    foreach f $grid {
-        lappend rows [list $f [lindex [biquad_point $f 4.0e6 2.0] 2]]
-    }
-    write_rows [file join $folder carry_lower.dat] {frequency bp_db} $rows
+    write_carry_side $folder lower [log_grid 1.5e6 9e6 1000] 4.0e6 2.0
     expect_post_fails carry $folder *grid*
 }
 

@@ -7,7 +7,7 @@ crossings/khn_biquad.toml holds every crossing of the supply (1.62 and 1.98 V) a
 are sign-off corners (ss_hot, ss_cold and ff_cold). Two more corners put the passives against the
 transistors (ss_fast_rc: ss, 1.62 V, 27 C, low passives; ff_slow_rc: ff, 1.98 V, 27 C, high passives).
 `make crossings` runs the resp bench at all of them, the ring bench at the three fast corners that the
-sign-off set lacks and at F = 255 at ss_fast_rc, and the carry bench at ss, 1.98 V, 125 C (design note on f0
+sign-off set lacks and at ss_fast_rc, and the carry bench at ss, 1.98 V, 125 C (design note on f0
 stepping down). All run outside CI.
 
 The ring bench is the kick deck with a 10 mV differential step and no DC input. Its row reads the largest
