@@ -25,11 +25,12 @@ ss_hot, which the model of 4ccc986 brings to 4.63 % at worst, and the open list 
 which that run met. The second ended SIGNOFF PASS. khn_ota is simulated from its extracted layout
 (capacitance only), and the bias, the detectors and the filter's passives from their schematics. The worst
 corner is over tt, ss_hot, ss_cold and ff_cold. The filter's rows took 45 minutes (2715 s) and its two fault
-runs 5 minutes (316 s). The clean-clone CI run of 0984560, whose circuits, benches and model are
-those of this revision, exited 0 after 72 minutes: signoff/khn_biquad.toml ended SIGNOFF OPEN with 36 of 39
-spec items passed and both planted faults caught, its three misses (monotonic_mismatch, noise at 403.8 uV and
-q2_3mhz at 1.44, both at ss_hot) all on the open list, and signoff/khn_ota.toml ended SIGNOFF PASS. There the
-filter's rows took 45 minutes (2686 s), its fault runs 10 minutes (622 s) and khn_ota's rows 10 minutes (586 s).
+runs 5 minutes (316 s). The clean-clone CI run of 257f1f7, whose circuits and model are
+those of this revision, exited 0 after 35 minutes (2085 s), within the 45 aimed at: signoff/khn_biquad.toml ended
+SIGNOFF OPEN with 36 of 40 spec items passed and both planted faults caught, its four misses (monotonic_mismatch,
+carry_192_unloaded, noise at 403.8 uV and q2_3mhz at 1.44, both at ss_hot) all on the open list, and
+signoff/khn_ota.toml ended SIGNOFF PASS. There the filter's rows took 23 minutes (1369 s), its fault runs 4
+minutes (244 s) and khn_ota's rows 4 minutes (224 s); the clean-clone run of 0984560 had taken 72 minutes.
 The benches solve with KLU since 0984560 (the noise bench with Sparse 1.3); every row's worst figure agrees
 with the CI run of c4f99ce to the fifth digit, and there the filter's rows had taken 77 minutes (design note on
 the sweep run time).
